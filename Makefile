@@ -1,0 +1,89 @@
+# bosun-sram build, benches and design targets
+
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDLIB   := $(KIT)/libs.ref/sg13g2_stdcell
+PYTHON   ?= python3
+CONFIG   := signoff/bosun_sram.toml
+
+MODE   ?= fast
+CORNER ?= tt
+VDD    ?= 1.2
+TEMP   ?= 27
+margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE must be fast or margin, not '$(1)')))
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all xschem sequencer stimulus sim snm offset sweep-snm layout model test signoff check clean
+
+all: xschem sequencer stimulus
+
+# leaf schematics
+xschem: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1 || true
+	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; exit 1; }
+	@! grep -n "IS MISSING" $@ || { echo "$*: a symbol is missing"; rm -f $@; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { echo "$*: no .subckt $* in the netlist"; rm -f $@; exit 1; }
+
+# sequencer logic
+sequencer: build/sequencer/bosun_sequencer.spice
+
+build/sequencer/bosun_sequencer.spice: rtl/bosun_sequencer.sv synth/synth.tcl synth/write_spice.py
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp STDLIB=$(STDLIB) OUT=build/sequencer yosys -q -l build/sequencer/yosys.log -c synth/synth.tcl
+	$(PYTHON) synth/write_spice.py build/sequencer/bosun_sequencer.json $(STDLIB)/spice/sg13g2_stdcell.spice $@
+
+# the same netlist for Icarus (cell functions from the typical Liberty) and its d_cosim top
+sequencer: build/sequencer/bosun_sequencer_cosim.vvp
+
+build/sequencer/bosun_sequencer_cosim.vvp: build/sequencer/bosun_sequencer.spice sim/bosun_sequencer_cosim.sv sim/sg13g2_lgcp_1.v
+	TMPDIR=/tmp yosys -q -l build/sequencer/yosys_sim.log -p "read_liberty -ignore_miss_func $(STDLIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog build/sequencer/bosun_sequencer.v; hierarchy -top bosun_sequencer; flatten; opt_clean; write_verilog -noattr build/sequencer/bosun_sequencer_sim.v"
+	iverilog -g2012 -o $@ sim/bosun_sequencer_cosim.sv build/sequencer/bosun_sequencer_sim.v sim/sg13g2_lgcp_1.v
+
+# generated sources, committed and rebuilt here for comparison
+stimulus:
+	$(PYTHON) tools/write_stimulus.py --out build/stimulus
+	$(PYTHON) sim/write_cosim.py --out build/cosim
+
+# design targets
+# signoff keeps what a post script prints in post.log, so the targets show it after the run.
+sim: all
+	signoff sim $(CONFIG) march --out build/sim --corner $(CORNER) -j 1 \
+	  --at margin=$(call margin_of,$(MODE)) --at vdd=$(VDD) --at temp=$(TEMP)
+	@cat build/sim/spec/march/*/post.log
+
+snm: all
+	signoff sim $(CONFIG) snm --out build/snm --corner $(CORNER) --samples 0 --at margin=$(call margin_of,$(MODE))
+	@cat build/snm/spec/snm/*/post.log
+
+offset: all
+	signoff sim $(CONFIG) offset --out build/offset --corner $(CORNER) --samples 30
+
+sweep-snm: all
+	$(PYTHON) tools/sweep_snm.py --out results
+
+layout:
+	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2
+
+model:
+	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

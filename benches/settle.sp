@@ -1,0 +1,214 @@
+* settle: 8 back-to-back all-zeros reads at 100 MHz, precharge from the generator
+
+.param margin=0
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/bosun_column.spice
+.include spice/bosun_pregen.spice
+
+* phase placement per mode, cycles open every 10 ns from 5 ns
+.param first=5n
+.param pre_fall={first + (margin > 0.5 ? 5n : 3.75n)}
+.param pre_width={margin > 0.5 ? 3.75n : 5n}
+.param sae_rise={first + (margin > 0.5 ? 2.5n : 1.25n)}
+
+* supplies
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+
+* control edges, 50 ps into sg13g2 buffers
+* Precharge is on until 1.25 ns before the first cycle, as after an idle period.
+vmode_in mode_in 0 {margin*vdd}
+vpre_in pre_in 0 pwl(0 0 {first-1.3n} 0 {first-1.25n} {vdd})
+vpre_cycle pre_cycle 0 pulse({vdd} 0 {pre_fall} 50p 50p {pre_width-50p} 10n)
+vrwl_in rwl_in 0 pulse(0 {vdd} {first+0.5n} 50p 50p {1.95n} 10n)
+vsae_in sae_in 0 pulse(0 {vdd} {sae_rise} 50p 50p {1.2n} 10n)
+vlow low_in 0 0
+xbuf_mode MODE mode_in VDD VSS sg13g2_buf_1
+xand_pre pre_gate pre_in pre_cycle VDD VSS sg13g2_and2_1
+xbuf_pre PRE_N pre_gate VDD VSS sg13g2_buf_8
+xbuf_rwl RWL0 rwl_in VDD VSS sg13g2_buf_4
+xbuf_sae SAE sae_in VDD VSS sg13g2_buf_8
+xbuf_off wl_off low_in VDD VSS sg13g2_buf_4
+
+* estimated wire load: each control line crosses the 16 columns (about 45 um)
+cwire_pre PRE_N VSS 10f
+cwire_rwl RWL0 VSS 10f
+cwire_sae SAE VSS 10f
+
+xpregen MODE VPC VREF VDD VSS bosun_pregen
+
+* 16 columns, each with its sense amplifier and a 10 fF DOUT load
+xcol0 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL0 VDD VSS bosun_column
+xsense0 BL0 VREF PRE_N SAE DOUT0 VDD VSS bosun_sense_amp
+cdout0 DOUT0 VSS 10f
+xcol1 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL1 VDD VSS bosun_column
+xsense1 BL1 VREF PRE_N SAE DOUT1 VDD VSS bosun_sense_amp
+cdout1 DOUT1 VSS 10f
+xcol2 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL2 VDD VSS bosun_column
+xsense2 BL2 VREF PRE_N SAE DOUT2 VDD VSS bosun_sense_amp
+cdout2 DOUT2 VSS 10f
+xcol3 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL3 VDD VSS bosun_column
+xsense3 BL3 VREF PRE_N SAE DOUT3 VDD VSS bosun_sense_amp
+cdout3 DOUT3 VSS 10f
+xcol4 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL4 VDD VSS bosun_column
+xsense4 BL4 VREF PRE_N SAE DOUT4 VDD VSS bosun_sense_amp
+cdout4 DOUT4 VSS 10f
+xcol5 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL5 VDD VSS bosun_column
+xsense5 BL5 VREF PRE_N SAE DOUT5 VDD VSS bosun_sense_amp
+cdout5 DOUT5 VSS 10f
+xcol6 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL6 VDD VSS bosun_column
+xsense6 BL6 VREF PRE_N SAE DOUT6 VDD VSS bosun_sense_amp
+cdout6 DOUT6 VSS 10f
+xcol7 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL7 VDD VSS bosun_column
+xsense7 BL7 VREF PRE_N SAE DOUT7 VDD VSS bosun_sense_amp
+cdout7 DOUT7 VSS 10f
+xcol8 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL8 VDD VSS bosun_column
+xsense8 BL8 VREF PRE_N SAE DOUT8 VDD VSS bosun_sense_amp
+cdout8 DOUT8 VSS 10f
+xcol9 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL9 VDD VSS bosun_column
+xsense9 BL9 VREF PRE_N SAE DOUT9 VDD VSS bosun_sense_amp
+cdout9 DOUT9 VSS 10f
+xcol10 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL10 VDD VSS bosun_column
+xsense10 BL10 VREF PRE_N SAE DOUT10 VDD VSS bosun_sense_amp
+cdout10 DOUT10 VSS 10f
+xcol11 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL11 VDD VSS bosun_column
+xsense11 BL11 VREF PRE_N SAE DOUT11 VDD VSS bosun_sense_amp
+cdout11 DOUT11 VSS 10f
+xcol12 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL12 VDD VSS bosun_column
+xsense12 BL12 VREF PRE_N SAE DOUT12 VDD VSS bosun_sense_amp
+cdout12 DOUT12 VSS 10f
+xcol13 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL13 VDD VSS bosun_column
+xsense13 BL13 VREF PRE_N SAE DOUT13 VDD VSS bosun_sense_amp
+cdout13 DOUT13 VSS 10f
+xcol14 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL14 VDD VSS bosun_column
+xsense14 BL14 VREF PRE_N SAE DOUT14 VDD VSS bosun_sense_amp
+cdout14 DOUT14 VSS 10f
+xcol15 RWL0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ PRE_N wl_off wl_off VPC BL15 VDD VSS bosun_column
+xsense15 BL15 VREF PRE_N SAE DOUT15 VDD VSS bosun_sense_amp
+cdout15 DOUT15 VSS 10f
+
+* every cell holds 0, so each read discharges its bit line
+.ic v(xcol0.blb)={vdd}
++ v(xcol0.xcell0.q)=0 v(xcol0.xcell0.qb)={vdd} v(xcol0.xcell1.q)=0 v(xcol0.xcell1.qb)={vdd} v(xcol0.xcell2.q)=0 v(xcol0.xcell2.qb)={vdd} v(xcol0.xcell3.q)=0 v(xcol0.xcell3.qb)={vdd}
++ v(xcol0.xcell4.q)=0 v(xcol0.xcell4.qb)={vdd} v(xcol0.xcell5.q)=0 v(xcol0.xcell5.qb)={vdd} v(xcol0.xcell6.q)=0 v(xcol0.xcell6.qb)={vdd} v(xcol0.xcell7.q)=0 v(xcol0.xcell7.qb)={vdd}
++ v(xcol0.xcell8.q)=0 v(xcol0.xcell8.qb)={vdd} v(xcol0.xcell9.q)=0 v(xcol0.xcell9.qb)={vdd} v(xcol0.xcell10.q)=0 v(xcol0.xcell10.qb)={vdd} v(xcol0.xcell11.q)=0 v(xcol0.xcell11.qb)={vdd}
++ v(xcol0.xcell12.q)=0 v(xcol0.xcell12.qb)={vdd} v(xcol0.xcell13.q)=0 v(xcol0.xcell13.qb)={vdd} v(xcol0.xcell14.q)=0 v(xcol0.xcell14.qb)={vdd} v(xcol0.xcell15.q)=0 v(xcol0.xcell15.qb)={vdd}
+.ic v(xcol1.blb)={vdd}
++ v(xcol1.xcell0.q)=0 v(xcol1.xcell0.qb)={vdd} v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd} v(xcol1.xcell2.q)=0 v(xcol1.xcell2.qb)={vdd} v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd}
++ v(xcol1.xcell4.q)=0 v(xcol1.xcell4.qb)={vdd} v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd} v(xcol1.xcell6.q)=0 v(xcol1.xcell6.qb)={vdd} v(xcol1.xcell7.q)=0 v(xcol1.xcell7.qb)={vdd}
++ v(xcol1.xcell8.q)=0 v(xcol1.xcell8.qb)={vdd} v(xcol1.xcell9.q)=0 v(xcol1.xcell9.qb)={vdd} v(xcol1.xcell10.q)=0 v(xcol1.xcell10.qb)={vdd} v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd}
++ v(xcol1.xcell12.q)=0 v(xcol1.xcell12.qb)={vdd} v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd} v(xcol1.xcell14.q)=0 v(xcol1.xcell14.qb)={vdd} v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd}
+.ic v(xcol2.blb)={vdd}
++ v(xcol2.xcell0.q)=0 v(xcol2.xcell0.qb)={vdd} v(xcol2.xcell1.q)=0 v(xcol2.xcell1.qb)={vdd} v(xcol2.xcell2.q)=0 v(xcol2.xcell2.qb)={vdd} v(xcol2.xcell3.q)=0 v(xcol2.xcell3.qb)={vdd}
++ v(xcol2.xcell4.q)=0 v(xcol2.xcell4.qb)={vdd} v(xcol2.xcell5.q)=0 v(xcol2.xcell5.qb)={vdd} v(xcol2.xcell6.q)=0 v(xcol2.xcell6.qb)={vdd} v(xcol2.xcell7.q)=0 v(xcol2.xcell7.qb)={vdd}
++ v(xcol2.xcell8.q)=0 v(xcol2.xcell8.qb)={vdd} v(xcol2.xcell9.q)=0 v(xcol2.xcell9.qb)={vdd} v(xcol2.xcell10.q)=0 v(xcol2.xcell10.qb)={vdd} v(xcol2.xcell11.q)=0 v(xcol2.xcell11.qb)={vdd}
++ v(xcol2.xcell12.q)=0 v(xcol2.xcell12.qb)={vdd} v(xcol2.xcell13.q)=0 v(xcol2.xcell13.qb)={vdd} v(xcol2.xcell14.q)=0 v(xcol2.xcell14.qb)={vdd} v(xcol2.xcell15.q)=0 v(xcol2.xcell15.qb)={vdd}
+.ic v(xcol3.blb)={vdd}
++ v(xcol3.xcell0.q)=0 v(xcol3.xcell0.qb)={vdd} v(xcol3.xcell1.q)=0 v(xcol3.xcell1.qb)={vdd} v(xcol3.xcell2.q)=0 v(xcol3.xcell2.qb)={vdd} v(xcol3.xcell3.q)=0 v(xcol3.xcell3.qb)={vdd}
++ v(xcol3.xcell4.q)=0 v(xcol3.xcell4.qb)={vdd} v(xcol3.xcell5.q)=0 v(xcol3.xcell5.qb)={vdd} v(xcol3.xcell6.q)=0 v(xcol3.xcell6.qb)={vdd} v(xcol3.xcell7.q)=0 v(xcol3.xcell7.qb)={vdd}
++ v(xcol3.xcell8.q)=0 v(xcol3.xcell8.qb)={vdd} v(xcol3.xcell9.q)=0 v(xcol3.xcell9.qb)={vdd} v(xcol3.xcell10.q)=0 v(xcol3.xcell10.qb)={vdd} v(xcol3.xcell11.q)=0 v(xcol3.xcell11.qb)={vdd}
++ v(xcol3.xcell12.q)=0 v(xcol3.xcell12.qb)={vdd} v(xcol3.xcell13.q)=0 v(xcol3.xcell13.qb)={vdd} v(xcol3.xcell14.q)=0 v(xcol3.xcell14.qb)={vdd} v(xcol3.xcell15.q)=0 v(xcol3.xcell15.qb)={vdd}
+.ic v(xcol4.blb)={vdd}
++ v(xcol4.xcell0.q)=0 v(xcol4.xcell0.qb)={vdd} v(xcol4.xcell1.q)=0 v(xcol4.xcell1.qb)={vdd} v(xcol4.xcell2.q)=0 v(xcol4.xcell2.qb)={vdd} v(xcol4.xcell3.q)=0 v(xcol4.xcell3.qb)={vdd}
++ v(xcol4.xcell4.q)=0 v(xcol4.xcell4.qb)={vdd} v(xcol4.xcell5.q)=0 v(xcol4.xcell5.qb)={vdd} v(xcol4.xcell6.q)=0 v(xcol4.xcell6.qb)={vdd} v(xcol4.xcell7.q)=0 v(xcol4.xcell7.qb)={vdd}
++ v(xcol4.xcell8.q)=0 v(xcol4.xcell8.qb)={vdd} v(xcol4.xcell9.q)=0 v(xcol4.xcell9.qb)={vdd} v(xcol4.xcell10.q)=0 v(xcol4.xcell10.qb)={vdd} v(xcol4.xcell11.q)=0 v(xcol4.xcell11.qb)={vdd}
++ v(xcol4.xcell12.q)=0 v(xcol4.xcell12.qb)={vdd} v(xcol4.xcell13.q)=0 v(xcol4.xcell13.qb)={vdd} v(xcol4.xcell14.q)=0 v(xcol4.xcell14.qb)={vdd} v(xcol4.xcell15.q)=0 v(xcol4.xcell15.qb)={vdd}
+.ic v(xcol5.blb)={vdd}
++ v(xcol5.xcell0.q)=0 v(xcol5.xcell0.qb)={vdd} v(xcol5.xcell1.q)=0 v(xcol5.xcell1.qb)={vdd} v(xcol5.xcell2.q)=0 v(xcol5.xcell2.qb)={vdd} v(xcol5.xcell3.q)=0 v(xcol5.xcell3.qb)={vdd}
++ v(xcol5.xcell4.q)=0 v(xcol5.xcell4.qb)={vdd} v(xcol5.xcell5.q)=0 v(xcol5.xcell5.qb)={vdd} v(xcol5.xcell6.q)=0 v(xcol5.xcell6.qb)={vdd} v(xcol5.xcell7.q)=0 v(xcol5.xcell7.qb)={vdd}
++ v(xcol5.xcell8.q)=0 v(xcol5.xcell8.qb)={vdd} v(xcol5.xcell9.q)=0 v(xcol5.xcell9.qb)={vdd} v(xcol5.xcell10.q)=0 v(xcol5.xcell10.qb)={vdd} v(xcol5.xcell11.q)=0 v(xcol5.xcell11.qb)={vdd}
++ v(xcol5.xcell12.q)=0 v(xcol5.xcell12.qb)={vdd} v(xcol5.xcell13.q)=0 v(xcol5.xcell13.qb)={vdd} v(xcol5.xcell14.q)=0 v(xcol5.xcell14.qb)={vdd} v(xcol5.xcell15.q)=0 v(xcol5.xcell15.qb)={vdd}
+.ic v(xcol6.blb)={vdd}
++ v(xcol6.xcell0.q)=0 v(xcol6.xcell0.qb)={vdd} v(xcol6.xcell1.q)=0 v(xcol6.xcell1.qb)={vdd} v(xcol6.xcell2.q)=0 v(xcol6.xcell2.qb)={vdd} v(xcol6.xcell3.q)=0 v(xcol6.xcell3.qb)={vdd}
++ v(xcol6.xcell4.q)=0 v(xcol6.xcell4.qb)={vdd} v(xcol6.xcell5.q)=0 v(xcol6.xcell5.qb)={vdd} v(xcol6.xcell6.q)=0 v(xcol6.xcell6.qb)={vdd} v(xcol6.xcell7.q)=0 v(xcol6.xcell7.qb)={vdd}
++ v(xcol6.xcell8.q)=0 v(xcol6.xcell8.qb)={vdd} v(xcol6.xcell9.q)=0 v(xcol6.xcell9.qb)={vdd} v(xcol6.xcell10.q)=0 v(xcol6.xcell10.qb)={vdd} v(xcol6.xcell11.q)=0 v(xcol6.xcell11.qb)={vdd}
++ v(xcol6.xcell12.q)=0 v(xcol6.xcell12.qb)={vdd} v(xcol6.xcell13.q)=0 v(xcol6.xcell13.qb)={vdd} v(xcol6.xcell14.q)=0 v(xcol6.xcell14.qb)={vdd} v(xcol6.xcell15.q)=0 v(xcol6.xcell15.qb)={vdd}
+.ic v(xcol7.blb)={vdd}
++ v(xcol7.xcell0.q)=0 v(xcol7.xcell0.qb)={vdd} v(xcol7.xcell1.q)=0 v(xcol7.xcell1.qb)={vdd} v(xcol7.xcell2.q)=0 v(xcol7.xcell2.qb)={vdd} v(xcol7.xcell3.q)=0 v(xcol7.xcell3.qb)={vdd}
++ v(xcol7.xcell4.q)=0 v(xcol7.xcell4.qb)={vdd} v(xcol7.xcell5.q)=0 v(xcol7.xcell5.qb)={vdd} v(xcol7.xcell6.q)=0 v(xcol7.xcell6.qb)={vdd} v(xcol7.xcell7.q)=0 v(xcol7.xcell7.qb)={vdd}
++ v(xcol7.xcell8.q)=0 v(xcol7.xcell8.qb)={vdd} v(xcol7.xcell9.q)=0 v(xcol7.xcell9.qb)={vdd} v(xcol7.xcell10.q)=0 v(xcol7.xcell10.qb)={vdd} v(xcol7.xcell11.q)=0 v(xcol7.xcell11.qb)={vdd}
++ v(xcol7.xcell12.q)=0 v(xcol7.xcell12.qb)={vdd} v(xcol7.xcell13.q)=0 v(xcol7.xcell13.qb)={vdd} v(xcol7.xcell14.q)=0 v(xcol7.xcell14.qb)={vdd} v(xcol7.xcell15.q)=0 v(xcol7.xcell15.qb)={vdd}
+.ic v(xcol8.blb)={vdd}
++ v(xcol8.xcell0.q)=0 v(xcol8.xcell0.qb)={vdd} v(xcol8.xcell1.q)=0 v(xcol8.xcell1.qb)={vdd} v(xcol8.xcell2.q)=0 v(xcol8.xcell2.qb)={vdd} v(xcol8.xcell3.q)=0 v(xcol8.xcell3.qb)={vdd}
++ v(xcol8.xcell4.q)=0 v(xcol8.xcell4.qb)={vdd} v(xcol8.xcell5.q)=0 v(xcol8.xcell5.qb)={vdd} v(xcol8.xcell6.q)=0 v(xcol8.xcell6.qb)={vdd} v(xcol8.xcell7.q)=0 v(xcol8.xcell7.qb)={vdd}
++ v(xcol8.xcell8.q)=0 v(xcol8.xcell8.qb)={vdd} v(xcol8.xcell9.q)=0 v(xcol8.xcell9.qb)={vdd} v(xcol8.xcell10.q)=0 v(xcol8.xcell10.qb)={vdd} v(xcol8.xcell11.q)=0 v(xcol8.xcell11.qb)={vdd}
++ v(xcol8.xcell12.q)=0 v(xcol8.xcell12.qb)={vdd} v(xcol8.xcell13.q)=0 v(xcol8.xcell13.qb)={vdd} v(xcol8.xcell14.q)=0 v(xcol8.xcell14.qb)={vdd} v(xcol8.xcell15.q)=0 v(xcol8.xcell15.qb)={vdd}
+.ic v(xcol9.blb)={vdd}
++ v(xcol9.xcell0.q)=0 v(xcol9.xcell0.qb)={vdd} v(xcol9.xcell1.q)=0 v(xcol9.xcell1.qb)={vdd} v(xcol9.xcell2.q)=0 v(xcol9.xcell2.qb)={vdd} v(xcol9.xcell3.q)=0 v(xcol9.xcell3.qb)={vdd}
++ v(xcol9.xcell4.q)=0 v(xcol9.xcell4.qb)={vdd} v(xcol9.xcell5.q)=0 v(xcol9.xcell5.qb)={vdd} v(xcol9.xcell6.q)=0 v(xcol9.xcell6.qb)={vdd} v(xcol9.xcell7.q)=0 v(xcol9.xcell7.qb)={vdd}
++ v(xcol9.xcell8.q)=0 v(xcol9.xcell8.qb)={vdd} v(xcol9.xcell9.q)=0 v(xcol9.xcell9.qb)={vdd} v(xcol9.xcell10.q)=0 v(xcol9.xcell10.qb)={vdd} v(xcol9.xcell11.q)=0 v(xcol9.xcell11.qb)={vdd}
++ v(xcol9.xcell12.q)=0 v(xcol9.xcell12.qb)={vdd} v(xcol9.xcell13.q)=0 v(xcol9.xcell13.qb)={vdd} v(xcol9.xcell14.q)=0 v(xcol9.xcell14.qb)={vdd} v(xcol9.xcell15.q)=0 v(xcol9.xcell15.qb)={vdd}
+.ic v(xcol10.blb)={vdd}
++ v(xcol10.xcell0.q)=0 v(xcol10.xcell0.qb)={vdd} v(xcol10.xcell1.q)=0 v(xcol10.xcell1.qb)={vdd} v(xcol10.xcell2.q)=0 v(xcol10.xcell2.qb)={vdd} v(xcol10.xcell3.q)=0 v(xcol10.xcell3.qb)={vdd}
++ v(xcol10.xcell4.q)=0 v(xcol10.xcell4.qb)={vdd} v(xcol10.xcell5.q)=0 v(xcol10.xcell5.qb)={vdd} v(xcol10.xcell6.q)=0 v(xcol10.xcell6.qb)={vdd} v(xcol10.xcell7.q)=0 v(xcol10.xcell7.qb)={vdd}
++ v(xcol10.xcell8.q)=0 v(xcol10.xcell8.qb)={vdd} v(xcol10.xcell9.q)=0 v(xcol10.xcell9.qb)={vdd} v(xcol10.xcell10.q)=0 v(xcol10.xcell10.qb)={vdd} v(xcol10.xcell11.q)=0 v(xcol10.xcell11.qb)={vdd}
++ v(xcol10.xcell12.q)=0 v(xcol10.xcell12.qb)={vdd} v(xcol10.xcell13.q)=0 v(xcol10.xcell13.qb)={vdd} v(xcol10.xcell14.q)=0 v(xcol10.xcell14.qb)={vdd} v(xcol10.xcell15.q)=0 v(xcol10.xcell15.qb)={vdd}
+.ic v(xcol11.blb)={vdd}
++ v(xcol11.xcell0.q)=0 v(xcol11.xcell0.qb)={vdd} v(xcol11.xcell1.q)=0 v(xcol11.xcell1.qb)={vdd} v(xcol11.xcell2.q)=0 v(xcol11.xcell2.qb)={vdd} v(xcol11.xcell3.q)=0 v(xcol11.xcell3.qb)={vdd}
++ v(xcol11.xcell4.q)=0 v(xcol11.xcell4.qb)={vdd} v(xcol11.xcell5.q)=0 v(xcol11.xcell5.qb)={vdd} v(xcol11.xcell6.q)=0 v(xcol11.xcell6.qb)={vdd} v(xcol11.xcell7.q)=0 v(xcol11.xcell7.qb)={vdd}
++ v(xcol11.xcell8.q)=0 v(xcol11.xcell8.qb)={vdd} v(xcol11.xcell9.q)=0 v(xcol11.xcell9.qb)={vdd} v(xcol11.xcell10.q)=0 v(xcol11.xcell10.qb)={vdd} v(xcol11.xcell11.q)=0 v(xcol11.xcell11.qb)={vdd}
++ v(xcol11.xcell12.q)=0 v(xcol11.xcell12.qb)={vdd} v(xcol11.xcell13.q)=0 v(xcol11.xcell13.qb)={vdd} v(xcol11.xcell14.q)=0 v(xcol11.xcell14.qb)={vdd} v(xcol11.xcell15.q)=0 v(xcol11.xcell15.qb)={vdd}
+.ic v(xcol12.blb)={vdd}
++ v(xcol12.xcell0.q)=0 v(xcol12.xcell0.qb)={vdd} v(xcol12.xcell1.q)=0 v(xcol12.xcell1.qb)={vdd} v(xcol12.xcell2.q)=0 v(xcol12.xcell2.qb)={vdd} v(xcol12.xcell3.q)=0 v(xcol12.xcell3.qb)={vdd}
++ v(xcol12.xcell4.q)=0 v(xcol12.xcell4.qb)={vdd} v(xcol12.xcell5.q)=0 v(xcol12.xcell5.qb)={vdd} v(xcol12.xcell6.q)=0 v(xcol12.xcell6.qb)={vdd} v(xcol12.xcell7.q)=0 v(xcol12.xcell7.qb)={vdd}
++ v(xcol12.xcell8.q)=0 v(xcol12.xcell8.qb)={vdd} v(xcol12.xcell9.q)=0 v(xcol12.xcell9.qb)={vdd} v(xcol12.xcell10.q)=0 v(xcol12.xcell10.qb)={vdd} v(xcol12.xcell11.q)=0 v(xcol12.xcell11.qb)={vdd}
++ v(xcol12.xcell12.q)=0 v(xcol12.xcell12.qb)={vdd} v(xcol12.xcell13.q)=0 v(xcol12.xcell13.qb)={vdd} v(xcol12.xcell14.q)=0 v(xcol12.xcell14.qb)={vdd} v(xcol12.xcell15.q)=0 v(xcol12.xcell15.qb)={vdd}
+.ic v(xcol13.blb)={vdd}
++ v(xcol13.xcell0.q)=0 v(xcol13.xcell0.qb)={vdd} v(xcol13.xcell1.q)=0 v(xcol13.xcell1.qb)={vdd} v(xcol13.xcell2.q)=0 v(xcol13.xcell2.qb)={vdd} v(xcol13.xcell3.q)=0 v(xcol13.xcell3.qb)={vdd}
++ v(xcol13.xcell4.q)=0 v(xcol13.xcell4.qb)={vdd} v(xcol13.xcell5.q)=0 v(xcol13.xcell5.qb)={vdd} v(xcol13.xcell6.q)=0 v(xcol13.xcell6.qb)={vdd} v(xcol13.xcell7.q)=0 v(xcol13.xcell7.qb)={vdd}
++ v(xcol13.xcell8.q)=0 v(xcol13.xcell8.qb)={vdd} v(xcol13.xcell9.q)=0 v(xcol13.xcell9.qb)={vdd} v(xcol13.xcell10.q)=0 v(xcol13.xcell10.qb)={vdd} v(xcol13.xcell11.q)=0 v(xcol13.xcell11.qb)={vdd}
++ v(xcol13.xcell12.q)=0 v(xcol13.xcell12.qb)={vdd} v(xcol13.xcell13.q)=0 v(xcol13.xcell13.qb)={vdd} v(xcol13.xcell14.q)=0 v(xcol13.xcell14.qb)={vdd} v(xcol13.xcell15.q)=0 v(xcol13.xcell15.qb)={vdd}
+.ic v(xcol14.blb)={vdd}
++ v(xcol14.xcell0.q)=0 v(xcol14.xcell0.qb)={vdd} v(xcol14.xcell1.q)=0 v(xcol14.xcell1.qb)={vdd} v(xcol14.xcell2.q)=0 v(xcol14.xcell2.qb)={vdd} v(xcol14.xcell3.q)=0 v(xcol14.xcell3.qb)={vdd}
++ v(xcol14.xcell4.q)=0 v(xcol14.xcell4.qb)={vdd} v(xcol14.xcell5.q)=0 v(xcol14.xcell5.qb)={vdd} v(xcol14.xcell6.q)=0 v(xcol14.xcell6.qb)={vdd} v(xcol14.xcell7.q)=0 v(xcol14.xcell7.qb)={vdd}
++ v(xcol14.xcell8.q)=0 v(xcol14.xcell8.qb)={vdd} v(xcol14.xcell9.q)=0 v(xcol14.xcell9.qb)={vdd} v(xcol14.xcell10.q)=0 v(xcol14.xcell10.qb)={vdd} v(xcol14.xcell11.q)=0 v(xcol14.xcell11.qb)={vdd}
++ v(xcol14.xcell12.q)=0 v(xcol14.xcell12.qb)={vdd} v(xcol14.xcell13.q)=0 v(xcol14.xcell13.qb)={vdd} v(xcol14.xcell14.q)=0 v(xcol14.xcell14.qb)={vdd} v(xcol14.xcell15.q)=0 v(xcol14.xcell15.qb)={vdd}
+.ic v(xcol15.blb)={vdd}
++ v(xcol15.xcell0.q)=0 v(xcol15.xcell0.qb)={vdd} v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd} v(xcol15.xcell2.q)=0 v(xcol15.xcell2.qb)={vdd} v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd}
++ v(xcol15.xcell4.q)=0 v(xcol15.xcell4.qb)={vdd} v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd} v(xcol15.xcell6.q)=0 v(xcol15.xcell6.qb)={vdd} v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd}
++ v(xcol15.xcell8.q)=0 v(xcol15.xcell8.qb)={vdd} v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd} v(xcol15.xcell10.q)=0 v(xcol15.xcell10.qb)={vdd} v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd}
++ v(xcol15.xcell12.q)=0 v(xcol15.xcell12.qb)={vdd} v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd} v(xcol15.xcell14.q)=0 v(xcol15.xcell14.qb)={vdd} v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
+
+.save v(PRE_N) v(BL0) v(BL8) v(BL15) v(VPC) v(xpregen.xloop.vtap)
+.tran 50p 86n
+
+.control
+run
+let vtap = v(xpregen.xloop.vtap)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(PRE_N) v(BL0) v(BL8) v(BL15) v(VPC) vtap
+.endc
+.end

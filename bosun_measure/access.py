@@ -1,0 +1,169 @@
+"""Read access time, CLK edge opening a read's cycle to DOUT at VDD/2."""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+BITS = 16
+WINDOW_S = 10e-9
+FINAL_SAMPLE_S = 9.5e-9
+
+
+class AccessError(Exception):
+    pass
+
+
+def _column_name(token):
+    name = token.strip().lower()
+    match = re.fullmatch(r"v\((.+)\)", name)
+    return match.group(1) if match else name
+
+
+def read_waveforms(path):
+    """Time and the 16 DOUT columns from a wrdata file with a header of vector names."""
+    if not os.path.isfile(path):
+        raise AccessError(f"no waveform file at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise AccessError(f"{path}: empty, or no header line of vector names")
+        names = [_column_name(token) for token in header]
+        rows = []
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise AccessError(f"{path}:{number}: {len(fields)} columns, the header has {len(names)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise AccessError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise AccessError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise AccessError(f"{path}: non-finite samples")
+
+    if names[0] != "time":
+        raise AccessError(f"{path}: the first column is {header[0]!r}, not time")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise AccessError(f"{path}: time does not increase")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [f"dout{bit}" for bit in range(BITS) if f"dout{bit}" not in columns]
+    if missing:
+        raise AccessError(f"{path}: missing columns {', '.join(missing)}")
+    return time, [columns[f"dout{bit}"] for bit in range(BITS)]
+
+
+def read_reads(path):
+    """(t_edge in seconds, expected word) for each read, in order."""
+    if not os.path.isfile(path):
+        raise AccessError(f"no read list at {path}")
+    reads = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != 2 or not re.fullmatch(r"[0-9a-fA-F]{1,4}", fields[1]):
+                raise AccessError(f"{path}:{number}: expected 't_edge_s word_hex', got {line.strip()!r}")
+            try:
+                edge = float(fields[0])
+            except ValueError:
+                raise AccessError(f"{path}:{number}: bad time {fields[0]!r}") from None
+            reads.append((edge, int(fields[1], 16)))
+    if len(reads) < 2:
+        raise AccessError(f"{path}: fewer than two reads, so no bit changes")
+    edges = [edge for edge, _ in reads]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise AccessError(f"{path}: read edges are not in time order")
+    return reads
+
+
+def crossings(time, signal, level, start, stop):
+    """Times and directions (+1 rising, -1 falling) where signal crosses level in [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    index = np.nonzero(inside)[0]
+    if index.size == 0:
+        return []
+    first = max(index[0] - 1, 0)
+    t = time[first:index[-1] + 1]
+    v = signal[first:index[-1] + 1] - level
+    found = []
+    for k in range(len(v) - 1):
+        if (v[k] < 0) != (v[k + 1] < 0):
+            at = t[k] + (t[k + 1] - t[k]) * v[k] / (v[k] - v[k + 1])
+            if start <= at <= stop:
+                found.append((at, 1 if v[k + 1] > v[k] else -1))
+    return found
+
+
+def measure(time, douts, reads, vdd):
+    if vdd <= 0:
+        raise AccessError(f"supply {vdd} V")
+    level = vdd / 2
+    rise, fall = [], []
+    for number, (edge, word) in enumerate(reads):
+        if edge + FINAL_SAMPLE_S > time[-1] or edge + WINDOW_S > time[-1]:
+            raise AccessError(f"read {number} at {edge:.4e} s: the waveform ends at {time[-1]:.4e} s")
+        final = sum(1 << bit for bit in range(BITS)
+                    if np.interp(edge + FINAL_SAMPLE_S, time, douts[bit]) > level)
+        if final != word:
+            raise AccessError(f"read {number} at {edge:.4e} s: DOUT is {final:04x}, expected {word:04x}")
+        if number == 0:
+            continue
+
+        previous = reads[number - 1][1]
+        for bit in range(BITS):
+            expected = (word >> bit) & 1
+            events = crossings(time, douts[bit], level, edge, edge + WINDOW_S)
+            if expected == (previous >> bit) & 1:
+                if events:
+                    raise AccessError(f"read {number} at {edge:.4e} s: DOUT{bit} should hold "
+                                      f"{expected} but crosses VDD/2 at {events[0][0]:.4e} s")
+                continue
+            direction = 1 if expected else -1
+            if not events:
+                raise AccessError(f"read {number} at {edge:.4e} s: DOUT{bit} never crosses VDD/2")
+            at, sense = events[0]
+            if sense != direction:
+                raise AccessError(f"read {number} at {edge:.4e} s: DOUT{bit} first crosses the "
+                                  f"wrong way at {at:.4e} s")
+            (rise if direction == 1 else fall).append(at - edge)
+
+    if not rise or not fall:
+        raise AccessError("the reads do not change DOUT in both directions")
+    return {"access_ns": max(rise + fall) * 1e9,
+            "access_rise_ns": max(rise) * 1e9,
+            "access_fall_ns": max(fall) * 1e9}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reads", help="read list (default: access_reads.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd_text:
+        print("access: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(vdd_text)
+        time, douts = read_waveforms(os.path.join(folder, "access.dat"))
+        reads = read_reads(args.reads or os.path.join(folder, "access_reads.txt"))
+        figures = measure(time, douts, reads, vdd)
+    except (AccessError, ValueError) as error:
+        print(f"access: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

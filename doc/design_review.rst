@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of bosun-sram was reviewed before design work by reviewers who had no part in it
+and saw only the requirements and the plan. They worked concrete cases through it at the
+worst corner and reported the faults they could show. A second review of the revised plan
+added five cases. Each fault below has its fix, or the reason there is none yet, and names the
+test or run that covers it. Where that test or the part it needs is not built yet, the fault
+stays on the pending list (``signoff/pending``) and the table says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Read of 1 at ss, -40 C, 1.08 V, fast mode: the StrongARM input pair kicks the
+       floating 23 fF bit line about 150 mV down while the stiff reference barely moves,
+       and the latch decides 0.
+     - serious
+     - Each sense amplifier samples VREF onto its own capacitor matched to BL through a
+       transmission gate that opens with precharge, so the kick is common mode; the
+       residual is budgeted at 15 mV.
+     - ``offset`` bench (both inputs at their real capacitances, sigma over 30 samples),
+       ``kick`` bench (mean offset, project row ``offset_mean``), ``access`` (read of 1
+       under 15 zeros), ``march``.
+   * - 2
+     - CLK to SAE through a stdcell clock gate is 0.54 to 0.60 ns at the slow corner, so
+       the access reaches 3.59 ns.
+     - serious
+     - SAE is gated from CLK by its own sized transistor driver (``bosun_sae_driver``) and
+       fires on the falling edge in phase 0 in fast mode; CLK duty is specified at 45 to
+       55%; the cell read current floor is 10 uA.
+     - ``access`` at every corner and at -40 and 105 C, printing ``sae_delay_ns``.
+   * - 3
+     - Reading row 8 after row 7 at the fast corner, the old row's word line pulses for
+       0.1 to 0.15 ns because the row select falls after the new enable rises.
+     - serious
+     - Row selects are registered one-hot and cleared at the edge that opens phase 2;
+       the word-line enables come straight from flops.
+     - ``march`` (row 7 then row 8 in every read sweep), printing
+       ``unselected_wl_peak_mv``. The logic bench that asserts one-hot row selects is not
+       built yet (pending).
+   * - 4
+     - A 60 dB, 60 degree OTA with a 1.5 ns loop needs about 320 uA at 20 pF; at 150 uA
+       the phase margin is 43 degrees.
+     - serious
+     - 10 pF hold capacitor, 1.5 ns loop, 40 dB DC gain, 200 uA; precharge windows of
+       5 ns (fast) and 3.75 ns (margin).
+     - ``ota`` (phase margin with the precharge switches open and closed) and ``settle``
+       at every corner.
+   * - 5
+     - About 35 flops clocked at 400 MHz put the sequencer at about 455 uW and the macro
+       at about 1.0 mW.
+     - serious
+     - Only the phase counter and phase enables run at 400 MHz; row selects, write data,
+       mode and BUSY registers sit behind clock gates.
+     - ``power`` with the synthesised sequencer as transistors.
+   * - 6
+     - 24 pF of cap_cmim needs about 16,000 um2, four times the array and periphery.
+     - moderate
+     - 10 pF hold and 2 pF VREF decoupling, about 8,000 um2, over the array, periphery
+       and sequencer.
+     - Floorplan estimate in the datasheet, which is not written yet (pending).
+   * - 7
+     - The march alone costs about 40 CPU minutes per run, and CI more than 80 minutes
+       on 8 cores.
+     - serious
+     - Whole-circuit benches start from ``.ic`` with a three-cycle reset; per-run budgets
+       in the bench table; CI's wall time is recorded.
+     - CI's per-bench minutes and wall time in the README.
+   * - 8
+     - A 1 um selector at ss, -40 C is 153 kOhm, so VREF takes 3.4 us to settle after a
+       MODE change against 1.28 us of BUSY.
+     - moderate
+     - Selectors 5 um or wider, 2 pF VREF decoupling.
+     - Mode-change run at ss, -40 C, which is not built yet (pending).
+   * - 9
+     - At ff, 105 C the access devices of 128 cells holding 0 already leak 123 nA against
+       the 120 nA stretch row.
+     - moderate
+     - The plan allowed a longer access channel. In this kit the sg13_lv nMOS leaks more
+       at longer channels (1.1 nA at 0.13 um, 5.2 nA at 0.25 um, 0.15 um wide, ff, 105 C),
+       so the access devices stay at 0.2/0.13 um and only the pull-up pMOS is lengthened.
+       The stretch row is missed (909 nA) and recorded.
+     - ``leakage`` at ff, 105 C.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C, 1.08 V and 45% duty a routed clock tree of about 0.3 ns delays RWL
+       against SAE, which comes straight from CLK, leaving 130 mV on the bit line.
+     - Simulate the routed netlist with its clock tree at 45% duty; budget a minimum RWL
+       to SAE interval and constrain CLK to word-line enable in the flow.
+     - Not built yet: the flow and the routed netlist do not exist, so the case is on
+       the pending list.
+   * - R2
+     - A request sampled at the same edge as a MODE change could be dropped or run with
+       the new mode's timing on the old levels, with BUSY low when it was issued.
+     - MODE is sampled at the cycle edge; a request accepted with BUSY low runs with the
+       old mode's timing and levels, and the mode register follows one cycle later.
+       While RST_N is low the mode registers follow MODE, so the first cycle after reset
+       is never busy.
+     - Sequencer RTL. The logic bench that tests it, the first cycle after reset
+       included, is not built yet (pending).
+   * - R3
+     - In a checkerboard both bytes of a word are equal, so swapped or tied half-rows,
+       or swapped data bits, still give 0 errors in the march.
+     - A short transistor run writes distinct, asymmetric bytes into the two halves of a
+       row, rewrites one half alone and checks the whole word.
+     - ``access`` bench: row 2 gets 0x3C and 0xA5, then its high half alone 0x0F, and
+       every read word is compared.
+   * - R4
+     - No row bounds the mean offset; with BL at 17 fF against a 25 fF reference
+       capacitor the kick leaves 70 mV of residual and a read of 1 fails.
+     - A project row on the mean offset, 15 mV at most in both modes at every corner,
+       with the column's bit-line capacitance on the bench's BL input.
+     - Project row ``offset_mean`` on ``kick.offset_mean_mv``.
+   * - R5
+     - The OTA's random offset is not budgeted; a sigma of 3 mV gives 24 mV at 3 sigma,
+       past the 20 mV limit of ``bl_settle``.
+     - Random offset sigma of the precharge generator 1.6 mV or less, from a fixed-seed
+       mismatch run.
+     - Project row ``ota_offset_sigma`` on ``ota_offset.vpc_offset_mv`` (30 samples, five
+       corners, both modes).

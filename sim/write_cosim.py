@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Write the d_cosim wrapper of the sequencer: a scalar-port Verilog top and its SPICE subcircuit."""
+
+from pathlib import Path
+
+INPUTS = ["clk", "rst_n", "req", "we"] + [f"addr{i}" for i in range(4)] + ["half"] + \
+         [f"din{i}" for i in range(8)] + ["mode"]
+SCALARS = ["rwl_en", "wwl_en_l", "wwl_en_h", "pre_n", "sae_fast", "sae_margin", "mode_q", "busy", "cycle"]
+OUTPUTS = [f"row_sel{i}" for i in range(16)] + ["rwl_en", "wwl_en_l", "wwl_en_h"] + \
+          [f"wdata{i}" for i in range(8)] + ["pre_n", "sae_fast", "sae_margin", "mode_q", "busy", "cycle"]
+
+
+def verilog():
+    lines = [
+        "// Scalar-port top of the synthesised sequencer for ngspice's d_cosim,",
+        "// written by sim/write_cosim.py; do not edit.",
+        "// d_cosim maps its input and output lists onto the ports in order, one bit each.",
+        "`timescale 1ns / 1ps",
+        "",
+        "module bosun_sequencer_cosim (",
+        "    input  " + ", ".join(INPUTS) + ",",
+        "    output " + ", ".join(OUTPUTS),
+        ");",
+        "    // The gate-level view has no delays, so each output lags by a typical flop's",
+        "    // clock-to-output time to keep the word lines in place against SAE.",
+        "    localparam real CLOCK_TO_OUTPUT = 0.15;",
+        "",
+        "    wire [15:0] row_sel;",
+        "    wire [7:0] wdata;",
+        "    wire " + ", ".join(f"{name}_w" for name in SCALARS) + ";",
+        "",
+        "    bosun_sequencer sequencer (",
+        "        .clk(clk), .rst_n(rst_n), .req(req), .we(we),",
+        "        .addr({addr3, addr2, addr1, addr0}), .half(half),",
+        "        .din({din7, din6, din5, din4, din3, din2, din1, din0}), .mode(mode),",
+        "        .row_sel(row_sel), .wdata(wdata),",
+        "        " + ", ".join(f".{name}({name}_w)" for name in SCALARS),
+        "    );",
+        "",
+    ]
+    lines += [f"    assign #CLOCK_TO_OUTPUT row_sel{i} = row_sel[{i}];" for i in range(16)]
+    lines += [f"    assign #CLOCK_TO_OUTPUT wdata{i} = wdata[{i}];" for i in range(8)]
+    lines += [f"    assign #CLOCK_TO_OUTPUT {name} = {name}_w;" for name in SCALARS]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def spice():
+    lines = [
+        "* bosun_sequencer as its synthesised netlist in Icarus through d_cosim, behind sg13g2 buffers,",
+        "* written by sim/write_cosim.py; do not edit. Same pins as the transistor netlist.",
+        "",
+        f".subckt bosun_sequencer {' '.join(INPUTS)} {' '.join(OUTPUTS)} VDD VSS",
+        "* one threshold at mid-supply, so a slow edge never passes through an unknown state",
+        ".model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 1p fall_delay = 1p)",
+        ".model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)",
+        '.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]',
+        f"Ain [{' '.join(INPUTS)}] [{' '.join(n + '_d' for n in INPUTS)}] to_logic",
+        f"Asequencer [{' '.join(n + '_d' for n in INPUTS)}] [{' '.join(n + '_d' for n in OUTPUTS)}] sequencer",
+        f"Aout [{' '.join(n + '_d' for n in OUTPUTS)}] [{' '.join(n + '_a' for n in OUTPUTS)}] to_analog",
+    ]
+    lines += [f"Xout_{name} {name} {name}_a VDD VSS sg13g2_buf_1" for name in OUTPUTS]
+    lines.append(".ends bosun_sequencer")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(Path(__file__).parent))
+    folder = Path(parser.parse_args().out)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bosun_sequencer_cosim.sv").write_text(verilog())
+    (folder / "bosun_sequencer_cosim.spice").write_text(spice())

@@ -1,0 +1,147 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from bosun_measure import access
+
+VDD = 1.2
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORDS = [0x0000, 0xFFFF, 0x0000, 0xA5A5]
+EDGES = [5e-9, 15e-9, 25e-9, 35e-9]
+STEP = 5e-12
+RAMP = 100e-12
+
+
+def waveforms(rise_s, fall_s, slow_bit=None, slow_s=0.0):
+    """DOUT columns that follow WORDS, each edge crossing VDD/2 at its given delay after t_edge."""
+    time = np.arange(0, 46e-9, STEP)
+    douts = []
+    for bit in range(16):
+        level = np.full_like(time, VDD * (WORDS[0] >> bit & 1))
+        for number in range(1, len(WORDS)):
+            old, new = WORDS[number - 1] >> bit & 1, WORDS[number] >> bit & 1
+            if old == new:
+                continue
+            delay = (rise_s if new else fall_s) + (slow_s if bit == slow_bit else 0.0)
+            cross = EDGES[number] + delay
+            share = np.clip((time - cross) / RAMP + 0.5, 0, 1)
+            edge = share if new else 1 - share
+            start = EDGES[number]
+            level = np.where(time >= start, VDD * edge, level)
+        douts.append(level)
+    return time, douts
+
+
+def write_case(folder, time, douts, reads=None, drop=None, header=None):
+    names = ["time", "v(clk)"] + [f"v(dout{bit})" for bit in range(16)]
+    columns = [time, np.zeros_like(time)] + list(douts)
+    if drop is not None:
+        index = names.index(f"v(dout{drop})")
+        del names[index]
+        del columns[index]
+    with open(os.path.join(folder, "access.dat"), "w") as handle:
+        handle.write((header or " ".join(names)) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.6e")
+    with open(os.path.join(folder, "access_reads.txt"), "w") as handle:
+        handle.write(reads if reads is not None else
+                     "".join(f"{edge:.3e} {word:04x}\n" for edge, word in zip(EDGES, WORDS)))
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, "-m", "bosun_measure.access"],
+                            capture_output=True, text=True, cwd=ROOT, env=env)
+    figures = {}
+    if result.returncode == 0:
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in result.stdout.splitlines())}
+    return result, figures
+
+
+@pytest.mark.parametrize("rise_ns, fall_ns", [(2.1, 2.6), (2.6, 2.1)])
+def test_rise_and_fall_kept_apart(tmp_path, rise_ns, fall_ns):
+    write_case(tmp_path, *waveforms(rise_ns * 1e-9, fall_ns * 1e-9))
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["access_rise_ns"] == pytest.approx(rise_ns, abs=0.01)
+    assert figures["access_fall_ns"] == pytest.approx(fall_ns, abs=0.01)
+    assert figures["access_ns"] == pytest.approx(max(rise_ns, fall_ns), abs=0.01)
+
+
+@pytest.mark.parametrize("slow_bit", [0, 13])
+def test_worst_bit_is_taken(tmp_path, slow_bit):
+    write_case(tmp_path, *waveforms(2.0e-9, 2.2e-9, slow_bit=slow_bit, slow_s=0.7e-9))
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["access_rise_ns"] == pytest.approx(2.7, abs=0.01)
+    assert figures["access_fall_ns"] == pytest.approx(2.9, abs=0.01)
+    assert figures["access_ns"] == pytest.approx(2.9, abs=0.01)
+
+
+def test_wrong_bit_fails(tmp_path):
+    time, douts = waveforms(2e-9, 2e-9)
+    douts[0] = np.where(time > 36e-9, 0.0, douts[0])
+    write_case(tmp_path, time, douts)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "expected a5a5" in result.stderr
+
+
+def test_held_bit_that_moves_fails(tmp_path):
+    time, douts = waveforms(2e-9, 2e-9)
+    glitch = (time > 37e-9) & (time < 38e-9)
+    douts[1] = np.where(glitch, VDD, douts[1])
+    write_case(tmp_path, time, douts)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "should hold" in result.stderr
+
+
+def test_wrong_way_crossing_fails(tmp_path):
+    time, douts = waveforms(2e-9, 2e-9)
+    early = (time > 14.7e-9) & (time < 15.3e-9)
+    douts[2] = np.where(early, VDD, douts[2])
+    write_case(tmp_path, time, douts)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "wrong way" in result.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    write_case(tmp_path, *waveforms(2e-9, 2e-9), drop=9)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "dout9" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "no waveform file" in result.stderr
+
+
+def test_garbled_read_line_fails(tmp_path):
+    write_case(tmp_path, *waveforms(2e-9, 2e-9), reads="5.000e-09 0000\n1.500e-08 fgff\n")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "expected 't_edge_s word_hex'" in result.stderr
+
+
+def test_garbled_waveform_fails(tmp_path):
+    write_case(tmp_path, *waveforms(2e-9, 2e-9))
+    path = tmp_path / "access.dat"
+    text = path.read_text().splitlines()
+    text[10] = text[10].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([0.0, 0.0, 1.0])
+    assert access.crossings(time, signal, 0.25, 0.0, 2.0) == [(1.25, 1)]

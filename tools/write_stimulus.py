@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Write the request sequences of the whole-macro benches.
+
+For each bench this writes benches/NAME_stimulus.txt, an ngspice d_source file of the
+macro's inputs, and benches/NAME_cycles.txt, one line per cycle with the edge that opens
+it, the operation and, for reads, the expected word. The benches include both.
+"""
+
+import argparse
+from pathlib import Path
+
+CLOCK_NS = 2.5
+CYCLE_NS = 4 * CLOCK_NS
+RESET_RELEASE_NS = 31.0          # in the low half of a clock period, after three cycles
+FIRST_EDGE_NS = 32.5             # first rising CLK edge after reset opens cycle 0
+SETUP_NS = 5.0                   # inputs change half a cycle before the edge that samples them
+SIGNALS = ["rst_n", "req", "we", "addr0", "addr1", "addr2", "addr3", "half"] + [f"din{i}" for i in range(8)]
+
+
+def checkerboard(row, inverse):
+    return sum((((row + bit) & 1) ^ inverse) << bit for bit in range(16))
+
+
+def march():
+    """Checkerboard and its inverse, written in half-rows and read back as words."""
+    cycles = []
+    for inverse in (0, 1):
+        for row in range(16):
+            word = checkerboard(row, inverse)
+            cycles.append(("W", row, 0, word & 0xFF))
+            cycles.append(("W", row, 1, word >> 8))
+        for row in range(16):
+            cycles.append(("R", row, 0, checkerboard(row, inverse)))
+    return cycles
+
+
+def access():
+    """A read of 1 under 15 zeros and back, then distinct bytes in the two halves of a row.
+
+    The bench starts with every cell at 0. Row 0 is written with ones and read after row 1,
+    so every bit line reads a 1 while 15 cells on it hold 0, and row 1 is read again for
+    the falling edges. Row 2 then gets unequal, asymmetric bytes in its halves and one
+    half is rewritten alone, which shows swapped or tied half-rows and swapped data bits.
+    """
+    return [
+        ("W", 0, 0, 0xFF),
+        ("W", 0, 1, 0xFF),
+        ("R", 1, 0, 0x0000),
+        ("R", 0, 0, 0xFFFF),
+        ("R", 1, 0, 0x0000),
+        ("W", 2, 0, 0x3C),
+        ("W", 2, 1, 0xA5),
+        ("R", 2, 0, 0xA53C),
+        ("W", 2, 1, 0x0F),
+        ("R", 2, 0, 0x0F3C),
+        ("I", 0, 0, 0),
+    ]
+
+
+def power():
+    """Alternating writes and reads over several rows and data, 4 cycles of warm-up and 16 measured."""
+    cycles = []
+    data = [0x5A, 0xC3, 0x96, 0x0F, 0xF0, 0x69, 0x3C, 0xA5, 0x55, 0xAA]
+    stored = {}
+    for index in range(20):
+        row = (3 * index) % 16
+        if index % 2 == 0:
+            half = (index // 2) % 2
+            byte = data[index % len(data)]
+            word = stored.get(row, 0)
+            word = (word & 0xFF00) | byte if half == 0 else (word & 0x00FF) | (byte << 8)
+            stored[row] = word
+            cycles.append(("W", row, half, byte))
+        else:
+            read_row = (3 * (index - 1)) % 16
+            cycles.append(("R", read_row, 0, stored.get(read_row, 0)))
+    return cycles
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + CYCLE_NS * index
+
+
+def levels(op, row, half, value, reset):
+    bits = {"rst_n": 0 if reset else 1, "req": int(op in "WR"), "we": int(op == "W"), "half": half}
+    for bit in range(4):
+        bits[f"addr{bit}"] = (row >> bit) & 1
+    for bit in range(8):
+        bits[f"din{bit}"] = (value >> bit) & 1 if op == "W" else 0
+    return [bits[name] for name in SIGNALS]
+
+
+def write_bench(name, cycles, folder):
+    lines = [f"* {name} stimulus, written by tools/write_stimulus.py; do not edit",
+             "* time " + " ".join(SIGNALS)]
+
+    def state(time_ns, values):
+        lines.append(f"{time_ns:.3f}ns " + " ".join(f"{v}s" for v in values))
+
+    state(0.0, levels("I", 0, 0, 0, reset=True))
+    previous = None
+    for index, (op, row, half, value) in enumerate(cycles):
+        values = levels(op, row, half, value, reset=False)
+        change = edge_ns(index) - SETUP_NS
+        if index == 0:
+            state(RESET_RELEASE_NS - SETUP_NS, levels(op, row, half, value, reset=True))
+            state(RESET_RELEASE_NS, values)
+        elif values != previous:
+            state(change, values)
+        previous = values
+    idle = levels("I", 0, 0, 0, reset=False)
+    state(edge_ns(len(cycles)) - SETUP_NS, idle)
+    (folder / f"{name}_stimulus.txt").write_text("\n".join(lines) + "\n")
+
+    table = [f"# {name} cycles, written by tools/write_stimulus.py; do not edit",
+             "# edge_s op row half data"]
+    for index, (op, row, half, value) in enumerate(cycles):
+        data = f"{value:04x}" if op == "R" else f"{value:02x}"
+        table.append(f"{edge_ns(index) * 1e-9:.4e} {op} {row} {half} {data}")
+    (folder / f"{name}_cycles.txt").write_text("\n".join(table) + "\n")
+
+    reads = [f"{edge_ns(index) * 1e-9:.4e} {value:04x}"
+             for index, (op, row, half, value) in enumerate(cycles) if op == "R"]
+    (folder / f"{name}_reads.txt").write_text("\n".join(reads) + "\n")
+    return edge_ns(len(cycles))
+
+
+def write_array_state(folder):
+    """.ic lines that start every cell of the array at 0 (storage node Q low)."""
+    lines = ["* every cell at 0, written by tools/write_stimulus.py; do not edit"]
+    for column in range(16):
+        for row in range(16):
+            cell = f"xdut.xcore.xcol{column}.xcell{row}"
+            lines.append(f".ic v({cell}.q) = 0 v({cell}.qb) = {{vdd}}")
+    (folder / "array_zero.spice").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args()
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cycles in (("march", march()), ("access", access()), ("power", power())):
+        end = write_bench(name, cycles, folder)
+        print(f"{name}: {len(cycles)} cycles, last edge at {end:.1f} ns")
+    write_array_state(folder)
+
+
+if __name__ == "__main__":
+    main()

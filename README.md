@@ -1,0 +1,188 @@
+# bosun-sram
+
+bosun-sram is a 256-bit (16 words of 16 bits) calibration SRAM macro on IHP SG13G2 for an
+industrial sensor interface. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C, on a
+400 MHz clock that the sequencer divides into four 2.5 ns phases of each 100 MHz cycle. A read is
+single-ended on the left bit line, which is precharged below the supply so that the cell keeps
+its read margin: to 0.6 VDD in margin mode (MODE = 1) and to 0.75 VDD in fast mode (MODE = 0).
+Each column's StrongARM sense amplifier compares the bit line with a ladder tap 0.1 VDD lower,
+sampled onto its own capacitor. Writes go in 8-bit half-rows and reads return 16-bit words.
+
+Every analog block is a first cut in sg13_lv devices, simulated as schematics with junction
+areas and estimated wire loads. The column is not drawn yet.
+
+```
+        CLK RST_N REQ WE ADDR[3:0] HALF DIN[7:0] MODE
+          |                  |
+          |         +-----------------+  row_sel[15:0] (one-hot, cleared in phase 2),
+          |         |    sequencer    |  rwl_en, wwl_en_l/h, wdata[7:0], pre_n,
+          |         |  (sg13g2 cells) |  sae_fast, sae_margin, mode_q, BUSY, CYCLE
+          |         +-----------------+
+          |            |          |
+          |   +--------+          +--------------------------+
+          |   v                                              v
+          | +---------+ RWL[r]   +--------------------+   +-------------+
+          | | word-   |--------->| 16 columns x 16    |VPC| precharge   |
+          | | line    | WWL_L[r] | cells, precharge   |<--| generator   |
+          | | drivers |--------->| switch and write   |   | ladder, OTA |
+          | |         | WWL_H[r] | driver per column  |   | 10 pF hold  |
+          | +---------+--------->+--------------------+   +-------------+
+          |                          | BL (x16)                  | VREF
+          v                          v                           v
+    +-----------+  SAE    +--------------------------------------------+
+    | SAE driver|-------->| 16 sense amplifiers: reference sample cap, |
+    +-----------+         | StrongARM, SR latch, DOUT driver           |
+                          +--------------------------------------------+
+                                     | DOUT[15:0]
+```
+
+## Results
+
+Every figure below comes from ngspice on schematics with estimated wire loads (the column is
+not drawn yet), at the worst corner of the runs named, with a fixed mismatch seed where samples
+are drawn. Runs are named by their `signoff sim` command; the sign-off run of CI repeats them all
+at every corner.
+
+| Row | Limit | Figure | Worst at | Run |
+|---|---|---|---|---|
+| function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | `signoff sim ... march --corner tt --at margin=0,1` |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.20 ns (CLK to SAE 0.30 ns) | tt, 27 C | `signoff sim ... access --corner tt --at temp=27` |
+| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | `signoff sim ... snm --corner tt,ss,ff,sf,fs --samples 30` |
+| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 5.86 mV fast, 4.41 mV margin | tt | `signoff sim ... offset --corner tt --samples 30` |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 15.7 mV | ss, margin mode | `signoff sim ... settle --corner tt,ss,ff,sf,fs` |
+| write_time: WWL to cell flip | 1.5 ns or less | 0.177 ns | ss, -40 C | `signoff sim ... write --corner tt,ss,ff,sf,fs` |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | see below | tt | `signoff sim ... power --corner tt` |
+| ota_stability: precharge loop phase margin | 60 degrees or more | 65.4 degrees | ff | `signoff sim ... ota --corner tt,ss,ff,sf,fs` |
+| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0 us (VPC follows its tap during the ramp) | every corner | `signoff sim ... startup --corner tt,ss,ff,sf,fs` |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.45 mV | ff, fast mode | `signoff sim ... kick --corner tt,ss,ff,sf,fs` |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.54 mV | fs, fast mode | `signoff sim ... ota_offset --corner tt,ss,ff,sf,fs --samples 30` |
+| snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | `signoff sim ... snm --corner tt` |
+| array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA, missed | ff, 105 C | `signoff sim ... leakage --corner ff` |
+
+The march also prints the highest voltage seen on any word line that is not selected in its
+cycle: 6.4 mV in fast mode and 5.7 mV in margin mode at tt. The rows still open (the model, the
+logic bench and reset test, the flow, the column layout and the faults) are listed in
+`signoff/pending`.
+
+## Set-up
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
+XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, xschem, Python 3 with
+numpy, scipy, pytest and matplotlib (`python3 -m pip install numpy scipy pytest matplotlib`),
+and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, `signoff/pending`.
+
+A march at typical, then the tests and the whole sign-off:
+
+    make sim MODE=fast CORNER=tt VDD=1.2 TEMP=27
+    make check
+
+`make check` runs pytest and then `signoff run` on every configuration in `signoff/`. CI
+(`.ci/run`) installs the Python packages, builds everything from source, runs `make check`
+and prints the pending list.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make` | netlists the xschem leaf cells, synthesises the sequencer with Yosys into sg13g2 cells and writes it as SPICE and as an Icarus netlist, and rebuilds the bench stimuli for comparison |
+| `make sim MODE=fast CORNER=ss VDD=1.08 TEMP=-40` | the march at one corner: checkerboard and inverse written in half-rows and read back as words; prints the words read and the error count |
+| `make snm MODE=margin` | read butterflies of the cell with its bit line held at precharge |
+| `make offset` | the sense amplifier's fixed-seed mismatch bench (30 samples) |
+| `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
+| `make layout`, `make model` | not built yet; they stop with a message |
+| `make check` | pytest, then `signoff run` on every configuration |
+
+## Design
+
+### Read and write
+
+A cycle opens at the rising CLK edge after CYCLE (phase 3), where the sequencer samples REQ, WE,
+ADDR, HALF, DIN and MODE. The selected row's RWL and, for a write, the addressed half-row's WWL
+and write drivers fire in phase 0; the row select is registered one-hot and cleared at the edge
+that opens phase 2, so an old word line is low long before the next one rises. RWL fires on the
+whole row during a write too, so the eight cells of the other half see a read and nothing more.
+
+| Signal | Fast mode (MODE = 0) | Margin mode (MODE = 1) |
+|---|---|---|
+| RWL, selected row | phase 0 | phase 0 |
+| WWL and write drivers, addressed half-row | phase 0 | phase 0 |
+| SAE, read | CLK low half of phase 0 | CLK high half of phase 1 |
+| PRE_N low, reference sample closed | falling edge in phase 1 to falling edge in phase 3 | rising edge of phase 2 to falling edge in phase 3 |
+| bit-line precharge (VPC) | 0.75 VDD | 0.6 VDD |
+| sense reference (VREF) | 0.65 VDD | 0.5 VDD |
+
+SAE is gated from CLK by its own transistor driver, so no flop sits in the access path. Each
+sense amplifier samples VREF onto its own cap_cmim through a transmission gate while PRE_N is
+low. When the StrongARM fires, its input pair kicks the floating bit line and the floating
+reference sample alike, so the kick is common mode. The reference gate's pMOS is a replica of
+the column's precharge switch, so the charge both switches push into their nodes as PRE_N rises
+cancels as well.
+
+### Macro ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | 400 MHz, duty cycle 45 to 55% |
+| RST_N | input | asynchronous reset, active low; CLK must run while it is low |
+| REQ, WE, ADDR[3:0] | input | request, write (1) or read (0), row; sampled at the edge that opens a cycle |
+| HALF, DIN[7:0] | input | half-row (0 for bits 7:0) and its data |
+| MODE | input | 1 margin mode, 0 fast mode; sampled at the edge that opens a cycle |
+| DOUT[15:0] | output | read word, held by the SR latches until the next read's sense enable |
+| CYCLE | output | high in phase 3, so the next rising CLK edge opens a cycle |
+| BUSY | output | high for 128 cycles after a MODE change; a request then is ignored |
+
+A request sampled with BUSY low always completes. When MODE is first seen to change at a cycle
+edge, a request sampled at that edge still runs with the old mode's timing and levels; the
+mode register follows one cycle later and BUSY is high from that edge for 128 cycles while the
+precharge and reference levels move. While RST_N is low the mode registers follow MODE, so the
+first cycle after reset is not busy. Reset holds every enable low and precharge on.
+
+### Blocks
+
+| Block | Form | Contents |
+|---|---|---|
+| `bosun_cell` | xschem | 6T with split word lines: the left access device on RWL reads onto BL, the right one on WWL joins it for writes |
+| `bosun_precharge_switch` | xschem | one pMOS from VPC to BL |
+| `bosun_write_driver` | xschem | tri-state inverters on BL and BLB, enabled by their half's WEN |
+| `bosun_column` | SPICE | 16 cells, the precharge switch, the write driver and estimated bit-line wiring |
+| `bosun_wl_driver` | xschem | per row, a NAND2 and inverter for each of RWL, WWL_L and WWL_H |
+| `bosun_sae_driver` | xschem | gates CLK with the two sense enables and drives the 16 sense amplifiers |
+| `bosun_sense_amp` | xschem | reference sample gate and cap_cmim, StrongARM with nMOS inputs, SR latch and DOUT driver |
+| `bosun_ladder` | xschem | 20 rppd units with mode-selected taps and 2 pF of cap_cmim on VREF |
+| `bosun_bias` | xschem | constant-gm reference with a start-up device |
+| `bosun_ota` | xschem | nMOS pair with a low-gain load and a pMOS common-source stage onto the hold capacitor |
+| `bosun_pregen` | SPICE | ladder, bias, OTA and the 10 pF cap_cmim hold capacitor on VPC |
+| `bosun_core`, `bosun_sram` | SPICE | core: columns, drivers, sense amplifiers and precharge generator; macro: core, sequencer netlist and control buffers |
+| `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated row-select, data, mode and BUSY registers |
+
+The sequencer is synthesised by Yosys (`read_slang`) onto sg13g2_stdcell and written as a SPICE
+netlist of kit cells. Only the phase counter and the phase-enable flops run at 400 MHz; the other
+registers sit behind two sg13g2_lgcp_1 clock gates and are clocked once a cycle.
+
+### Benches
+
+Whole-macro benches instantiate `bosun_sram` with every analog block as transistors, drive CLK
+and the inputs through sg13g2 buffers from XSPICE sources with 50 ps edges, load each DOUT with
+10 fF, start the precharge generator and the array from `.ic` and release reset after three
+cycles (power-up is the `startup` bench's job). The access and power benches run the sequencer
+as its synthesised transistor netlist. The march, which is 96 cycles long, runs the same netlist
+in Icarus through `d_cosim`, with the cell functions taken from the kit's typical Liberty file,
+behind sg13g2 buffers; it also uses looser simulator tolerances, since it judges logic levels.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: bosun_cell, bosun_precharge_switch, bosun_write_driver, bosun_wl_driver, bosun_sae_driver, bosun_sense_amp, bosun_ladder, bosun_bias, bosun_ota |
+| `spice/` | SPICE levels above the leaves: bosun_column, bosun_pregen, bosun_core, bosun_sram |
+| `rtl/bosun_sequencer.sv` | the sequencer |
+| `synth/` | Yosys script and the writer of the SPICE netlist |
+| `sim/` | the sequencer's d_cosim top (generated by `sim/write_cosim.py`) and a view of the kit's clock gate for Icarus |
+| `benches/` | ngspice decks, the whole-macro harness, and the request sequences written by `tools/write_stimulus.py` |
+| `bosun_measure/` | measurements called from the benches' post scripts |
+| `tests/` | pytest cases of the measurements |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review table and the design failures met on the way |

@@ -52,6 +52,9 @@ build/sequencer/bosun_sequencer_cosim.vvp: build/sequencer/bosun_sequencer.spice
 stimulus:
 	$(PYTHON) tools/write_stimulus.py --out build/stimulus
 	$(PYTHON) sim/write_cosim.py --out build/cosim
+	$(PYTHON) tools/schematics/sense_path.py --out build/generated
+	$(PYTHON) tools/schematics/pregen_blocks.py --out build/generated
+	$(PYTHON) tools/write_settle.py --out build/generated
 
 # design targets
 # signoff keeps what a post script prints in post.log, so the targets show it after the run.

@@ -1,4 +1,5 @@
 * settle: 8 back-to-back all-zeros reads at 100 MHz, precharge from the generator
+* written by tools/write_settle.py, do not edit
 
 .param margin=0
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -2,24 +2,7 @@ import numpy as np
 import pytest
 
 from bosun_measure import bl_settle
-
-
-def write_table(path, scale_name, scale, columns):
-    """columns: list of (name, values); complex values take two columns under one name."""
-    header = [scale_name]
-    data = [scale]
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            header += [name, name]
-            data += [values.real, values.imag]
-        else:
-            header.append(name)
-            data.append(values)
-    rows = np.column_stack(data)
-    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+from tables import printed_figures, write_table
 
 
 VDD = 1.2
@@ -57,10 +40,7 @@ def run(tmp_path, capsys, lines, pre=None):
     path = write_table(tmp_path / "settle.txt", "time", TIME, columns)
     code = bl_settle.main([str(path), "--vdd", str(VDD)])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
+    figures = printed_figures(out)
     return code, figures, err
 
 

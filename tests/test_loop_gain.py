@@ -3,24 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from bosun_measure import loop_gain
-
-
-def write_table(path, scale_name, scale, columns):
-    """columns: list of (name, values); complex values take two columns under one name."""
-    header = [scale_name]
-    data = [scale]
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            header += [name, name]
-            data += [values.real, values.imag]
-        else:
-            header.append(name)
-            data.append(values)
-    rows = np.column_stack(data)
-    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+from tables import printed_figures, write_table
 
 
 FREQUENCY = np.logspace(2, 10, 321)
@@ -48,10 +31,7 @@ def run(tmp_path, capsys, *loops):
     path = write_table(tmp_path / "loop.txt", "frequency", FREQUENCY, list(zip(NAMES, loops)))
     code = loop_gain.main([str(path)])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
+    figures = printed_figures(out)
     return code, figures, err
 
 

@@ -2,24 +2,7 @@ import numpy as np
 import pytest
 
 from bosun_measure import pregen_offset
-
-
-def write_table(path, scale_name, scale, columns):
-    """columns: list of (name, values); complex values take two columns under one name."""
-    header = [scale_name]
-    data = [scale]
-    for name, values in columns:
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            header += [name, name]
-            data += [values.real, values.imag]
-        else:
-            header.append(name)
-            data.append(values)
-    rows = np.column_stack(data)
-    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+from tables import write_table
 
 
 TIME = np.linspace(0, 1e-6, 501)

@@ -183,3 +183,4 @@ C {lab_pin.sym} 950 0 0 1 {name=p31 sig_type=std_logic lab=VSS}
 N 880 0 850 0 {lab=START}
 C {lab_pin.sym} 850 0 0 0 {name=p32 sig_type=std_logic lab=START}
 T {kicks current into M1 while START is high} 1030 -45 0 0 0.2 0.2 {}
+T {written by tools/schematics/pregen_blocks.py, do not edit} -400 -1500 0 0 0.2 0.2 {}

@@ -471,3 +471,4 @@ C {lab_pin.sym} 1300 -950 0 1 {name=p81 sig_type=std_logic lab=VREF}
 N 1300 -870 1300 -850 {lab=VSS}
 C {lab_pin.sym} 1300 -850 0 1 {name=p82 sig_type=std_logic lab=VSS}
 T {2 pF VREF decoupling against sense-amplifier sampling} 1340 -912 0 0 0.2 0.2 {}
+T {written by tools/schematics/pregen_blocks.py, do not edit} -400 -1500 0 0 0.2 0.2 {}

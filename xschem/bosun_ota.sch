@@ -184,3 +184,4 @@ C {lab_pin.sym} 1250 -250 0 1 {name=p31 sig_type=std_logic lab=VSS}
 N 1180 -250 1150 -250 {lab=NBIAS}
 C {lab_pin.sym} 1150 -250 0 0 {name=p32 sig_type=std_logic lab=NBIAS}
 T {class-A sink, 10 units} 1330 -295 0 0 0.2 0.2 {}
+T {written by tools/schematics/pregen_blocks.py, do not edit} -400 -1500 0 0 0.2 0.2 {}

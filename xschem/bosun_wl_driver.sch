@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by tools/schematics/sense_path.py, do not edit} -200 -320 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=SEL}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=RWL_EN}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=WWL_EN_L}

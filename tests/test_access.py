@@ -50,9 +50,9 @@ def write_case(folder, time, douts, reads=None, drop=None, header=None):
                      "".join(f"{edge:.3e} {word:04x}\n" for edge, word in zip(EDGES, WORDS)))
 
 
-def run(folder):
+def run(folder, *arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, "-m", "bosun_measure.access"],
+    result = subprocess.run([sys.executable, "-m", "bosun_measure.access", *arguments],
                             capture_output=True, text=True, cwd=ROOT, env=env)
     figures = {}
     if result.returncode == 0:
@@ -121,6 +121,16 @@ def test_missing_file_fails(tmp_path):
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert "no waveform file" in result.stderr
+
+
+def test_read_list_given_by_path(tmp_path):
+    write_case(tmp_path, *waveforms(2.1e-9, 2.6e-9))
+    moved = tmp_path / "elsewhere.txt"
+    os.rename(tmp_path / "access_reads.txt", moved)
+    assert run(tmp_path)[0].returncode != 0
+    result, figures = run(tmp_path, "--reads", str(moved))
+    assert result.returncode == 0, result.stderr
+    assert figures["access_ns"] == pytest.approx(2.6, abs=0.02)
 
 
 def test_garbled_read_line_fails(tmp_path):

@@ -39,30 +39,54 @@ areas and estimated wire loads. The column is not drawn yet.
 ## Results
 
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
-not drawn yet), at the worst corner of the runs named, with a fixed mismatch seed where samples
-are drawn. Runs are named by their `signoff sim` command; the sign-off run of CI repeats them all
-at every corner.
+not drawn yet), with fixed mismatch seeds where samples are drawn. The figures are from the CI
+sign-off run (`.ci/run` on a clean clone, `signoff run signoff/bosun_sram.toml`, every corner, which had not ended when these were taken; see CI time below),
+except the two marked, which come from the named `signoff sim` runs.
 
-| Row | Limit | Figure | Worst at | Run |
+| Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | `signoff sim ... march --corner tt --at margin=0,1` |
-| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.20 ns (CLK to SAE 0.30 ns) | tt, 27 C | `signoff sim ... access --corner tt --at temp=27` |
-| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | `signoff sim ... snm --corner tt,ss,ff,sf,fs --samples 30` |
-| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.53 mV where measured; not measured at ss and fs, where 6 of 240 samples leave DOUT disagreeing with the StrongARM | ff, fast mode | `signoff sim ... offset --corner ss,ff,sf,fs --samples 30` |
-| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 15.7 mV | ss, margin mode | `signoff sim ... settle --corner tt,ss,ff,sf,fs` |
-| write_time: WWL to cell flip | 1.5 ns or less | 0.177 ns | ss, -40 C | `signoff sim ... write --corner tt,ss,ff,sf,fs` |
-| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.986 mW, missed | tt | `signoff sim ... power --corner tt` |
-| ota_stability: precharge loop phase margin | 60 degrees or more | 65.4 degrees | ff | `signoff sim ... ota --corner tt,ss,ff,sf,fs` |
-| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0 us (VPC follows its tap during the ramp) | every corner | `signoff sim ... startup --corner tt,ss,ff,sf,fs` |
-| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.45 mV | ff, fast mode | `signoff sim ... kick --corner tt,ss,ff,sf,fs` |
-| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.54 mV | fs, fast mode | `signoff sim ... ota_offset --corner tt,ss,ff,sf,fs --samples 30` |
-| snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | `signoff sim ... snm --corner tt` |
-| array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA, missed | ff, 105 C | `signoff sim ... leakage --corner ff` |
+| function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | met |
+| function_corners: march errors at every corner | 0 bits | 240 bits (zeros read as ones) | ss, fast mode | missed, pending |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.72 ns; the run at ss, -40 C did not finish in 60 minutes | ss, 105 C | open, pending |
+| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | met |
+| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.53 mV where measured; not measured at ss and fs (6 of 240 samples leave DOUT disagreeing with the StrongARM) | ff, fast mode | open, pending |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 15.7 mV | ss, margin mode | met |
+| write_time: WWL to cell flip | 1.5 ns or less | 0.177 ns | ss, -40 C | met |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.986 mW | tt | missed, pending |
+| ota_stability: precharge loop phase margin | 60 degrees or more | 65.4 degrees | ff | met |
+| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0 us (VPC follows its tap during the ramp) | every corner | met |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.4 mV | ff, fast mode | met |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.54 mV | fs, fast mode | met |
+| snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | met |
+| array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA | ff, 105 C | missed |
 
-The march also prints the highest voltage seen on any word line that is not selected in its
-cycle: 6.4 mV in fast mode and 5.7 mV in margin mode at tt. The rows still open (the model, the
-logic bench and reset test, the flow, the column layout and the faults) are listed in
-`signoff/pending`.
+The offset_sigma figure where measured comes from `signoff sim signoff/bosun_sram.toml offset
+--corner ss,ff,sf,fs --samples 30`, the same runs that the sign-off repeats. At tt, 27 C the
+access bench gives 2.20 ns with CLK to SAE 0.30 ns (`signoff sim ... access --corner tt --at
+temp=27`). The march also prints the highest voltage on any word line that is not selected in
+its cycle: 5.2 to 7.2 mV over the corners. The rows still open (the model, the logic bench and
+reset test, the flow, the column layout and the faults) are listed in `signoff/pending`.
+
+### CI time
+
+The sign-off run is far over CI's 30-minute aim. The table gives the minutes of each bench in
+the CI sign-off run on 8 cores (from each run folder's deck and log times, as reported by
+`tools/bench_minutes.py`), taken 1 hour 56 minutes after CI started, when all but two march
+runs had ended.
+
+| Bench | Runs | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|
+| march | 10 (2 still running, at ff and fs in fast mode, after 75 and 51 minutes) | 246 for the 8 that ended | 31.7 |
+| access | 10 (the run at ss, -40 C hit its 60-minute limit) | 165 | 24.6 of those that ended |
+| offset | 300 | 89 | 0.4 |
+| power | 1 | 26 | 26 |
+| settle | 10 | 24 | 3.0 |
+| kick | 10 | 8 | 0.9 |
+| ota_offset, snm, write, leakage, ota, startup | 772 | 5 | 0.2 |
+
+The march costs about 30 minutes a run even with the sequencer in Icarus and looser simulator
+tolerances, and there are ten of them, so the march and the access bench are where CI time
+must be found.
 
 ## Set-up
 

@@ -41,7 +41,7 @@ areas and estimated wire loads. The column is not drawn yet.
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
 not drawn yet), with fixed mismatch seeds where samples are drawn. The figures are from the CI
 sign-off run (`.ci/run` on a clean clone, `signoff run signoff/bosun_sram.toml`, every corner, which had not ended when these were taken; see CI time below),
-except the two marked, which come from the named `signoff sim` runs.
+except those named below the table, which come from `signoff sim` runs.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|

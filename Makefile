@@ -16,9 +16,9 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer stimulus sim snm offset sweep-snm layout model test signoff check clean
+.PHONY: all xschem sequencer generated sim snm offset sweep-snm layout model test signoff check clean
 
-all: xschem sequencer stimulus
+all: xschem sequencer generated
 
 # leaf schematics
 xschem: $(NETLISTS)
@@ -49,7 +49,7 @@ build/sequencer/bosun_sequencer_cosim.vvp: build/sequencer/bosun_sequencer.spice
 	iverilog -g2012 -o $@ sim/bosun_sequencer_cosim.sv build/sequencer/bosun_sequencer_sim.v sim/sg13g2_lgcp_1.v
 
 # generated sources, committed and rebuilt here for comparison
-stimulus:
+generated:
 	$(PYTHON) tools/write_stimulus.py --out build/stimulus
 	$(PYTHON) sim/write_cosim.py --out build/cosim
 	$(PYTHON) tools/schematics/sense_path.py --out build/generated

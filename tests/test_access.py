@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bosun_measure import access
+from tables import printed_figures
 
 VDD = 1.2
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -54,10 +55,7 @@ def run(folder, *arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     result = subprocess.run([sys.executable, "-m", "bosun_measure.access", *arguments],
                             capture_output=True, text=True, cwd=ROOT, env=env)
-    figures = {}
-    if result.returncode == 0:
-        figures = {name: float(value) for name, value in
-                   (line.split(" = ") for line in result.stdout.splitlines())}
+    figures = printed_figures(result.stdout) if result.returncode == 0 else {}
     return result, figures
 
 

@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated sim snm offset sweep-snm layout model test signoff check clean
+.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings layout model test signoff check clean
 
 all: xschem sequencer generated
 
@@ -72,6 +72,10 @@ offset: all
 
 sweep-snm: all
 	$(PYTHON) tools/sweep_snm.py --out results
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: all
+	$(PYTHON) tools/crossings.py --out build/crossings --csv results/crossings.csv
 
 layout:
 	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2

@@ -1,13 +1,16 @@
-bosun-sram access: fast-mode read of 1 under 15 zeros and back, and distinct half-rows
+bosun-sram access: fast-mode read of 1 under 15 zeros and back
 
 .param margin = 0
 .include benches/macro_harness.spice
 .include build/sequencer/bosun_sequencer.spice
 .model stimulus d_source(input_file = "$ROOT/benches/access_stimulus.txt")
 
-* array at 0, precharge generator and reference at their levels
-.include benches/array_zero.spice
+* row 0 at 1 and the rest at 0, precharge generator and reference at their levels
+.include benches/access_array.spice
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
+
+* KLU gives the same figures as Sparse here and finishes at ss, -40 C, where Sparse stalls.
+.options klu
 
 .control
 * XSPICE sources would otherwise force trtol to 1; their outputs are slow ramps, so the usual 7 holds
@@ -15,17 +18,55 @@ set xtrtol = 7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.sae)
-tran 200p 145n
++ v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3) v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7) v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11) v(xdut.xcore.bl12) v(xdut.xcore.bl13) v(xdut.xcore.bl14) v(xdut.xcore.bl15)
++ v(xdut.xcore.xsa0.ref_sample) v(xdut.xcore.xsa1.ref_sample) v(xdut.xcore.xsa2.ref_sample) v(xdut.xcore.xsa3.ref_sample) v(xdut.xcore.xsa4.ref_sample) v(xdut.xcore.xsa5.ref_sample) v(xdut.xcore.xsa6.ref_sample) v(xdut.xcore.xsa7.ref_sample) v(xdut.xcore.xsa8.ref_sample) v(xdut.xcore.xsa9.ref_sample) v(xdut.xcore.xsa10.ref_sample) v(xdut.xcore.xsa11.ref_sample) v(xdut.xcore.xsa12.ref_sample) v(xdut.xcore.xsa13.ref_sample) v(xdut.xcore.xsa14.ref_sample) v(xdut.xcore.xsa15.ref_sample)
+tran 200p 63n
 
-* CLK to SAE in the read of 1 (cycle opening at 62.5 ns), fast mode senses on the falling edge
-meas tran supply avg v(vdd) from = 1n to = 140n
+* CLK to SAE in the read of 1 (cycle opening at 42.5 ns), fast mode senses on the falling edge
+meas tran supply avg v(vdd) from = 1n to = 62n
 let half = supply / 2
-meas tran clk_fall when v(clk) = $&half fall = 1 td = 62.6n
-meas tran sae_rise when v(xdut.xcore.sae) = $&half rise = 1 td = 62.6n
+meas tran clk_fall when v(clk) = $&half fall = 1 td = 42.6n
+meas tran sae_rise when v(xdut.xcore.sae) = $&half rise = 1 td = 42.6n
 let sae_delay_ns = (sae_rise - clk_fall) * 1e9
 print sae_delay_ns
 
-wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+* bit lines and reference samples for the read margins
+let sae = v(xdut.xcore.sae)
+let bl0 = v(xdut.xcore.bl0)
+let ref0 = v(xdut.xcore.xsa0.ref_sample)
+let bl1 = v(xdut.xcore.bl1)
+let ref1 = v(xdut.xcore.xsa1.ref_sample)
+let bl2 = v(xdut.xcore.bl2)
+let ref2 = v(xdut.xcore.xsa2.ref_sample)
+let bl3 = v(xdut.xcore.bl3)
+let ref3 = v(xdut.xcore.xsa3.ref_sample)
+let bl4 = v(xdut.xcore.bl4)
+let ref4 = v(xdut.xcore.xsa4.ref_sample)
+let bl5 = v(xdut.xcore.bl5)
+let ref5 = v(xdut.xcore.xsa5.ref_sample)
+let bl6 = v(xdut.xcore.bl6)
+let ref6 = v(xdut.xcore.xsa6.ref_sample)
+let bl7 = v(xdut.xcore.bl7)
+let ref7 = v(xdut.xcore.xsa7.ref_sample)
+let bl8 = v(xdut.xcore.bl8)
+let ref8 = v(xdut.xcore.xsa8.ref_sample)
+let bl9 = v(xdut.xcore.bl9)
+let ref9 = v(xdut.xcore.xsa9.ref_sample)
+let bl10 = v(xdut.xcore.bl10)
+let ref10 = v(xdut.xcore.xsa10.ref_sample)
+let bl11 = v(xdut.xcore.bl11)
+let ref11 = v(xdut.xcore.xsa11.ref_sample)
+let bl12 = v(xdut.xcore.bl12)
+let ref12 = v(xdut.xcore.xsa12.ref_sample)
+let bl13 = v(xdut.xcore.bl13)
+let ref13 = v(xdut.xcore.xsa13.ref_sample)
+let bl14 = v(xdut.xcore.bl14)
+let ref14 = v(xdut.xcore.xsa14.ref_sample)
+let bl15 = v(xdut.xcore.bl15)
+let ref15 = v(xdut.xcore.xsa15.ref_sample)
+wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) sae
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
 .endc
 
 .end

@@ -14,9 +14,10 @@ bosun-sram sense amplifier kickback residual, bisection without mismatch
 * supply
 Vsupply VDD 0 {vdd}
 
-* reference: ladder tap behind its Thevenin resistance, with the shared decoupling
+* reference: ladder tap behind its Thevenin resistance (about 40 kOhm at the fast tap, 44 kOhm
+* at the margin tap, 175 kOhm ladder), with the shared decoupling
 Vtap tap 0 {vref_share*vdd}
-Rladder tap VREF 15k
+Rladder tap VREF 44k
 Cdecouple VREF 0 2p
 
 * bit line: the column with every cell at 0, word lines and write driver off

@@ -1,27 +1,34 @@
-bosun-sram sense amplifier offset, bisection on the bit-line level
+bosun-sram sense amplifier offset, bisection on the StrongARM decision
 
 .param margin=0
 .param mode = {margin}
 .param vref_share = '0.65 - 0.15*mode'
 .param delta = 0
+.param delta_first = 0
 .param sense_delay = '1.25n + 1.25n*mode'
 .param precharge_low = '3.75n + 1.25n*mode'
 .param clk_on = 'vdd*mode'
 .param clk_off = 'vdd*(1-mode)'
+* the run ends about 0.45 ns after the judged sample at ss, where SAE comes latest
+.csparam stop_time = '17.55n + 1.25n*mode'
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply
 Vsupply VDD 0 {vdd}
 
-* reference: ladder tap behind its Thevenin resistance, with the shared decoupling
+* reference: ladder tap behind its Thevenin resistance (about 40 kOhm at the fast tap, 44 kOhm
+* at the margin tap, 175 kOhm ladder), with the shared decoupling
 Vtap tap 0 {vref_share*vdd}
-Rladder tap VREF 15k
+Rladder tap VREF 44k
 Cdecouple VREF 0 2p
 
 * bit line: the precharge switch cell, with the rest of the column as a lumped load.
 * The kick bench runs the whole column; this bench runs 30 samples per corner and mode,
 * so it keeps its CPU time down with one capacitor.
-Vprecharge VPC 0 {vref_share*vdd + delta}
+* The level moves from delta_first to delta inside the second precharge, so that the DOUT
+* checks can make the first read decide the other way.
+Vprecharge VPC 0 PWL(0 {vref_share*vdd + delta_first} 8.5n {vref_share*vdd + delta_first}
++ 8.55n {vref_share*vdd + delta})
 Xprecharge PRE_N VPC BL VDD bosun_precharge_switch
 * estimated column load: Metal2 wire, 16 cells and the write driver (14 fF of the column's 23 fF)
 Cbitline BL 0 14f
@@ -54,26 +61,52 @@ Cdout DOUT 0 10f
 
 .control
 save v(dout) v(xsa.out_bl) v(xsa.out_ref) v(vdd) v(sae)
-let lo = -0.1
-let hi = 0.1
-let probe = 0
-echo "# delta_v dout_v out_bl_v out_ref_v vdd_v" > decisions.txt
+echo "# delta_v dout_v out_bl_v out_ref_v vdd_v, and check delta_v dout_before_v dout_v out_bl_v out_ref_v vdd_v" > decisions.txt
 
-* both ends first, then ten halvings to 0.2 mV
-while probe < 12
-  if probe = 0
-    let mid = lo
-  else
-    if probe = 1
-      let mid = hi
-    else
-      let mid = (lo + hi) / 2
-    end
+* Eight halvings of +/-102.4 mV end 0.8 mV wide. The midpoint is then within 0.4 mV, an
+* rms error of 0.23 mV, which adds less than 0.01 mV to a sigma near 8 mV.
+let reach = 0.1024
+let low = -reach
+let high = reach
+let halvings = 8
+
+* phases: 0 bisection, 1 and 2 the ends if never decided, 3 and 4 the DOUT checks, 5 done
+let phase = 0
+let step = 0
+let switch_v = 0
+while phase < 5
+
+  * next input, and the first read's input
+  if phase = 0
+    let probe_v = (low + high) / 2
+    let first_v = probe_v
   end
-  set midval = "$&mid"
-  alterparam delta = $midval
+  if phase = 1
+    let probe_v = -reach
+    let first_v = probe_v
+  end
+  if phase = 2
+    let probe_v = reach
+    let first_v = probe_v
+  end
+  * each check's first read lands 50 mV on the other side, so DOUT must flip wherever
+  * the StrongARM does
+  if phase = 3
+    let probe_v = switch_v - 5m
+    let first_v = switch_v + 50m
+  end
+  if phase = 4
+    let probe_v = switch_v + 5m
+    let first_v = switch_v - 50m
+  end
+
+  set probe_text = "$&probe_v"
+  set first_text = "$&first_v"
+  alterparam delta = $probe_text
+  alterparam delta_first = $first_text
   reset
-  tran 10p 18.8n
+  * a 20 ps step limit moved the offsets found at ss by less than 0.08 mV from 10 ps
+  tran 20p $&stop_time
 
   * a failed measure keeps the -1 it starts from
   let supply_v = -1
@@ -85,28 +118,66 @@ while probe < 12
     echo "failed no second SAE edge" >> decisions.txt
     quit 1
   end
+  let before_t = sae_t - 0.2n
   let sample_t = sae_t + 3n
+  let dout_before_v = -1
   let dout_v = -1
   let out_bl_v = -1
   let out_ref_v = -1
+  meas tran dout_before_v find v(dout) at=$&before_t
   meas tran dout_v find v(dout) at=$&sample_t
   meas tran out_bl_v find v(xsa.out_bl) at=$&sample_t
   meas tran out_ref_v find v(xsa.out_ref) at=$&sample_t
-  let missing = (supply_v lt -0.5) + (dout_v lt -0.5) + (out_bl_v lt -0.5) + (out_ref_v lt -0.5)
+  let missing = (supply_v lt -0.5) + (dout_before_v lt -0.5) + (dout_v lt -0.5)
+  let missing = missing + (out_bl_v lt -0.5) + (out_ref_v lt -0.5)
   if missing > 0
     echo "failed no decision sample" >> decisions.txt
     quit 1
   end
-  echo "$&mid $&dout_v $&out_bl_v $&out_ref_v $&supply_v" >> decisions.txt
 
-  if probe > 1
-    if dout_v > half
-      let hi = mid
+  if phase < 3
+    echo "$&probe_v $&dout_v $&out_bl_v $&out_ref_v $&supply_v" >> decisions.txt
+  else
+    echo "check $&probe_v $&dout_before_v $&dout_v $&out_bl_v $&out_ref_v $&supply_v" >> decisions.txt
+  end
+
+  * The StrongARM's own outputs steer the search, since the latch may still be following.
+  * Outputs less than VDD/2 apart 3 ns after SAE mean an input inside the metastability
+  * window, which is far narrower than the search's resolution, so that input is taken as
+  * the switching point and the search stops there. The offset script does the same.
+  let split = out_ref_v - out_bl_v
+  if phase = 0
+    let step = step + 1
+    if split > half
+      let high = probe_v
+    end
+    if split < -half
+      let low = probe_v
+    end
+    if abs(split) le half
+      let switch_v = probe_v
+      let phase = 3
     else
-      let lo = mid
+      if step = halvings
+        let switch_v = (low + high) / 2
+        let phase = 1
+      end
+    end
+  else
+    let phase = phase + 1
+  end
+
+  * an end is simulated only if no step of the bisection decided that way
+  if phase = 1
+    if low > -reach
+      let phase = 2
     end
   end
-  let probe = probe + 1
+  if phase = 2
+    if high < reach
+      let phase = 3
+    end
+  end
 end
 .endc
 

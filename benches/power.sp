@@ -8,6 +8,9 @@ bosun-sram power: fast mode, 100 MHz, alternating writes and reads
 .include benches/array_zero.spice
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
 
+* KLU gives the Sparse figure to six digits here in about 60% of the time.
+.options klu
+
 .control
 * XSPICE sources would otherwise force trtol to 1; their outputs are slow ramps, so the usual 7 holds
 set xtrtol = 7

@@ -203,6 +203,8 @@ cdout15 DOUT15 VSS 10f
 + v(xcol15.xcell12.q)=0 v(xcol15.xcell12.qb)={vdd} v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd} v(xcol15.xcell14.q)=0 v(xcol15.xcell14.qb)={vdd} v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
 
 .save v(PRE_N) v(BL0) v(BL8) v(BL15) v(VPC) v(xpregen.xloop.vtap)
+* KLU gives the figures of Sparse here in about two thirds of the time.
+.options klu
 .tran 50p 86n
 
 .control

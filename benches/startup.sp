@@ -1,11 +1,14 @@
-* startup: precharge generators in both modes from a VDD ramp, bias start-up included
+* startup: precharge generators in both modes from VDD ramps of 10 ns, 1 us and 100 us, bias start-up included
 
 .include spice/bosun_pregen.spice
 
-* supply and MODE ramp together over 1 us
-vsupply vdd_src 0 pwl(0 0 1u {vdd})
+.option klu
+
+* supply and MODE ramp together, one run for each ramp time
+.param ramp=1u
+vsupply vdd_src 0 pwl(0 0 {ramp} {vdd})
 rsupply vdd_src VDD 1
-vmode_margin margin_src 0 pwl(0 0 1u {vdd})
+vmode_margin margin_src 0 pwl(0 0 {ramp} {vdd})
 rmode_margin margin_src MODE_MARGIN 1k
 vmode_fast fast_src 0 0
 rmode_fast fast_src MODE_FAST 1k
@@ -55,14 +58,31 @@ xload_margin14 PRE_N VPC_MARGIN VDD column_load
 xload_margin15 PRE_N VPC_MARGIN VDD column_load
 
 .save v(VDD) v(VPC_FAST) v(VPC_MARGIN) v(xfast.xloop.vtap) v(xmargin.xloop.vtap)
-.tran 2n 8u 0 5n
 
+* each run goes on 7 us past the end of its ramp
 .control
-run
-let vtap_fast = v(xfast.xloop.vtap)
-let vtap_margin = v(xmargin.xloop.vtap)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(VDD) v(VPC_FAST) vtap_fast v(VPC_MARGIN) vtap_margin
+
+alterparam ramp=10n
+reset
+tran 1n 7.01u 0 5n
+let vtap_fast = v(xfast.xloop.vtap)
+let vtap_margin = v(xmargin.xloop.vtap)
+wrdata startup_10ns.txt v(VDD) v(VPC_FAST) vtap_fast v(VPC_MARGIN) vtap_margin
+
+alterparam ramp=1u
+reset
+tran 2n 8u 0 5n
+let vtap_fast = v(xfast.xloop.vtap)
+let vtap_margin = v(xmargin.xloop.vtap)
+wrdata startup_1us.txt v(VDD) v(VPC_FAST) vtap_fast v(VPC_MARGIN) vtap_margin
+
+alterparam ramp=100u
+reset
+tran 20n 107u 0 20n
+let vtap_fast = v(xfast.xloop.vtap)
+let vtap_margin = v(xmargin.xloop.vtap)
+wrdata startup_100us.txt v(VDD) v(VPC_FAST) vtap_fast v(VPC_MARGIN) vtap_margin
 .endc
 .end

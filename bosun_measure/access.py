@@ -22,8 +22,8 @@ def _column_name(token):
     return match.group(1) if match else name
 
 
-def read_waveforms(path):
-    """Time and the 16 DOUT columns from a wrdata file with a header of vector names."""
+def read_columns(path):
+    """Time and every named column of a wrdata file with a header of vector names."""
     if not os.path.isfile(path):
         raise AccessError(f"no waveform file at {path}")
     with open(path) as handle:
@@ -53,11 +53,20 @@ def read_waveforms(path):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise AccessError(f"{path}: time does not increase")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
-    missing = [f"dout{bit}" for bit in range(BITS) if f"dout{bit}" not in columns]
+    return time, {name: data[:, index] for index, name in enumerate(names)}
+
+
+def pick(path, columns, names):
+    missing = [name for name in names if name not in columns]
     if missing:
         raise AccessError(f"{path}: missing columns {', '.join(missing)}")
-    return time, [columns[f"dout{bit}"] for bit in range(BITS)]
+    return [columns[name] for name in names]
+
+
+def read_waveforms(path):
+    """Time and the 16 DOUT columns."""
+    time, columns = read_columns(path)
+    return time, pick(path, columns, [f"dout{bit}" for bit in range(BITS)])
 
 
 def read_reads(path):
@@ -143,9 +152,36 @@ def measure(time, douts, reads, vdd):
             "access_fall_ns": max(fall) * 1e9}
 
 
+def read_margins(time, sae, bit_lines, samples, reads, vdd):
+    """Worst BL minus reference sample at SAE's 50% rise, for the bits read as 1 and as 0.
+
+    A read of 1 needs BL above its sample and a read of 0 below it, so both margins are
+    positive when the read has room, in volts.
+    """
+    if vdd <= 0:
+        raise AccessError(f"supply {vdd} V")
+    one, zero = [], []
+    for number, (edge, word) in enumerate(reads):
+        rising = [at for at, sense in crossings(time, sae, vdd / 2, edge, edge + WINDOW_S) if sense == 1]
+        if not rising:
+            raise AccessError(f"read {number} at {edge:.4e} s: SAE never rises")
+        at = rising[0]
+        for bit in range(BITS):
+            difference = float(np.interp(at, time, bit_lines[bit]) - np.interp(at, time, samples[bit]))
+            if (word >> bit) & 1:
+                one.append(difference)
+            else:
+                zero.append(-difference)
+    if not one or not zero:
+        raise AccessError("the reads do not read both a 1 and a 0")
+    return {"read_margin_one_mv": min(one) * 1e3, "read_margin_zero_mv": min(zero) * 1e3}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--reads", help="read list (default: access_reads.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--margins", action="store_true",
+                        help="also print the read margins from sae, bl0..15 and ref0..15")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     vdd_text = os.environ.get("SIGNOFF_VDD")
@@ -154,9 +190,16 @@ def main(argv=None):
         return 2
     try:
         vdd = float(vdd_text)
-        time, douts = read_waveforms(os.path.join(folder, "access.dat"))
+        path = os.path.join(folder, "access.dat")
+        time, columns = read_columns(path)
+        douts = pick(path, columns, [f"dout{bit}" for bit in range(BITS)])
         reads = read_reads(args.reads or os.path.join(folder, "access_reads.txt"))
         figures = measure(time, douts, reads, vdd)
+        if args.margins:
+            sae, = pick(path, columns, ["sae"])
+            bit_lines = pick(path, columns, [f"bl{bit}" for bit in range(BITS)])
+            samples = pick(path, columns, [f"ref{bit}" for bit in range(BITS)])
+            figures.update(read_margins(time, sae, bit_lines, samples, reads, vdd))
     except (AccessError, ValueError) as error:
         print(f"access: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Read static noise margin from the butterflies the snm bench writes."""
+"""Read static noise margin from the butterflies the snm bench writes, and the bit-line kick."""
 
 import argparse
 import math
@@ -11,16 +11,30 @@ import numpy as np
 FORWARD = "v(xforward.qb)"
 BACKWARD = "v(xbackward.q)"
 BIT_LINE = "v(bl_backward)"
-FILES = {"tap": "butterfly_tap.txt", "vdd": "butterfly_vdd.txt"}
+HELD = "v(vpc_source)"
+FILES = {"tap": "butterfly_tap.txt", "vdd": "butterfly_vdd.txt", "float": "butterfly_float.txt"}
 MIN_POINTS = 20
+
+KICK_FILE = "kick.txt"
+KICK_COLUMNS = {
+    "pre_n": "v(column_pre_n)",
+    "bit_line": "v(column_bl)",
+    "vpc": "v(column_vpc)",
+    "vref": "v(column_vref)",
+    "ref_sample": "v(xsense.ref_sample)",
+}
+# BL is read this long after PRE_N crosses mid-supply, before a word line can rise
+KICK_DELAY = 1e-9
+# the deck and this post interpolate the same points, so they agree far closer than this
+HELD_TOLERANCE = 0.5e-3
 
 
 class ButterflyError(Exception):
     pass
 
 
-def read_butterfly(path):
-    """Return (sweep, forward, backward, bit_line) from a wrdata file with vector names."""
+def read_table(path, required):
+    """Return (header, rows) of a wrdata file with vector names, the scale first."""
     path = Path(path)
     if not path.is_file():
         raise ButterflyError(f"{path}: no such file")
@@ -29,7 +43,7 @@ def read_butterfly(path):
         raise ButterflyError(f"{path}: empty file")
 
     header = lines[0].split()
-    for name in (FORWARD, BACKWARD):
+    for name in required:
         if name not in header:
             raise ButterflyError(f"{path}: header has no {name}: {lines[0].strip()!r}")
 
@@ -49,11 +63,53 @@ def read_butterfly(path):
         raise ButterflyError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
 
     data = np.array(rows)
-    sweep = data[:, 0]
-    if np.any(np.diff(sweep) <= 0):
-        raise ButterflyError(f"{path}: the sweep column does not rise monotonically")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ButterflyError(f"{path}: the {header[0]} column does not rise monotonically")
+    return header, data
+
+
+def read_butterfly(path):
+    """Return (sweep, forward, backward, bit_line) from a wrdata file with vector names."""
+    header, data = read_table(path, (FORWARD, BACKWARD))
     bit_line = data[:, header.index(BIT_LINE)] if BIT_LINE in header else None
-    return sweep, data[:, header.index(FORWARD)], data[:, header.index(BACKWARD)], bit_line
+    return data[:, 0], data[:, header.index(FORWARD)], data[:, header.index(BACKWARD)], bit_line
+
+
+def read_held(path):
+    """The level the bench held behind the precharge switch, constant over the sweep."""
+    header, data = read_table(path, (HELD,))
+    held = data[:, header.index(HELD)]
+    if np.ptp(held) > 1e-6:
+        raise ButterflyError(f"{path}: {HELD} moves by {np.ptp(held) * 1e3:.3f} mV over the sweep")
+    return float(held[0])
+
+
+def read_kick(path):
+    """Return the kick transient as a dict of arrays, time under "time"."""
+    header, data = read_table(path, KICK_COLUMNS.values())
+    waves = {name: data[:, header.index(column)] for name, column in KICK_COLUMNS.items()}
+    waves["time"] = data[:, 0]
+    return waves
+
+
+def kick(time, pre_n, bit_line, vpc, supply, delay=KICK_DELAY):
+    """Return (edge time, BL minus VPC) sampled delay after PRE_N first rises through supply/2."""
+    time = np.asarray(time, dtype=float)
+    pre_n = np.asarray(pre_n, dtype=float)
+    half = supply / 2
+    if not pre_n[0] < half:
+        raise ButterflyError(f"PRE_N starts at {pre_n[0]:.3f} V, not below {half:.3f} V")
+    above = np.flatnonzero(pre_n >= half)
+    if above.size == 0:
+        raise ButterflyError(f"PRE_N never rises through {half:.3f} V")
+    index = above[0]
+    fraction = (half - pre_n[index - 1]) / (pre_n[index] - pre_n[index - 1])
+    edge = time[index - 1] + fraction * (time[index] - time[index - 1])
+    sample = edge + delay
+    if sample > time[-1]:
+        raise ButterflyError(f"the transient ends at {time[-1] * 1e9:.3f} ns, before the sample at "
+                             f"{sample * 1e9:.3f} ns")
+    return edge, float(np.interp(sample, time, bit_line) - np.interp(sample, time, vpc))
 
 
 def lobes(sweep, forward, backward):
@@ -116,14 +172,23 @@ def main(argv=None):
         print("snm: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
+    folder = Path(args.folder)
     try:
-        curves = {name: read_butterfly(Path(args.folder) / file) for name, file in FILES.items()}
+        curves = {name: read_butterfly(folder / file) for name, file in FILES.items()}
         results = {name: lobes(*curve[:3]) for name, curve in curves.items()}
+        supply = curves["tap"][0][-1]
+        waves = read_kick(folder / KICK_FILE)
+        edge, bit_line_kick = kick(waves["time"], waves["pre_n"], waves["bit_line"], waves["vpc"], supply)
+        _, reference_kick = kick(waves["time"], waves["pre_n"], waves["ref_sample"], waves["vref"], supply)
+        held = read_held(folder / FILES["float"])
+        expected = waves["vpc"][0] + bit_line_kick
+        if abs(held - expected) > HELD_TOLERANCE:
+            raise ButterflyError(f"the floating butterflies held BL behind {held:.4f} V, "
+                                 f"but VPC plus the kick is {expected:.4f} V")
     except ButterflyError as error:
         print(f"snm: {error}", file=sys.stderr)
         return 1
 
-    supply = curves["tap"][0][-1]
     print(table(curves, supply))
     print()
     print("  precharge   Q low lobe mV   Q high lobe mV   lowest BL V")
@@ -132,12 +197,20 @@ def main(argv=None):
         lowest = f"{bit_line.min():.3f}" if bit_line is not None else "n/a"
         print(f"  {name:9s}   {q_low * 1e3:13.1f}   {q_high * 1e3:14.1f}   {lowest:>11s}")
     print()
+    print(f"  PRE_N at mid-supply at {edge * 1e9:.3f} ns, BL read {KICK_DELAY * 1e9:g} ns later")
+    print(f"  floating BL held at {held:.4f} V ({held / supply:.3f} VDD)")
+    print()
 
     snm_tap = min(results["tap"]) * 1e3
     snm_vdd = min(results["vdd"]) * 1e3
+    snm_float = min(results["float"]) * 1e3
     print(f"snm_mv = {snm_tap:.2f}")
     print(f"snm_vdd_mv = {snm_vdd:.2f}")
     print(f"snm_gain_mv = {snm_tap - snm_vdd:.2f}")
+    print(f"kick_mv = {bit_line_kick * 1e3:.2f}")
+    print(f"ref_kick_mv = {reference_kick * 1e3:.2f}")
+    print(f"snm_float_mv = {snm_float:.2f}")
+    print(f"kick_cost_mv = {snm_tap - snm_float:.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@ Design review
 The plan of bosun-sram was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. They worked concrete cases through it at the
 worst corner and reported the faults they could show. A second review of the revised plan
-added five cases. Each fault below has its fix, or the reason there is none yet, and names the
+added five cases, and a review of the landed first cut seven more. Each fault below has its fix, or the reason there is none yet, and names the
 test or run that covers it. Where that test or the part it needs is not built yet, the fault
 stays on the pending list (``signoff/pending``) and the table says so.
 
@@ -81,7 +81,9 @@ First review
        MODE change against 1.28 us of BUSY.
      - moderate
      - Selectors 5 um or wider, 2 pF VREF decoupling.
-     - Mode-change run at ss, -40 C, which is not built yet (pending).
+     - ``mode_change`` bench at every corner: MODE from fast to margin and back with
+       precharge running, VPC and VREF against their new taps when BUSY falls (project
+       rows ``mode_change_vpc`` and ``mode_change_vref``, 20 mV each).
    * - 9
      - At ff, 105 C the access devices of 128 cells holding 0 already leak 123 nA against
        the 120 nA stretch row.
@@ -124,8 +126,8 @@ Second review
        or swapped data bits, still give 0 errors in the march.
      - A short transistor run writes distinct, asymmetric bytes into the two halves of a
        row, rewrites one half alone and checks the whole word.
-     - ``access`` bench: row 2 gets 0x3C and 0xA5, then its high half alone 0x0F, and
-       every read word is compared.
+     - ``halves`` bench at tt (project row ``halves_typical``): row 2 gets 0x3C and
+       0xA5, then its high half alone 0x0F, and both read words are compared bit by bit.
    * - R4
      - No row bounds the mean offset; with BL at 17 fF against a 25 fF reference
        capacitor the kick leaves 70 mV of residual and a read of 1 fails.
@@ -139,3 +141,74 @@ Second review
        mismatch run.
      - Project row ``ota_offset_sigma`` on ``ota_offset.vpc_offset_mv`` (30 samples, five
        corners, both modes).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The march ran the co-simulated sequencer with d_cosim's 1 ns default output delay,
+       so at ss in fast mode RWL rose together with SAE and reads of 0 after a read of 1
+       returned 1.
+     - serious
+     - The co-simulated outputs lag CLK by the transistor netlist's delays at ss, -40 C,
+       per group (row selects 0.70 ns, precharge 0.34 ns, other enables 0.21 ns, set in
+       XSPICE behind a zero-delay Icarus view). The march integrates with gear (maxord 2),
+       so a bridge event next to a source breakpoint cannot stop a run.
+     - ``march`` at every corner in both modes (``function_corners``); ``seq_delay``
+       bench holding the co-simulated outputs no earlier than the transistors' at every
+       corner (project row ``march_sequencer_late``); ``read_margin_one`` and
+       ``read_margin_zero``.
+   * - 11
+     - With Sparse 1.3 the access run at ss, -40 C did not finish in 60 minutes.
+     - serious
+     - KLU on the transient benches, each compared with Sparse at one corner; the access
+       deck cut to the three reads that ``access_fast`` needs.
+     - CI's per-bench minutes in the README.
+   * - 12
+     - As PRE_N rises the precharge switch lifts the floating bit line by 130 to 175 mV, so
+       the cell is read well above its precharge level.
+     - moderate
+     - The ``snm`` bench measures the kick and repeats the butterflies at that level. The
+       kick costs about half of the lowered precharge's SNM gain; a half-width
+       compensating dummy on BL and on the reference sample is worked out in the failure
+       note and not applied yet (pending).
+     - ``snm`` bench's ``snm_float_mv`` (project row ``snm_float_margin``).
+   * - 13
+     - Every read of 0 swings its bit line to 0 V in fast mode, which the precharge
+       generator restores each cycle; the power row misses.
+     - moderate
+     - A per-block breakdown first (sequencer 343 uW, precharge generator 327 uW). The
+       swing itself costs about 17 uW at tt and a word line cut at SAE would save 7 uW at
+       most, so the generator's OTA tail and sink were cut to 7 bias units and its ladder
+       made three times longer, about 89 uW less; see the power failure note.
+     - ``power_fast``; the generator's rows at every corner.
+   * - 14
+     - The function rows count errors only, so a read with 5 mV to spare passes.
+     - moderate
+     - The ``access`` bench prints BL minus the reference sample at SAE for the reads of
+       1 and of 0, worst column.
+     - Project rows ``read_margin_one`` and ``read_margin_zero``, 40 mV each at every
+       corner and both temperatures.
+   * - 15
+     - The offset bench rejected a sample whenever a bisection step fell inside the
+       StrongARM's metastability window, so ``offset_sigma`` was not measured at ss and fs.
+     - moderate
+     - The bisection judges the StrongARM's decision; DOUT is checked separately at
+       inputs 5 mV either side of the found offset.
+     - ``offset_sigma`` at every corner in both modes.
+   * - 16
+     - Six leaf schematics are written by a script and every schematic places its devices
+       in a grid joined by labels, so the topology can't be read.
+     - moderate (style)
+     - Drawn schematics, the column's leaves with the layout and the rest with the
+       datasheet.
+     - Not built yet (pending).

@@ -7,10 +7,6 @@ module bosun_sequencer_cosim (
     input  clk, rst_n, req, we, addr0, addr1, addr2, addr3, half, din0, din1, din2, din3, din4, din5, din6, din7, mode,
     output row_sel0, row_sel1, row_sel2, row_sel3, row_sel4, row_sel5, row_sel6, row_sel7, row_sel8, row_sel9, row_sel10, row_sel11, row_sel12, row_sel13, row_sel14, row_sel15, rwl_en, wwl_en_l, wwl_en_h, wdata0, wdata1, wdata2, wdata3, wdata4, wdata5, wdata6, wdata7, pre_n, sae_fast, sae_margin, mode_q, busy, cycle
 );
-    // The gate-level view has no delays, so each output lags by a typical flop's
-    // clock-to-output time to keep the word lines in place against SAE.
-    localparam real CLOCK_TO_OUTPUT = 0.15;
-
     wire [15:0] row_sel;
     wire [7:0] wdata;
     wire rwl_en_w, wwl_en_l_w, wwl_en_h_w, pre_n_w, sae_fast_w, sae_margin_w, mode_q_w, busy_w, cycle_w;
@@ -23,37 +19,37 @@ module bosun_sequencer_cosim (
         .rwl_en(rwl_en_w), .wwl_en_l(wwl_en_l_w), .wwl_en_h(wwl_en_h_w), .pre_n(pre_n_w), .sae_fast(sae_fast_w), .sae_margin(sae_margin_w), .mode_q(mode_q_w), .busy(busy_w), .cycle(cycle_w)
     );
 
-    assign #CLOCK_TO_OUTPUT row_sel0 = row_sel[0];
-    assign #CLOCK_TO_OUTPUT row_sel1 = row_sel[1];
-    assign #CLOCK_TO_OUTPUT row_sel2 = row_sel[2];
-    assign #CLOCK_TO_OUTPUT row_sel3 = row_sel[3];
-    assign #CLOCK_TO_OUTPUT row_sel4 = row_sel[4];
-    assign #CLOCK_TO_OUTPUT row_sel5 = row_sel[5];
-    assign #CLOCK_TO_OUTPUT row_sel6 = row_sel[6];
-    assign #CLOCK_TO_OUTPUT row_sel7 = row_sel[7];
-    assign #CLOCK_TO_OUTPUT row_sel8 = row_sel[8];
-    assign #CLOCK_TO_OUTPUT row_sel9 = row_sel[9];
-    assign #CLOCK_TO_OUTPUT row_sel10 = row_sel[10];
-    assign #CLOCK_TO_OUTPUT row_sel11 = row_sel[11];
-    assign #CLOCK_TO_OUTPUT row_sel12 = row_sel[12];
-    assign #CLOCK_TO_OUTPUT row_sel13 = row_sel[13];
-    assign #CLOCK_TO_OUTPUT row_sel14 = row_sel[14];
-    assign #CLOCK_TO_OUTPUT row_sel15 = row_sel[15];
-    assign #CLOCK_TO_OUTPUT wdata0 = wdata[0];
-    assign #CLOCK_TO_OUTPUT wdata1 = wdata[1];
-    assign #CLOCK_TO_OUTPUT wdata2 = wdata[2];
-    assign #CLOCK_TO_OUTPUT wdata3 = wdata[3];
-    assign #CLOCK_TO_OUTPUT wdata4 = wdata[4];
-    assign #CLOCK_TO_OUTPUT wdata5 = wdata[5];
-    assign #CLOCK_TO_OUTPUT wdata6 = wdata[6];
-    assign #CLOCK_TO_OUTPUT wdata7 = wdata[7];
-    assign #CLOCK_TO_OUTPUT rwl_en = rwl_en_w;
-    assign #CLOCK_TO_OUTPUT wwl_en_l = wwl_en_l_w;
-    assign #CLOCK_TO_OUTPUT wwl_en_h = wwl_en_h_w;
-    assign #CLOCK_TO_OUTPUT pre_n = pre_n_w;
-    assign #CLOCK_TO_OUTPUT sae_fast = sae_fast_w;
-    assign #CLOCK_TO_OUTPUT sae_margin = sae_margin_w;
-    assign #CLOCK_TO_OUTPUT mode_q = mode_q_w;
-    assign #CLOCK_TO_OUTPUT busy = busy_w;
-    assign #CLOCK_TO_OUTPUT cycle = cycle_w;
+    assign row_sel0 = row_sel[0];
+    assign row_sel1 = row_sel[1];
+    assign row_sel2 = row_sel[2];
+    assign row_sel3 = row_sel[3];
+    assign row_sel4 = row_sel[4];
+    assign row_sel5 = row_sel[5];
+    assign row_sel6 = row_sel[6];
+    assign row_sel7 = row_sel[7];
+    assign row_sel8 = row_sel[8];
+    assign row_sel9 = row_sel[9];
+    assign row_sel10 = row_sel[10];
+    assign row_sel11 = row_sel[11];
+    assign row_sel12 = row_sel[12];
+    assign row_sel13 = row_sel[13];
+    assign row_sel14 = row_sel[14];
+    assign row_sel15 = row_sel[15];
+    assign wdata0 = wdata[0];
+    assign wdata1 = wdata[1];
+    assign wdata2 = wdata[2];
+    assign wdata3 = wdata[3];
+    assign wdata4 = wdata[4];
+    assign wdata5 = wdata[5];
+    assign wdata6 = wdata[6];
+    assign wdata7 = wdata[7];
+    assign rwl_en = rwl_en_w;
+    assign wwl_en_l = wwl_en_l_w;
+    assign wwl_en_h = wwl_en_h_w;
+    assign pre_n = pre_n_w;
+    assign sae_fast = sae_fast_w;
+    assign sae_margin = sae_margin_w;
+    assign mode_q = mode_q_w;
+    assign busy = busy_w;
+    assign cycle = cycle_w;
 endmodule

@@ -3,6 +3,19 @@
 
 from pathlib import Path
 
+# CLK-to-output delays
+# The gate-level view has no delays, so they are added behind it in XSPICE: d_cosim's own output
+# delay for every output, and digital buffers for the two slower groups. Each figure is the
+# transistor netlist's at ss, 1.08 V, -40 C (seq_delay bench), less about 150 ps that the input
+# and output bridges and the output buffer add. The row selects come through a clock gate and
+# are the slowest. The seq_delay bench holds every co-simulated output no earlier than the
+# transistors' at each corner, so the march reads with no more bit-line time than the macro has.
+# Icarus itself must run without delays: d_cosim steps it in the analog time points, and a
+# delayed Verilog output is lost when ngspice rejects a step and goes back.
+ENABLE_PS = 210
+ROW_SELECT_PS = 700
+PRECHARGE_PS = 340
+
 INPUTS = ["clk", "rst_n", "req", "we"] + [f"addr{i}" for i in range(4)] + ["half"] + \
          [f"din{i}" for i in range(8)] + ["mode"]
 SCALARS = ["rwl_en", "wwl_en_l", "wwl_en_h", "pre_n", "sae_fast", "sae_margin", "mode_q", "busy", "cycle"]
@@ -21,10 +34,6 @@ def verilog():
         "    input  " + ", ".join(INPUTS) + ",",
         "    output " + ", ".join(OUTPUTS),
         ");",
-        "    // The gate-level view has no delays, so each output lags by a typical flop's",
-        "    // clock-to-output time to keep the word lines in place against SAE.",
-        "    localparam real CLOCK_TO_OUTPUT = 0.15;",
-        "",
         "    wire [15:0] row_sel;",
         "    wire [7:0] wdata;",
         "    wire " + ", ".join(f"{name}_w" for name in SCALARS) + ";",
@@ -38,9 +47,9 @@ def verilog():
         "    );",
         "",
     ]
-    lines += [f"    assign #CLOCK_TO_OUTPUT row_sel{i} = row_sel[{i}];" for i in range(16)]
-    lines += [f"    assign #CLOCK_TO_OUTPUT wdata{i} = wdata[{i}];" for i in range(8)]
-    lines += [f"    assign #CLOCK_TO_OUTPUT {name} = {name}_w;" for name in SCALARS]
+    lines += [f"    assign row_sel{i} = row_sel[{i}];" for i in range(16)]
+    lines += [f"    assign wdata{i} = wdata[{i}];" for i in range(8)]
+    lines += [f"    assign {name} = {name}_w;" for name in SCALARS]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -48,19 +57,29 @@ def verilog():
 def spice():
     lines = [
         "* bosun_sequencer as its synthesised netlist in Icarus through d_cosim, behind sg13g2 buffers,",
-        "* written by sim/write_cosim.py; do not edit. Same pins as the transistor netlist.",
+        "* written by sim/write_cosim.py; do not edit. Same pins as the transistor netlist, under its",
+        "* own name so that a bench can hold both.",
         "",
-        f".subckt bosun_sequencer {' '.join(INPUTS)} {' '.join(OUTPUTS)} VDD VSS",
+        f".subckt bosun_sequencer_cosim {' '.join(INPUTS)} {' '.join(OUTPUTS)} VDD VSS",
         "* one threshold at mid-supply, so a slow edge never passes through an unknown state",
         ".model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 1p fall_delay = 1p)",
         ".model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)",
-        '.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]',
+        f'.model sequencer d_cosim delay = {ENABLE_PS}p simulation = "ivlng" '
+        'sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]',
         f"Ain [{' '.join(INPUTS)}] [{' '.join(n + '_d' for n in INPUTS)}] to_logic",
         f"Asequencer [{' '.join(n + '_d' for n in INPUTS)}] [{' '.join(n + '_d' for n in OUTPUTS)}] sequencer",
-        f"Aout [{' '.join(n + '_d' for n in OUTPUTS)}] [{' '.join(n + '_a' for n in OUTPUTS)}] to_analog",
+        f".model row_select_lag d_buffer(rise_delay = {ROW_SELECT_PS - ENABLE_PS}p "
+        f"fall_delay = {ROW_SELECT_PS - ENABLE_PS}p)",
+        f".model precharge_lag d_buffer(rise_delay = {PRECHARGE_PS - ENABLE_PS}p "
+        f"fall_delay = {PRECHARGE_PS - ENABLE_PS}p)",
     ]
+    lagged = {name: "row_select_lag" for name in OUTPUTS if name.startswith("row_sel")}
+    lagged["pre_n"] = "precharge_lag"
+    lines += [f"Alag_{name} {name}_d {name}_l {model}" for name, model in lagged.items()]
+    bridged = [name + ("_l" if name in lagged else "_d") for name in OUTPUTS]
+    lines.append(f"Aout [{' '.join(bridged)}] [{' '.join(n + '_a' for n in OUTPUTS)}] to_analog")
     lines += [f"Xout_{name} {name} {name}_a VDD VSS sg13g2_buf_1" for name in OUTPUTS]
-    lines.append(".ends bosun_sequencer")
+    lines.append(".ends bosun_sequencer_cosim")
     return "\n".join(lines) + "\n"
 
 

@@ -153,3 +153,69 @@ def test_crossing_interpolates():
     time = np.array([0.0, 1.0, 2.0])
     signal = np.array([0.0, 0.0, 1.0])
     assert access.crossings(time, signal, 0.25, 0.0, 2.0) == [(1.25, 1)]
+
+
+def margin_case(folder, one_mv, zero_mv, low_bit=0, sae_at=None):
+    """DOUT as in waveforms(), plus SAE, bit lines and reference samples.
+
+    At each read's SAE every bit line sits 100 mV from its sample, on the side of the bit
+    read, except low_bit, which sits one_mv above it in reads of 1 and zero_mv below it in
+    reads of 0.
+    """
+    time, douts = waveforms(2e-9, 2e-9)
+    sae_at = sae_at or [edge + 1.5e-9 for edge in EDGES]
+    sae = np.zeros_like(time)
+    for at in sae_at:
+        sae = np.where((time >= at - RAMP / 2) & (time < at + 1e-9),
+                       np.clip((time - at) / RAMP + 0.5, 0, 1) * VDD, sae)
+    bit_lines, samples = [], []
+    for bit in range(16):
+        sample = np.full_like(time, 0.7)
+        line = np.full_like(time, 0.7)
+        for edge, word in zip(EDGES, WORDS):
+            one = (word >> bit) & 1
+            if bit == low_bit:
+                offset = one_mv if one else -zero_mv
+            else:
+                offset = 100.0 if one else -100.0
+            line = np.where((time >= edge) & (time < edge + 10e-9), 0.7 + offset * 1e-3, line)
+        bit_lines.append(line)
+        samples.append(sample)
+    names = ["time", "v(clk)"] + [f"v(dout{bit})" for bit in range(16)] + ["sae"] + \
+            [f"bl{bit}" for bit in range(16)] + [f"ref{bit}" for bit in range(16)]
+    columns = [time, np.zeros_like(time)] + list(douts) + [sae] + bit_lines + samples
+    with open(os.path.join(folder, "access.dat"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.6e")
+    with open(os.path.join(folder, "access_reads.txt"), "w") as handle:
+        handle.write("".join(f"{edge:.3e} {word:04x}\n" for edge, word in zip(EDGES, WORDS)))
+
+
+@pytest.mark.parametrize("one_mv, zero_mv", [(45.0, 70.0), (70.0, 45.0)])
+def test_read_margins_kept_apart(tmp_path, one_mv, zero_mv):
+    margin_case(tmp_path, one_mv, zero_mv, low_bit=11)
+    result, figures = run(tmp_path, "--margins")
+    assert result.returncode == 0, result.stderr
+    assert figures["read_margin_one_mv"] == pytest.approx(one_mv, abs=0.5)
+    assert figures["read_margin_zero_mv"] == pytest.approx(zero_mv, abs=0.5)
+
+
+def test_read_margin_on_the_wrong_side_is_negative(tmp_path):
+    margin_case(tmp_path, -30.0, 80.0, low_bit=4)
+    result, figures = run(tmp_path, "--margins")
+    assert result.returncode == 0, result.stderr
+    assert figures["read_margin_one_mv"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_read_margin_needs_sae(tmp_path):
+    margin_case(tmp_path, 50.0, 50.0, sae_at=[EDGES[0] + 1.5e-9])
+    result, _ = run(tmp_path, "--margins")
+    assert result.returncode != 0
+    assert "SAE never rises" in result.stderr
+
+
+def test_read_margin_columns_required(tmp_path):
+    write_case(tmp_path, *waveforms(2e-9, 2e-9))
+    result, _ = run(tmp_path, "--margins")
+    assert result.returncode != 0
+    assert "missing columns" in result.stderr

@@ -64,6 +64,8 @@ for c in range(COLUMNS):
         add("+ " + " ".join(entries[k:k + 4]))
 add("""
 .save v(PRE_N) v(BL0) v(BL8) v(BL15) v(VPC) v(xpregen.xloop.vtap)
+* KLU gives the figures of Sparse here in about two thirds of the time.
+.options klu
 .tran 50p 86n
 
 .control

@@ -13,7 +13,9 @@ CLOCK_NS = 2.5
 CYCLE_NS = 4 * CLOCK_NS
 RESET_RELEASE_NS = 31.0          # in the low half of a clock period, after three cycles
 FIRST_EDGE_NS = 32.5             # first rising CLK edge after reset opens cycle 0
-SETUP_NS = 5.0                   # inputs change half a cycle before the edge that samples them
+# Inputs change 4 ns before the edge that samples them, 0.25 ns clear of every CLK edge, so no
+# input ramp starts on the clock source's breakpoints.
+SETUP_NS = 4.0
 SIGNALS = ["rst_n", "req", "we", "addr0", "addr1", "addr2", "addr3", "half"] + [f"din{i}" for i in range(8)]
 
 
@@ -35,25 +37,29 @@ def march():
 
 
 def access():
-    """A read of 1 under 15 zeros and back, then distinct bytes in the two halves of a row.
+    """A read of 1 under 15 zeros, between two reads of 0.
 
-    The bench starts with every cell at 0. Row 0 is written with ones and read after row 1,
-    so every bit line reads a 1 while 15 cells on it hold 0, and row 1 is read again for
-    the falling edges. Row 2 then gets unequal, asymmetric bytes in its halves and one
-    half is rewritten alone, which shows swapped or tied half-rows and swapped data bits.
+    The bench starts with row 0 at 1 and every other cell at 0 (access_array.spice), so
+    every bit line reads a 1 in row 0 while the 15 other cells on it hold 0.
     """
     return [
-        ("W", 0, 0, 0xFF),
-        ("W", 0, 1, 0xFF),
         ("R", 1, 0, 0x0000),
         ("R", 0, 0, 0xFFFF),
         ("R", 1, 0, 0x0000),
+    ]
+
+
+def halves():
+    """Unequal, asymmetric bytes in the two halves of a row, then one half rewritten alone.
+
+    Swapped or tied half-rows and swapped data bits all read back a wrong word.
+    """
+    return [
         ("W", 2, 0, 0x3C),
         ("W", 2, 1, 0xA5),
         ("R", 2, 0, 0xA53C),
         ("W", 2, 1, 0x0F),
         ("R", 2, 0, 0x0F3C),
-        ("I", 0, 0, 0),
     ]
 
 
@@ -125,14 +131,18 @@ def write_bench(name, cycles, folder):
     return edge_ns(len(cycles))
 
 
-def write_array_state(folder):
-    """.ic lines that start every cell of the array at 0 (storage node Q low)."""
-    lines = ["* every cell at 0, written by tools/write_stimulus.py; do not edit"]
+def write_array_state(folder, name, rows_at_one=()):
+    """.ic lines that start every cell of the array at 0 (storage node Q low), except the rows given."""
+    state = f"row {', '.join(map(str, rows_at_one))} at 1 and the rest at 0" if rows_at_one else "every cell at 0"
+    lines = [f"* {state}, written by tools/write_stimulus.py; do not edit"]
     for column in range(16):
         for row in range(16):
             cell = f"xdut.xcore.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q) = 0 v({cell}.qb) = {{vdd}}")
-    (folder / "array_zero.spice").write_text("\n".join(lines) + "\n")
+            if row in rows_at_one:
+                lines.append(f".ic v({cell}.q) = {{vdd}} v({cell}.qb) = 0")
+            else:
+                lines.append(f".ic v({cell}.q) = 0 v({cell}.qb) = {{vdd}}")
+    (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -141,10 +151,12 @@ def main():
     args = parser.parse_args()
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, cycles in (("march", march()), ("access", access()), ("power", power())):
+    for name, cycles in (("march", march()), ("access", access()), ("halves", halves()),
+                         ("power", power())):
         end = write_bench(name, cycles, folder)
         print(f"{name}: {len(cycles)} cycles, last edge at {end:.1f} ns")
-    write_array_state(folder)
+    write_array_state(folder, "array_zero")
+    write_array_state(folder, "access_array", rows_at_one=(0,))
 
 
 if __name__ == "__main__":

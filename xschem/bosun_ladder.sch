@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -1240 0 0 {name=p104 lab=VSS}
 N -400 -1240 -360 -1240 {lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -26,10 +26,10 @@ N 0 -130 0 -150 {lab=TAP1}
 C {lab_pin.sym} 0 -150 0 1 {name=p1 sig_type=std_logic lab=TAP1}
 N 0 -70 0 -50 {lab=VSS}
 C {lab_pin.sym} 0 -50 0 1 {name=p2 sig_type=std_logic lab=VSS}
-T {20 equal units, about 3 kOhm each (60 kOhm, 20 uA at 1.2 V)} 40 -112 0 0 0.2 0.2 {}
+T {20 equal units, about 8.7 kOhm each (175 kOhm, 7 uA at 1.2 V)} 40 -112 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -220 0 0 {name=R2
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -41,7 +41,7 @@ N 0 -190 0 -170 {lab=TAP1}
 C {lab_pin.sym} 0 -170 0 1 {name=p4 sig_type=std_logic lab=TAP1}
 C {sg13g2_pr/rppd.sym} 0 -340 0 0 {name=R3
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -53,7 +53,7 @@ N 0 -310 0 -290 {lab=TAP2}
 C {lab_pin.sym} 0 -290 0 1 {name=p6 sig_type=std_logic lab=TAP2}
 C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=R4
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -65,7 +65,7 @@ N 0 -430 0 -410 {lab=TAP3}
 C {lab_pin.sym} 0 -410 0 1 {name=p8 sig_type=std_logic lab=TAP3}
 C {sg13g2_pr/rppd.sym} 0 -580 0 0 {name=R5
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -77,7 +77,7 @@ N 0 -550 0 -530 {lab=TAP4}
 C {lab_pin.sym} 0 -530 0 1 {name=p10 sig_type=std_logic lab=TAP4}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R6
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -89,7 +89,7 @@ N 0 -670 0 -650 {lab=TAP5}
 C {lab_pin.sym} 0 -650 0 1 {name=p12 sig_type=std_logic lab=TAP5}
 C {sg13g2_pr/rppd.sym} 0 -820 0 0 {name=R7
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -101,7 +101,7 @@ N 0 -790 0 -770 {lab=TAP6}
 C {lab_pin.sym} 0 -770 0 1 {name=p14 sig_type=std_logic lab=TAP6}
 C {sg13g2_pr/rppd.sym} 0 -940 0 0 {name=R8
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -113,7 +113,7 @@ N 0 -910 0 -890 {lab=TAP7}
 C {lab_pin.sym} 0 -890 0 1 {name=p16 sig_type=std_logic lab=TAP7}
 C {sg13g2_pr/rppd.sym} 0 -1060 0 0 {name=R9
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -125,7 +125,7 @@ N 0 -1030 0 -1010 {lab=TAP8}
 C {lab_pin.sym} 0 -1010 0 1 {name=p18 sig_type=std_logic lab=TAP8}
 C {sg13g2_pr/rppd.sym} 0 -1180 0 0 {name=R10
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -137,7 +137,7 @@ N 0 -1150 0 -1130 {lab=TAP9}
 C {lab_pin.sym} 0 -1130 0 1 {name=p20 sig_type=std_logic lab=TAP9}
 C {sg13g2_pr/rppd.sym} 0 -1300 0 0 {name=R11
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -149,7 +149,7 @@ N 0 -1270 0 -1250 {lab=TAP10}
 C {lab_pin.sym} 0 -1250 0 1 {name=p22 sig_type=std_logic lab=TAP10}
 C {sg13g2_pr/rppd.sym} 0 -1420 0 0 {name=R12
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -161,7 +161,7 @@ N 0 -1390 0 -1370 {lab=TAP11}
 C {lab_pin.sym} 0 -1370 0 1 {name=p24 sig_type=std_logic lab=TAP11}
 C {sg13g2_pr/rppd.sym} 0 -1540 0 0 {name=R13
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -173,7 +173,7 @@ N 0 -1510 0 -1490 {lab=TAP12}
 C {lab_pin.sym} 0 -1490 0 1 {name=p26 sig_type=std_logic lab=TAP12}
 C {sg13g2_pr/rppd.sym} 0 -1660 0 0 {name=R14
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -185,7 +185,7 @@ N 0 -1630 0 -1610 {lab=TAP13}
 C {lab_pin.sym} 0 -1610 0 1 {name=p28 sig_type=std_logic lab=TAP13}
 C {sg13g2_pr/rppd.sym} 0 -1780 0 0 {name=R15
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -197,7 +197,7 @@ N 0 -1750 0 -1730 {lab=TAP14}
 C {lab_pin.sym} 0 -1730 0 1 {name=p30 sig_type=std_logic lab=TAP14}
 C {sg13g2_pr/rppd.sym} 0 -1900 0 0 {name=R16
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -209,7 +209,7 @@ N 0 -1870 0 -1850 {lab=TAP15}
 C {lab_pin.sym} 0 -1850 0 1 {name=p32 sig_type=std_logic lab=TAP15}
 C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=R17
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -221,7 +221,7 @@ N 0 -1990 0 -1970 {lab=TAP16}
 C {lab_pin.sym} 0 -1970 0 1 {name=p34 sig_type=std_logic lab=TAP16}
 C {sg13g2_pr/rppd.sym} 0 -2140 0 0 {name=R18
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -233,7 +233,7 @@ N 0 -2110 0 -2090 {lab=TAP17}
 C {lab_pin.sym} 0 -2090 0 1 {name=p36 sig_type=std_logic lab=TAP17}
 C {sg13g2_pr/rppd.sym} 0 -2260 0 0 {name=R19
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -245,7 +245,7 @@ N 0 -2230 0 -2210 {lab=TAP18}
 C {lab_pin.sym} 0 -2210 0 1 {name=p38 sig_type=std_logic lab=TAP18}
 C {sg13g2_pr/rppd.sym} 0 -2380 0 0 {name=R20
 w=1u
-l=11.3u
+l=33.9u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -123,13 +123,13 @@ C {lab_pin.sym} 350 -250 0 0 {name=p20 sig_type=std_logic lab=INP}
 T {matches M2} 530 -295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M8
 l=1u
-w=20u
-ng=10
+w=14u
+ng=7
 m=1
-as=2.68p
-ad=1.9p
-ps=26.68u
-pd=21.9u
+as=1.72p
+ad=1.72p
+ps=17.72u
+pd=17.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -141,7 +141,7 @@ N 220 -50 250 -50 {lab=VSS}
 C {lab_pin.sym} 250 -50 0 1 {name=p23 sig_type=std_logic lab=VSS}
 N 180 -50 150 -50 {lab=NBIAS}
 C {lab_pin.sym} 150 -50 0 0 {name=p24 sig_type=std_logic lab=NBIAS}
-T {10 bias units, about 100 uA at tt} 330 -95 0 0 0.2 0.2 {}
+T {7 bias units, about 70 uA at tt} 330 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=M6
 l=0.2u
 w=40u
@@ -162,16 +162,16 @@ N 1220 -450 1250 -450 {lab=VDD}
 C {lab_pin.sym} 1250 -450 0 1 {name=p27 sig_type=std_logic lab=VDD}
 N 1180 -450 1150 -450 {lab=X}
 C {lab_pin.sym} 1150 -450 0 0 {name=p28 sig_type=std_logic lab=X}
-T {gm2 about 1.4 mS at tt; sources the read current} 1330 -495 0 0 0.2 0.2 {}
+T {gm2 about 1.1 mS at tt; sources the read current} 1330 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -250 0 0 {name=M7
 l=1u
-w=20u
-ng=10
+w=14u
+ng=7
 m=1
-as=2.68p
-ad=1.9p
-ps=26.68u
-pd=21.9u
+as=1.72p
+ad=1.72p
+ps=17.72u
+pd=17.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -183,5 +183,5 @@ N 1220 -250 1250 -250 {lab=VSS}
 C {lab_pin.sym} 1250 -250 0 1 {name=p31 sig_type=std_logic lab=VSS}
 N 1180 -250 1150 -250 {lab=NBIAS}
 C {lab_pin.sym} 1150 -250 0 0 {name=p32 sig_type=std_logic lab=NBIAS}
-T {class-A sink, 10 units} 1330 -295 0 0 0.2 0.2 {}
+T {class-A sink, 7 units} 1330 -295 0 0 0.2 0.2 {}
 T {written by tools/schematics/pregen_blocks.py, do not edit} -400 -1500 0 0 0.2 0.2 {}

@@ -22,8 +22,8 @@ nodes = ['VSS'] + [f'TAP{i}' for i in range(1, 20)] + ['VDD']
 for i in range(20):
     note = ''
     if i == 0:
-        note = '20 equal units, about 3 kOhm each (60 kOhm, 20 uA at 1.2 V)'
-    s.rppd(0, -100 - 120 * i, f'R{i + 1}', nodes[i + 1], nodes[i], 1.0, 11.3, note)
+        note = '20 equal units, about 8.7 kOhm each (175 kOhm, 7 uA at 1.2 V)'
+    s.rppd(0, -100 - 120 * i, f'R{i + 1}', nodes[i + 1], nodes[i], 1.0, 33.9, note)
 s.text(-300, -1280, 'taps 10, 12, 13 and 15 units above VSS')
 s.mos(500, -1300, 'pmos', 'M1', 'MODE_N', 'MODE', 'VDD', 'VDD', 1.0, 0.13, 1, 'local MODE complement')
 s.mos(500, -1150, 'nmos', 'M2', 'MODE_N', 'MODE', 'VSS', 'VSS', 0.5, 0.13, 1, 'drives only the selector gates')
@@ -70,8 +70,8 @@ s.mos(400, -450, 'pmos', 'M4', 'X', 'MIR', 'VDD', 'VDD', 15.9, 0.4, 3, '3 units 
 s.mos(800, -450, 'pmos', 'M5', 'X', 'X', 'VDD', 'VDD', 5.3, 0.4, 1, '1 unit diode, sets the first-stage gain')
 s.mos(0, -250, 'nmos', 'M2', 'MIR', 'INN', 'TAIL', 'VSS', 20.0, 0.5, 4, 'weak inversion pair, area for offset')
 s.mos(400, -250, 'nmos', 'M1', 'X', 'INP', 'TAIL', 'VSS', 20.0, 0.5, 4, 'matches M2')
-s.mos(200, -50, 'nmos', 'M8', 'TAIL', 'NBIAS', 'VSS', 'VSS', 20.0, 1.0, 10, '10 bias units, about 100 uA at tt')
-s.mos(1200, -450, 'pmos', 'M6', 'OUT', 'X', 'VDD', 'VDD', 40.0, 0.2, 8, 'gm2 about 1.4 mS at tt; sources the read current')
-s.mos(1200, -250, 'nmos', 'M7', 'OUT', 'NBIAS', 'VSS', 'VSS', 20.0, 1.0, 10, 'class-A sink, 10 units')
+s.mos(200, -50, 'nmos', 'M8', 'TAIL', 'NBIAS', 'VSS', 'VSS', 14.0, 1.0, 7, '7 bias units, about 70 uA at tt')
+s.mos(1200, -450, 'pmos', 'M6', 'OUT', 'X', 'VDD', 'VDD', 40.0, 0.2, 8, 'gm2 about 1.1 mS at tt; sources the read current')
+s.mos(1200, -250, 'nmos', 'M7', 'OUT', 'NBIAS', 'VSS', 'VSS', 14.0, 1.0, 7, 'class-A sink, 7 units')
 s.text(-400, -1500, MARK)
 s.save(folder / 'bosun_ota.sch')

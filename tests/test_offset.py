@@ -66,7 +66,8 @@ def write(tmp_path, lines):
 
 def run(path, *extra):
     return subprocess.run([sys.executable, "-m", "bosun_measure.offset", "--file", path, *extra],
-                          capture_output=True, text=True, cwd=ROOT)
+                          capture_output=True, text=True, cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=ROOT))
 
 
 def figure(result, name):

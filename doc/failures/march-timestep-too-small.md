@@ -16,3 +16,11 @@ stopped. Gear costs about 8% more time than the trapezoidal rule on the first 12
 march. To pay for it, the march runs at reltol 5e-3 (it judges logic levels; the access bench
 judges the read margins at the default tolerances), which read all 32 words at ss in fast mode
 in 21.2 minutes against 23.4 minutes at reltol 3e-3.
+
+This did not close the problem. In the clean-clone CI sign-off run after these changes, the
+march at ss in fast mode stopped at 504.8 ns with a step of 2.5e-22 s at `xdut.clk_sae`, under
+gear, while the other nine runs read every word. The same corner had run through at
+reltol 5e-3 before the precharge generator's currents were cut, so the stop moves with the
+circuit's exact time points. The colliding pair is still to be found; the next step is to
+print the breakpoint list around the stop and to quantise the bridge events to a grid clear
+of the clock source's breakpoints. function_corners stays on the pending list until then.

@@ -39,54 +39,70 @@ areas and estimated wire loads. The column is not drawn yet.
 ## Results
 
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
-not drawn yet), with fixed mismatch seeds where samples are drawn. The figures are from the CI
-sign-off run (`.ci/run` on a clean clone, `signoff run signoff/bosun_sram.toml`, every corner, which had not ended when these were taken; see CI time below),
-except those named below the table, which come from `signoff sim` runs.
+not drawn yet), with fixed mismatch seeds where samples are drawn. All come from one CI
+sign-off run (`.ci/run` on a clean clone with an empty HOME, `signoff run
+signoff/bosun_sram.toml`, every corner, commit 1b6fab3), which ended SIGNOFF FAIL because of the
+march stop in the function_corners row; that row is now on the pending list.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
 | function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | met |
-| function_corners: march errors at every corner | 0 bits | 240 bits (zeros read as ones) | ss, fast mode | missed, pending |
-| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.72 ns; the run at ss, -40 C did not finish in 60 minutes | ss, 105 C | open, pending |
+| function_corners: march errors at every corner | 0 bits | 0 bits in 9 of 10 runs; the run at ss in fast mode stopped at 504.8 ns with "timestep too small" | ss, fast mode | open, pending |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.71 ns | ss, 105 C | met |
 | snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | met |
-| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.53 mV where measured; not measured at ss and fs (6 of 240 samples leave DOUT disagreeing with the StrongARM) | ff, fast mode | open, pending |
-| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 15.7 mV | ss, margin mode | met |
+| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.49 mV, every sample of every corner measured | ff, fast mode | met |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 18.5 mV | ss, margin mode | met |
 | write_time: WWL to cell flip | 1.5 ns or less | 0.177 ns | ss, -40 C | met |
-| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.986 mW | tt | missed, pending |
-| ota_stability: precharge loop phase margin | 60 degrees or more | 65.4 degrees | ff | met |
-| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0 us (VPC follows its tap during the ramp) | every corner | met |
-| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.4 mV | ff, fast mode | met |
-| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.54 mV | fs, fast mode | met |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.897 mW | tt | met |
+| ota_stability: precharge loop phase margin | 60 degrees or more | 66.8 degrees | ff | met |
+| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.126 us, after a 10 ns ramp (VPC follows its tap during the 1 us and 100 us ramps) | ss | met |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.6 mV | ff, fast mode | met |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.37 mV | fs, fast mode | met |
+| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 107 mV | fs, 105 C | met |
+| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 274 mV | ss, -40 C | met |
+| halves_typical (project row): distinct bytes in the two halves of a row | 0 bits | 0 bits | tt | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 13 ps | ss | met |
+| snm_float_margin (project row): margin-mode read SNM with BL at its kicked level | 100 mV or more | 141 mV | fs | met |
+| mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 15.7 mV | ff | met |
+| mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.8 mV | ss | met |
 | snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | met |
 | array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA | ff, 105 C | missed |
 
-The offset_sigma figure where measured comes from `signoff sim signoff/bosun_sram.toml offset
---corner ss,ff,sf,fs --samples 30`, the same runs that the sign-off repeats. At tt, 27 C the
-access bench gives 2.20 ns with CLK to SAE 0.30 ns (`signoff sim ... access --corner tt --at
-temp=27`). The march also prints the highest voltage on any word line that is not selected in
-its cycle: 5.2 to 7.2 mV over the corners. The rows still open (the model, the logic bench and
-reset test, the flow, the column layout and the faults) are listed in `signoff/pending`.
+The precharge switch kicks the floating bit line 130 to 175 mV above VPC as PRE_N rises, so
+the cell is read there. The SNM at that level is the snm_float_margin row; the kick costs the
+lowered precharge about half of its SNM gain (11.6 mV of gain left at tt in margin mode), and
+its compensation is on the pending list. The crossings run (`make crossings`,
+`results/crossings.csv`) met every row except offset_mean, 15.7 mV in fast mode at fast
+transistors, 105 C, 1.08 V with slow passives, which is listed. The rows still open (the march
+stop, the model, the logic bench and reset test, the flow, the column layout and the faults)
+are listed in `signoff/pending`.
 
 ### CI time
 
-The sign-off run is far over CI's 30-minute aim. The table gives the minutes of each bench in
-the CI sign-off run on 8 cores (from each run folder's deck and log times, as reported by
-`tools/bench_minutes.py`), taken 1 hour 56 minutes after CI started, when all but two march
-runs had ended.
+The clean-clone CI run took 59 minutes on 8 cores, against the 30-minute aim and the 50 minutes
+we set out to reach. The table gives each bench's runs and minutes from the run folders' deck
+and log times (`tools/bench_minutes.py`). Each ngspice run is one thread and the pool has one
+worker a core, so these wall minutes stand for CPU minutes on a fully loaded machine.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| march | 10 (2 still running, at ff and fs in fast mode, after 75 and 51 minutes) | 246 for the 8 that ended | 31.7 |
-| access | 10 (the run at ss, -40 C hit its 60-minute limit) | 165 | 24.6 of those that ended |
-| offset | 300 | 89 | 0.4 |
-| power | 1 | 26 | 26 |
-| settle | 10 | 24 | 3.0 |
-| kick | 10 | 8 | 0.9 |
-| ota_offset, snm, write, leakage, ota, startup | 772 | 5 | 0.2 |
+| march | 10 | 269.0 | 29.7 |
+| offset | 300 | 49.7 | 0.2 |
+| access | 10 | 48.6 | 5.4 |
+| settle | 10 | 21.1 | 2.3 |
+| power | 1 | 16.7 | 16.7 |
+| mode_change | 5 | 15.6 | 3.3 |
+| seq_delay | 5 | 9.9 | 2.0 |
+| kick | 10 | 8.7 | 1.0 |
+| snm | 151 | 7.7 | 0.1 |
+| halves | 1 | 2.3 | 2.3 |
+| ota_offset, startup, write, leakage, ota | 321 | 4.2 | 0.3 |
+| all | 824 | 453.6 | |
 
-The march costs about 30 minutes a run even with the sequencer in Icarus and looser simulator
-tolerances, and there are ten of them, so the march and the access bench are where CI time
-must be found.
+The march is 60% of the CPU time. Its ten runs of 25 to 30 minutes do not fit on eight
+workers, so two of them start only when the first ones end, and the march alone sets a wall
+time of about 55 minutes. Getting to 30 minutes needs the march at about half its cost, which
+the solver settings tried here (KLU, gear, looser tolerances) did not give.
 
 ## Set-up
 

@@ -63,12 +63,6 @@ def pick(path, columns, names):
     return [columns[name] for name in names]
 
 
-def read_waveforms(path):
-    """Time and the 16 DOUT columns."""
-    time, columns = read_columns(path)
-    return time, pick(path, columns, [f"dout{bit}" for bit in range(BITS)])
-
-
 def read_reads(path):
     """(t_edge in seconds, expected word) for each read, in order."""
     if not os.path.isfile(path):

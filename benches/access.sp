@@ -20,13 +20,13 @@ set wr_vecnames
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.sae)
 + v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3) v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7) v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11) v(xdut.xcore.bl12) v(xdut.xcore.bl13) v(xdut.xcore.bl14) v(xdut.xcore.bl15)
 + v(xdut.xcore.xsa0.ref_sample) v(xdut.xcore.xsa1.ref_sample) v(xdut.xcore.xsa2.ref_sample) v(xdut.xcore.xsa3.ref_sample) v(xdut.xcore.xsa4.ref_sample) v(xdut.xcore.xsa5.ref_sample) v(xdut.xcore.xsa6.ref_sample) v(xdut.xcore.xsa7.ref_sample) v(xdut.xcore.xsa8.ref_sample) v(xdut.xcore.xsa9.ref_sample) v(xdut.xcore.xsa10.ref_sample) v(xdut.xcore.xsa11.ref_sample) v(xdut.xcore.xsa12.ref_sample) v(xdut.xcore.xsa13.ref_sample) v(xdut.xcore.xsa14.ref_sample) v(xdut.xcore.xsa15.ref_sample)
-tran 200p 63n
+tran 200p 43n
 
 * CLK to SAE in the read of 1 (cycle opening at 42.5 ns), fast mode senses on the falling edge
-meas tran supply avg v(vdd) from = 1n to = 62n
+meas tran supply avg v(vdd) from = 1n to = 42n
 let half = supply / 2
-meas tran clk_fall when v(clk) = $&half fall = 1 td = 42.6n
-meas tran sae_rise when v(xdut.xcore.sae) = $&half rise = 1 td = 42.6n
+meas tran clk_fall when v(clk) = $&half fall = 1 td = 22.6n
+meas tran sae_rise when v(xdut.xcore.sae) = $&half rise = 1 td = 22.6n
 let sae_delay_ns = (sae_rise - clk_fall) * 1e9
 print sae_delay_ns
 

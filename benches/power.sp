@@ -15,11 +15,11 @@ bosun-sram power: fast mode, 100 MHz, alternating writes and reads
 * XSPICE sources would otherwise force trtol to 1; their outputs are slow ramps, so the usual 7 holds
 set xtrtol = 7
 save i(vdd) v(vdd)
-tran 200p 233n
+tran 200p 213n
 
-* 16 cycles after 4 of warm-up (cycle edges at 32.5 + 10 k ns)
-meas tran supply_current avg i(vdd) from = 72.5n to = 232.5n
-meas tran supply avg v(vdd) from = 72.5n to = 232.5n
+* 16 cycles after 4 of warm-up (cycle edges at 12.5 + 10 k ns)
+meas tran supply_current avg i(vdd) from = 52.5n to = 212.5n
+meas tran supply avg v(vdd) from = 52.5n to = 212.5n
 let power_mw = -supply_current * supply * 1e3
 print power_mw
 .endc

@@ -73,7 +73,7 @@ First review
      - The march alone costs about 40 CPU minutes per run, and CI more than 80 minutes
        on 8 cores.
      - serious
-     - Whole-circuit benches start from ``.ic`` with a three-cycle reset; per-run budgets
+     - Whole-circuit benches start from ``.ic`` with a one-cycle reset; per-run budgets
        in the bench table; CI's wall time is recorded.
      - CI's per-bench minutes and wall time in the README.
    * - 8
@@ -161,8 +161,9 @@ Review of the first cut
      - serious
      - The co-simulated outputs lag CLK by the transistor netlist's delays at ss, -40 C,
        per group (row selects 0.70 ns, precharge 0.34 ns, other enables 0.21 ns, set in
-       XSPICE behind a zero-delay Icarus view). The march integrates with gear (maxord 2),
-       so a bridge event next to a source breakpoint cannot stop a run.
+       XSPICE behind a zero-delay Icarus view). The march integrates with gear (maxord 2)
+       and a charge tolerance (chgtol 1e-15 C) at the scale of the macro's nodes, so no
+       step runs through a sense amplifier's regeneration unchecked.
      - ``march`` at every corner in both modes (``function_corners``); ``seq_delay``
        bench holding the co-simulated outputs no earlier than the transistors' at every
        corner (project row ``march_sequencer_late``); ``read_margin_one`` and

@@ -11,8 +11,8 @@ from pathlib import Path
 
 CLOCK_NS = 2.5
 CYCLE_NS = 4 * CLOCK_NS
-RESET_RELEASE_NS = 31.0          # in the low half of a clock period, after three cycles
-FIRST_EDGE_NS = 32.5             # first rising CLK edge after reset opens cycle 0
+RESET_RELEASE_NS = 11.0          # in the low half of a clock period, after one cycle
+FIRST_EDGE_NS = 12.5             # first rising CLK edge after reset opens cycle 0
 # Inputs change 4 ns before the edge that samples them, 0.25 ns clear of every CLK edge, so no
 # input ramp starts on the clock source's breakpoints.
 SETUP_NS = 4.0

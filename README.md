@@ -207,8 +207,8 @@ registers sit behind two sg13g2_lgcp_1 clock gates and are clocked once a cycle.
 
 Whole-macro benches instantiate `bosun_sram` with every analog block as transistors, drive CLK
 and the inputs through sg13g2 buffers from XSPICE sources with 50 ps edges, load each DOUT with
-10 fF, start the precharge generator and the array from `.ic` and release reset after three
-cycles (power-up is the `startup` bench's job). The inputs change 4 ns before the edge that
+10 fF, start the precharge generator and the array from `.ic` and release reset after one
+cycle (power-up is the `startup` bench's job). The inputs change 4 ns before the edge that
 samples them, clear of every CLK edge. The access and power benches run the sequencer as its
 synthesised transistor netlist. The access bench reads row 1 (zeros), row 0 (ones, started
 from `.ic`) and row 1 again, so every bit line reads a 1 under 15 zeros, and prints the access
@@ -225,7 +225,9 @@ add. The `seq_delay` bench drives both views side by side with the macro's loads
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
 does. The march judges logic levels, so it runs at reltol 5e-3 and integrates with gear
-(maxord 2), which keeps a bridge event next to a source breakpoint from stopping the run.
+(maxord 2). It sets chgtol to 1e-15 C, near the charge on one of the macro's nodes, because at
+the default of 1e-14 C the truncation test never limited a step there and a long step through
+a sense amplifier's regeneration once stopped the run (`doc/failures/march-timestep-too-small.md`).
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,

@@ -2,25 +2,43 @@
 
 With d_cosim's delay set below its 1 ns default, some march runs stopped with "timestep too
 small" and a step of about 1e-22 s, at a clock buffer node, and not always at the same corner:
-at tt at 113.6 ns with a 300 ps delay (`xdut.xclk_sae.net1`, reproduced here with KLU and the
-trapezoidal rule), and at ss in fast mode and sf in margin mode with 330 ps. A step that small
-points at two breakpoints a hair apart rather than at the circuit. Two things in the bench
-made such pairs likely. The request inputs changed exactly on CLK's rising edges, so every
-input ramp's breakpoints fell on the clock source's own, computed two ways. And each bridge
-event lands at an analog crossing time plus a fixed delay, which can fall next to a source
-edge at one corner and not at another.
+at tt at 113.6 ns with a 300 ps delay, at ss in fast mode and sf in margin mode with 330 ps, and,
+after the request inputs were moved clear of the CLK edges and the march was switched to gear
+integration, at ss in fast mode at 504.8 ns (step 2.5e-22 s, `xdut.clk_sae`) in the clean-clone
+CI run of commit 1b6fab3.
 
-We moved the request inputs to 4 ns before the edge that samples them, 0.25 ns clear of any
-CLK edge, and the march integrates with gear (maxord 2), which ran through every case that had
-stopped. Gear costs about 8% more time than the trapezoidal rule on the first 125 ns of the
-march. To pay for it, the march runs at reltol 5e-3 (it judges logic levels; the access bench
-judges the read margins at the default tolerances), which read all 32 words at ss in fast mode
-in 21.2 minutes against 23.4 minutes at reltol 3e-3.
+## Cause
 
-This did not close the problem. In the clean-clone CI sign-off run after these changes, the
-march at ss in fast mode stopped at 504.8 ns with a step of 2.5e-22 s at `xdut.clk_sae`, under
-gear, while the other nine runs read every word. The same corner had run through at
-reltol 5e-3 before the precharge generator's currents were cut, so the stop moves with the
-circuit's exact time points. The colliding pair is still to be found; the next step is to
-print the breakpoint list around the stop and to quantise the bridge events to a grid clear
-of the clock source's breakpoints. function_corners stays on the pending list until then.
+The step in the message is not the gap between two breakpoints. ngspice's smallest step is
+1e-11 of the largest, 2e-21 s for the march's 200 ps, and 2.5e-22 s is that step cut by 8 after
+one more Newton failure. The run failed to converge at every step from 172 ps down to 2e-21 s.
+
+We reran the CI run's ss deck unchanged with every node saved. It stopped at the same time point,
+so the stop is deterministic. The last accepted steps were 200 ps long, the march's largest. In
+the last of them the sense amplifiers were regenerating (`out_bl` fell from 0.79 V to 0.34 V
+in one step), and the clock tree (`clk_pin`, `clk_sae` and the buffer between them) rang by
+up to 16 mV from one point to the next after a falling CLK edge that had been crossed in steps
+of 32 and 64 ps. No step from that state converged.
+
+The steps were that long because the truncation-error test did not act on the macro's nodes.
+ngspice holds each charge's error to reltol times the larger of the charge and chgtol. chgtol
+defaults to 1e-14 C, and the charges on the sense amplifier and clock nodes are 1 to 5 fC, so
+the tolerance was set by chgtol and the test never limited a step. Only the sources' breakpoints
+and the 200 ps ceiling did. A check on the first 150 ns at tt showed it plainly: with the clock
+source's breakpoints taken away (a smooth tanh clock in place of the PULSE), the solver crossed
+every CLK edge in one step of 150 to 200 ps. The trapezoidal rule, gear, Sparse and another
+d_cosim delay each put the time points elsewhere, which is why each of them moved the stop
+to another corner instead of removing it.
+
+## Fix
+
+The march and the halves bench set `chgtol = 1e-15`, the charge on one of the macro's nodes, so
+the truncation test limits the steps through a regeneration or an edge. On the first 150 ns at
+tt this took 3505 time points instead of 2399 and 240 s instead of 214 s. Tolerances that did not
+help, on the same 150 ns: reltol 1e-2, vntol 1e-3 and abstol 1e-7 left the Newton iterations at
+4.3 to 4.4 a point, `bypass` changed nothing (the PSP devices are OSDI models), and chgtol 1e-16
+with trtol 7 resolved everything at 2.3 times the time.
+
+Also rerun from the CI deck at ss in fast mode: the trapezoidal rule (25 minutes) and Sparse
+with gear (32 minutes) both read the whole march there. Neither is a fix, since the trapezoidal
+rule had stopped the same way at two other corners before.

@@ -21,10 +21,10 @@ Xcosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 di
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
 
 * The march judges logic levels, so it runs with looser tolerances than the timing benches.
-* chgtol is lowered to the charge on one of the macro's nodes: at the default of 1e-14 C the
-* truncation test never limited a step on them, and a 200 ps step through a sense amplifier's
-* regeneration left a state from which no step converged (doc/failures/march-timestep-too-small.md).
-.options reltol = 5e-3 vntol = 1e-4 abstol = 1e-9 chgtol = 1e-15 klu method = gear maxord = 2
+* It integrates with the trapezoidal rule: gear stopped it at ss in fast mode, and a charge
+* tolerance tight enough to steer the steps ran past signoff's 30 minutes
+* (doc/failures/march-timestep-too-small.md).
+.options reltol = 5e-3 vntol = 1e-4 abstol = 1e-9 klu
 
 .control
 * XSPICE would otherwise force trtol to 1.

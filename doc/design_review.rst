@@ -172,8 +172,10 @@ Review of the first cut
      - With Sparse 1.3 the access run at ss, -40 C did not finish in 60 minutes.
      - serious
      - KLU on the transient benches, each compared with Sparse at one corner; the access
-       deck cut to the three reads that ``access_fast`` needs.
-     - CI's per-bench minutes in the README.
+       deck cut to the three reads that ``access_fast`` needs; reset released after one
+       cycle instead of three in the whole-macro benches. CI still takes longer than the
+       50 minutes aimed at (see the README's CI table for why).
+     - CI's per-bench minutes and wall time in the README.
    * - 12
      - As PRE_N rises the precharge switch lifts the floating bit line by 130 to 175 mV, so
        the cell is read well above its precharge level.

@@ -24,7 +24,7 @@ The steps were that long because the truncation-error test did not act on the ma
 ngspice holds each charge's error to reltol times the larger of the charge and chgtol. chgtol
 defaults to 1e-14 C, and the charges on the sense amplifier and clock nodes are 1 to 5 fC, so
 the tolerance was set by chgtol and the test never limited a step. Only the sources' breakpoints
-and the 200 ps ceiling did. A check on the first 150 ns at tt showed it plainly: with the clock
+and the 200 ps ceiling did. A check on the first 150 ns at tt in fast mode showed it plainly: with the clock
 source's breakpoints taken away (a smooth tanh clock in place of the PULSE), the solver crossed
 every CLK edge in one step of 150 to 200 ps. The trapezoidal rule, gear, Sparse and another
 d_cosim delay each put the time points elsewhere, which is why each of them moved the stop
@@ -34,11 +34,10 @@ to another corner instead of removing it.
 
 The march and the halves bench set `chgtol = 1e-15`, the charge on one of the macro's nodes, so
 the truncation test limits the steps through a regeneration or an edge. On the first 150 ns at
-tt this took 3505 time points instead of 2399 and 240 s instead of 214 s. Tolerances that did not
-help, on the same 150 ns: reltol 1e-2, vntol 1e-3 and abstol 1e-7 left the Newton iterations at
-4.3 to 4.4 a point, `bypass` changed nothing (the PSP devices are OSDI models), and chgtol 1e-16
-with trtol 7 resolved everything at 2.3 times the time.
+tt in fast mode this took 3505 time points instead of 2399, and 240 s instead of 214 s. A
+tighter setting, chgtol 1e-16 with trtol 7, took 2.3 times as long. The other tolerances cost
+about the same either way (doc/failures/ci-time-march-cost.md).
 
 Also rerun from the CI deck at ss in fast mode: the trapezoidal rule (25 minutes) and Sparse
-with gear (32 minutes) both read the whole march there. Neither is a fix, since the trapezoidal
+with gear (32 minutes) both read all 32 words there with 0 errors. Neither is a fix, since the trapezoidal
 rule had stopped the same way at two other corners before.

@@ -1,0 +1,52 @@
+# CI over its time budget because of the march
+
+CI runs the march ten times (five corners, two modes), and each run takes 25 to 30 CPU
+minutes, about 60% of all the CPU time of a sign-off run. Eight workers therefore need two
+rounds of marches, and the whole run needs more than 450 CPU minutes, which is close to an hour
+on 8 cores however it is scheduled.
+
+## Where a march run spends its time
+
+We ran the first 150 ns of the march at tt in fast mode with `.option acct`. It took 214 s
+for 2399 time points and 10827 Newton iterations on 9974 equations. Loading the devices took
+196 s of that, factoring 9 s and solving 2 s, so the cost is the PSP evaluations, and it scales
+with time points times iterations.
+
+- Time points. The first 30 ns, where reset holds everything still, took 421 points, 14 a
+  nanosecond, against 16 a nanosecond over the whole march. Most points are spent after the
+  clock source's breakpoints (four per 2.5 ns period): at each one ngspice drops the order
+  and restarts at a tenth of the step, then doubles it back to 200 ps, about eight points
+  for each breakpoint.
+- Iterations. The march takes 4.4 Newton iterations a point. The column bench alone takes
+  2.1 and the precharge generator alone 3.6, so the generator's analog loop sets the count
+  for the whole macro, whose every device is evaluated on every iteration.
+
+## What was tried
+
+On the same 150 ns, each against 214 s:
+
+| Change | Time points | Iterations | Time |
+|---|---|---|---|
+| reltol 1e-2 | 2333 | 10286 | 202 s |
+| vntol 1e-3 | 2399 | 10520 | 193 s |
+| abstol 1e-7 | 2398 | 10618 | 199 s |
+| trapezoidal rule | 2175 | 10393 | 195 s |
+| largest step 1 ns | 2333 | 10612 | 227 s |
+| CLK source edges of 100 ps | 2314 | 10371 | 219 s |
+| `bypass` | 2399 | 10827 | 211 s |
+| smooth tanh clock, no breakpoints | 1192 | 6571 | 148 s |
+| chgtol 1e-15 (now in the march) | 3505 | 13138 | 240 s |
+
+The smooth clock halves the time points only because the solver then crosses every CLK edge
+in one step of 150 to 200 ps, which moves the sequencer's clock by up to a step, so it was not
+kept. The charge tolerance that the march now needs to run through at every corner costs about
+12% (see the note on the march's "timestep too small"). The precharge generator alone reached
+2.9 iterations a point only with every tolerance loosened together (reltol 2e-2, vntol 1e-2,
+abstol 1e-6, chgtol 1e-12), which the march cannot take.
+
+## Where this leaves CI
+
+Releasing reset after one cycle instead of three cut about 3% from the march and 30% from the
+access runs. CI stays above the 50 minutes aimed at. Getting there needs the march at about
+two thirds of its cost, through fewer Newton iterations in the precharge generator or a
+clock that does not restart the step four times a period; neither is done.

@@ -224,10 +224,10 @@ transistor netlist's CLK-to-output delays at ss, -40 C less what the bridges and
 add. The `seq_delay` bench drives both views side by side with the macro's loads and holds the
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
-does. The march judges logic levels, so it runs at reltol 5e-3 and integrates with gear
-(maxord 2). It sets chgtol to 1e-15 C, near the charge on one of the macro's nodes, because at
-the default of 1e-14 C the truncation test never limited a step there and a long step through
-a sense amplifier's regeneration once stopped the run (`doc/failures/march-timestep-too-small.md`).
+does. The march judges logic levels, so it runs at reltol 5e-3 with the trapezoidal rule.
+Gear once stopped it with "timestep too small" after a 200 ps step through a sense
+amplifier's regeneration, and the charge tolerance that would prevent such steps costs more
+than signoff's 30 minutes a run allow (`doc/failures/march-timestep-too-small.md`).
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,

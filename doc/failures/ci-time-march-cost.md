@@ -35,12 +35,16 @@ On the same 150 ns, each against 214 s:
 | CLK source edges of 100 ps | 2314 | 10371 | 219 s |
 | `bypass` | 2399 | 10827 | 211 s |
 | smooth tanh clock, no breakpoints | 1192 | 6571 | 148 s |
-| chgtol 1e-15 (now in the march) | 3505 | 13138 | 240 s |
+| chgtol 1e-15 | 3505 | 13138 | 240 s |
+| clock as a smooth source, one breakpoint an edge | 1918 | 9582 | 219 s |
 
 The smooth clock halves the time points only because the solver then crosses every CLK edge
 in one step of 150 to 200 ps, which moves the sequencer's clock by up to a step, so it was not
-kept. The charge tolerance that the march now needs to run through at every corner costs about
-12% (see the note on the march's "timestep too small"). The precharge generator alone reached
+kept. Giving that source one breakpoint at the start of each edge (a repeating PWL beside it)
+kept the edges resolved but saved only 11% of the iterations, because each breakpoint still
+costs about five points. The charge tolerance that would steer the steps through a
+regeneration costs 12% here and more over a whole run; in CI it took seven of the ten marches
+past signoff's 30-minute limit (see the note on the march's "timestep too small"). The precharge generator alone reached
 2.9 iterations a point only with every tolerance loosened together (reltol 2e-2, vntol 1e-2,
 abstol 1e-6, chgtol 1e-12), which the march cannot take.
 

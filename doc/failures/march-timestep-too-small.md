@@ -32,12 +32,17 @@ to another corner instead of removing it.
 
 ## Fix
 
-The march and the halves bench set `chgtol = 1e-15`, the charge on one of the macro's nodes, so
-the truncation test limits the steps through a regeneration or an edge. On the first 150 ns at
-tt in fast mode this took 3505 time points instead of 2399, and 240 s instead of 214 s. A
-tighter setting, chgtol 1e-16 with trtol 7, took 2.3 times as long. The other tolerances cost
-about the same either way (doc/failures/ci-time-march-cost.md).
+A charge tolerance at the scale of the macro's nodes is the direct fix. With `chgtol = 1e-15`
+the first 150 ns at tt in fast mode took 3505 time points instead of 2399, and 240 s instead of
+214 s, and chgtol 1e-16 with trtol 7 took 2.3 times as long. In a whole CI run (commit 10f7979)
+chgtol 1e-15 let the marches at ss and at ff in fast mode read every word in 28.6 to 29.8
+minutes, but the seven others ran past signoff's limit of 30 minutes for one simulation, so
+the march cannot carry it.
 
-Also rerun from the CI deck at ss in fast mode: the trapezoidal rule (25 minutes) and Sparse
-with gear (32 minutes) both read all 32 words there with 0 errors. Neither is a fix, since the trapezoidal
-rule had stopped the same way at two other corners before.
+The march now integrates with the trapezoidal rule and the default charge tolerance. Rerun from
+the CI deck that had stopped, at ss in fast mode, the trapezoidal rule read all 32 words with
+0 errors in 25 minutes, and so did Sparse with gear, in 32 minutes. The trapezoidal rule had
+stopped the march at other corners before, but those runs changed the request inputs on the
+CLK edges, which the benches no longer do, and it is about 8% faster than gear. This does not
+remove the cause: a step through a regeneration is still limited only by the breakpoints and
+the 200 ps ceiling, so a stop like this one can come back, and the CI run shows it if it does.

@@ -41,13 +41,13 @@ areas and estimated wire loads. The column is not drawn yet.
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
 not drawn yet), with fixed mismatch seeds where samples are drawn. All come from one CI
 sign-off run (`.ci/run` on a clean clone with an empty HOME, `signoff run
-signoff/bosun_sram.toml`, every corner, commit 1b6fab3), which ended SIGNOFF FAIL because of the
-march stop in the function_corners row; that row is now on the pending list.
+signoff/bosun_sram.toml`, every corner, commit 5d28f4a), which ended SIGNOFF OPEN: everything
+that failed is on the pending list.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
 | function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | met |
-| function_corners: march errors at every corner | 0 bits | 0 bits in 9 of 10 runs; the run at ss in fast mode stopped at 504.8 ns with "timestep too small" | ss, fast mode | open, pending |
+| function_corners: march errors at every corner | 0 bits | 0 bits in 9 of 10 runs; the run at fs in margin mode stopped at 133.5 ns with "timestep too small" | fs, margin mode | open, pending |
 | access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.71 ns | ss, 105 C | met |
 | snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | met |
 | offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.49 mV, every sample of every corner measured | ff, fast mode | met |
@@ -74,35 +74,40 @@ lowered precharge about half of its SNM gain (11.6 mV of gain left at tt in marg
 its compensation is on the pending list. The crossings run (`make crossings`,
 `results/crossings.csv`) met every row except offset_mean, 15.7 mV in fast mode at fast
 transistors, 105 C, 1.08 V with slow passives, which is listed. The rows still open (the march
-stop, the model, the logic bench and reset test, the flow, the column layout and the faults)
+stop at fs, the model, the logic bench and reset test, the flow, the column layout and the faults)
 are listed in `signoff/pending`.
 
 ### CI time
 
-The clean-clone CI run took 59 minutes on 8 cores, against the 30-minute aim and the 50 minutes
+The clean-clone CI run took 57 minutes on 8 cores, against the 30-minute aim and the 50 minutes
 we set out to reach. The table gives each bench's runs and minutes from the run folders' deck
 and log times (`tools/bench_minutes.py`). Each ngspice run is one thread and the pool has one
 worker a core, so these wall minutes stand for CPU minutes on a fully loaded machine.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| march | 10 | 269.0 | 29.7 |
-| offset | 300 | 49.7 | 0.2 |
-| access | 10 | 48.6 | 5.4 |
-| settle | 10 | 21.1 | 2.3 |
-| power | 1 | 16.7 | 16.7 |
-| mode_change | 5 | 15.6 | 3.3 |
-| seq_delay | 5 | 9.9 | 2.0 |
-| kick | 10 | 8.7 | 1.0 |
-| snm | 151 | 7.7 | 0.1 |
-| halves | 1 | 2.3 | 2.3 |
-| ota_offset, startup, write, leakage, ota | 321 | 4.2 | 0.3 |
-| all | 824 | 453.6 | |
+| march | 10 | 252.0 | 28.9 |
+| offset | 300 | 52.3 | 0.3 |
+| access | 10 | 39.4 | 4.3 |
+| settle | 10 | 24.1 | 2.7 |
+| power | 1 | 16.9 | 16.9 |
+| mode_change | 5 | 16.2 | 3.5 |
+| seq_delay | 5 | 10.1 | 2.3 |
+| kick | 10 | 9.0 | 1.0 |
+| snm | 151 | 8.1 | 0.1 |
+| halves | 1 | 2.0 | 2.0 |
+| ota_offset, startup, write, leakage, ota | 321 | 4.8 | 0.3 |
+| all | 824 | 434.8 | |
 
-The march is 60% of the CPU time. Its ten runs of 25 to 30 minutes do not fit on eight
+The march is 58% of the CPU time. Its ten runs of 25 to 29 minutes do not fit on eight
 workers, so two of them start only when the first ones end, and the march alone sets a wall
-time of about 55 minutes. Getting to 30 minutes needs the march at about half its cost, which
-the solver settings tried here (KLU, gear, looser tolerances) did not give.
+time of about 55 minutes. Each run is also close to signoff's limit of 30 minutes for one
+simulation. Releasing reset after one cycle instead of three took the access runs from 48.6
+to 39.4 minutes and the march about 3%. The rest of the march's cost is in evaluating the PSP
+devices: about five time points after each breakpoint (the 400 MHz clock gives four a period)
+and 4.4 Newton iterations a point, a count set by the precharge generator's loop and not moved
+by any tolerance tried (`doc/failures/ci-time-march-cost.md`). Getting to 50 minutes needs the
+march at about two thirds of its cost, and to 30 minutes at about a third.
 
 ## Set-up
 

@@ -47,9 +47,9 @@ CLK edges, which the benches no longer do, and it is about 8% faster than gear. 
 remove the cause: a step through a regeneration is still limited only by the breakpoints and
 the 200 ps ceiling, so a stop like this one can come back, and the CI run shows it if it does.
 
-It came back. In the CI run of commit d89ad24 the march at fs in margin mode stopped at
-133.5 ns with a step of 2.5e-22 s at `xdut.xclk_in.net1`, while the other eight runs of the
-first round read all 32 words. Every stop so far has named a node of the clock tree (`clk_pin`,
+It came back. In the CI runs of commits d89ad24 and 5d28f4a the march at fs in margin mode
+stopped at 133.5 ns both times with a step of 2.5e-22 s at `xdut.xclk_in.net1`, while the other nine runs read all
+32 words in the second. Every stop so far has named a node of the clock tree (`clk_pin`,
 `clk_sae`, the inner nodes of the input buffer and of the SAE clock buffer), where strong
 buffers drive a few femtofarads and a 200 ps step is a hundred of their time constants.
 function_corners stays on the pending list until a run with steps that the truncation test

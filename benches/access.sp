@@ -22,7 +22,7 @@ save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(xdut.xcore.xsa0.ref_sample) v(xdut.xcore.xsa1.ref_sample) v(xdut.xcore.xsa2.ref_sample) v(xdut.xcore.xsa3.ref_sample) v(xdut.xcore.xsa4.ref_sample) v(xdut.xcore.xsa5.ref_sample) v(xdut.xcore.xsa6.ref_sample) v(xdut.xcore.xsa7.ref_sample) v(xdut.xcore.xsa8.ref_sample) v(xdut.xcore.xsa9.ref_sample) v(xdut.xcore.xsa10.ref_sample) v(xdut.xcore.xsa11.ref_sample) v(xdut.xcore.xsa12.ref_sample) v(xdut.xcore.xsa13.ref_sample) v(xdut.xcore.xsa14.ref_sample) v(xdut.xcore.xsa15.ref_sample)
 tran 200p 43n
 
-* CLK to SAE in the read of 1 (cycle opening at 42.5 ns), fast mode senses on the falling edge
+* CLK to SAE in the read of 1 (cycle opening at 22.5 ns), fast mode senses on the falling edge
 meas tran supply avg v(vdd) from = 1n to = 42n
 let half = supply / 2
 meas tran clk_fall when v(clk) = $&half fall = 1 td = 22.6n

@@ -103,7 +103,7 @@ The march is 58% of the CPU time. Its ten runs of 25 to 29 minutes do not fit on
 workers, so two of them start only when the first ones end, and the march alone sets a wall
 time of about 55 minutes. Each run is also close to signoff's limit of 30 minutes for one
 simulation. Releasing reset after one cycle instead of three took the access runs from 48.6
-to 39.4 minutes and the march about 3%. The rest of the march's cost is in evaluating the PSP
+to 39.4 minutes and shortened the march by 20 of its 995 simulated nanoseconds. The rest of the march's cost is in evaluating the PSP
 devices: about five time points after each breakpoint (the 400 MHz clock gives four a period)
 and 4.4 Newton iterations a point, a count set by the precharge generator's loop and not moved
 by any tolerance tried (`doc/failures/ci-time-march-cost.md`). Getting to 50 minutes needs the

@@ -50,7 +50,7 @@ abstol 1e-6, chgtol 1e-12), which the march cannot take.
 
 ## Where this leaves CI
 
-Releasing reset after one cycle instead of three cut about 3% from the march and took the
-access runs from 48.6 to 39.4 minutes (CI run of commit 5d28f4a, 57 minutes in all). CI stays above the 50 minutes aimed at. Getting there needs the march at about
+Releasing reset after one cycle instead of three shortened the march by 20 of
+its 995 simulated nanoseconds and took the access runs from 48.6 to 39.4 minutes (CI run of commit 5d28f4a, 57 minutes in all). CI stays above the 50 minutes aimed at. Getting there needs the march at about
 two thirds of its cost, through fewer Newton iterations in the precharge generator or a
 clock that does not restart the step four times a period; neither is done.

@@ -2,6 +2,7 @@ bosun-sram access: fast-mode read of 1 under 15 zeros and back
 
 .param margin = 0
 .include benches/macro_harness.spice
+.include benches/clock_linear.spice
 .include build/sequencer/bosun_sequencer.spice
 .model stimulus d_source(input_file = "$ROOT/benches/access_stimulus.txt")
 

@@ -2,6 +2,7 @@ bosun-sram halves: distinct bytes in the two halves of a row, one half rewritten
 
 .param margin = 0
 .include benches/macro_harness.spice
+.include benches/clock_smooth.spice
 .include sim/bosun_sequencer_cosim.spice
 .subckt bosun_sequencer clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode
 + row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7
@@ -21,10 +22,11 @@ Xcosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 di
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
 
 * The march judges logic levels, so it runs with looser tolerances than the timing benches.
-* It integrates with the trapezoidal rule: gear stopped it at ss in fast mode, and a charge
-* tolerance tight enough to steer the steps ran past signoff's 30 minutes
-* (doc/failures/march-timestep-too-small.md).
-.options reltol = 5e-3 vntol = 1e-4 abstol = 1e-9 klu
+* It integrates with gear (second order), which does not ring after a long step across an
+* edge; the trapezoidal rule, plain or damped, left one or two of the ten march runs stopped
+* with "timestep too small", and a charge tolerance tight enough to steer the steps ran past
+* signoff's 30 minutes (doc/failures/march-timestep-too-small.md).
+.options reltol = 5e-3 vntol = 1e-4 abstol = 1e-9 klu method = gear maxord = 2
 
 .control
 * XSPICE would otherwise force trtol to 1.

@@ -13,8 +13,8 @@ Vdd   vdd    0 {vdd}
 Vss   vss    0 0
 Vbench vbench 0 {vdd}
 
-* 400 MHz clock, 50 ps edges, rising at multiples of 2.5 ns
-Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
+* 400 MHz clock: the including deck includes clock_linear.spice or clock_smooth.spice, which
+* drive clk_src
 Xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 
 * mode pin

@@ -63,12 +63,14 @@ Cdout DOUT 0 10f
 save v(dout) v(xsa.out_bl) v(xsa.out_ref) v(vdd) v(sae)
 echo "# delta_v dout_v out_bl_v out_ref_v vdd_v, and check delta_v dout_before_v dout_v out_bl_v out_ref_v vdd_v" > decisions.txt
 
-* Eight halvings of +/-102.4 mV end 0.8 mV wide. The midpoint is then within 0.4 mV, an
-* rms error of 0.23 mV, which adds less than 0.01 mV to a sigma near 8 mV.
-let reach = 0.1024
+* Seven halvings of +/-51.2 mV end 0.8 mV wide. The midpoint is then within 0.4 mV, an
+* rms error of 0.23 mV, which adds less than 0.01 mV to a sigma near 8 mV. The range is five
+* and a half sigmas beyond the largest mean offset (10.6 mV, ff in fast mode), and the
+* intervals are those of eight halvings of +/-102.4 mV, one transient fewer a sample.
+let reach = 0.0512
 let low = -reach
 let high = reach
-let halvings = 8
+let halvings = 7
 
 * phases: 0 bisection, 1 and 2 the ends if never decided, 3 and 4 the DOUT checks, 5 done
 let phase = 0

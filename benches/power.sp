@@ -2,6 +2,7 @@ bosun-sram power: fast mode, 100 MHz, alternating writes and reads
 
 .param margin = 0
 .include benches/macro_harness.spice
+.include benches/clock_linear.spice
 .include build/sequencer/bosun_sequencer.spice
 .model stimulus d_source(input_file = "$ROOT/benches/power_stimulus.txt")
 

@@ -161,9 +161,9 @@ Review of the first cut
      - serious
      - The co-simulated outputs lag CLK by the transistor netlist's delays at ss, -40 C,
        per group (row selects 0.70 ns, precharge 0.34 ns, other enables 0.21 ns, set in
-       XSPICE behind a zero-delay Icarus view). The march integrates with the trapezoidal
-       rule; the stop that gear gave at ss in fast mode was a Newton failure after a
-       200 ps step through a sense amplifier's regeneration (failure note).
+       XSPICE behind a zero-delay Icarus view). The march integrates with gear, and the
+       input bridge turns CLK into a digital edge 10 ps after its crossing: every
+       "timestep too small" stop came after a long step across an edge (failure note).
      - ``march`` at every corner in both modes (``function_corners``); ``seq_delay``
        bench holding the co-simulated outputs no earlier than the transistors' at every
        corner (project row ``march_sequencer_late``); ``read_margin_one`` and

@@ -3,8 +3,11 @@
 * own name so that a bench can hold both.
 
 .subckt bosun_sequencer_cosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 rwl_en wwl_en_l wwl_en_h wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 pre_n sae_fast sae_margin mode_q busy cycle VDD VSS
-* one threshold at mid-supply, so a slow edge never passes through an unknown state
-.model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 1p fall_delay = 1p)
+* one threshold at mid-supply, so a slow edge never passes through an unknown state;
+* 10 ps to the digital edge, so that XSPICE never forces a step of about 1 ps straight after
+* a long step that crossed a CLK edge, from which the march stopped with "timestep too small"
+* (doc/failures/march-timestep-too-small.md); it only makes the outputs later
+.model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 10p fall_delay = 10p)
 .model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)
 .model sequencer d_cosim delay = 210p simulation = "ivlng" sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]
 Ain [clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode] [clk_d rst_n_d req_d we_d addr0_d addr1_d addr2_d addr3_d half_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d mode_d] to_logic

@@ -61,8 +61,11 @@ def spice():
         "* own name so that a bench can hold both.",
         "",
         f".subckt bosun_sequencer_cosim {' '.join(INPUTS)} {' '.join(OUTPUTS)} VDD VSS",
-        "* one threshold at mid-supply, so a slow edge never passes through an unknown state",
-        ".model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 1p fall_delay = 1p)",
+        "* one threshold at mid-supply, so a slow edge never passes through an unknown state;",
+        "* 10 ps to the digital edge, so that XSPICE never forces a step of about 1 ps straight after",
+        "* a long step that crossed a CLK edge, from which the march stopped with \"timestep too small\"",
+        "* (doc/failures/march-timestep-too-small.md); it only makes the outputs later",
+        ".model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 10p fall_delay = 10p)",
         ".model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)",
         f'.model sequencer d_cosim delay = {ENABLE_PS}p simulation = "ivlng" '
         'sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]',

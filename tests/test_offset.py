@@ -32,7 +32,7 @@ def check_line(delta, one, dout=None, dout_before=None, first_one=None):
     return f"check {delta:.7g} {dout_before} {dout} {out_bl} {out_ref} {VDD}"
 
 
-def bisection(shift_v, reach=0.1024, halvings=8, balanced_v=None):
+def bisection(shift_v, reach=0.0512, halvings=7, balanced_v=None):
     """Step lines as the offset bench writes them, for a StrongARM switching at shift_v.
     An input within balanced_v of shift_v leaves the outputs unresolved and ends the search."""
     low, high = -reach, reach

@@ -211,7 +211,7 @@ registers sit behind two sg13g2_lgcp_1 clock gates and are clocked once a cycle.
 ### Benches
 
 Whole-macro benches instantiate `bosun_sram` with every analog block as transistors, drive CLK
-and the inputs through sg13g2 buffers from XSPICE sources with 50 ps edges, load each DOUT with
+and the inputs through sg13g2 buffers from sources with 50 ps edges, load each DOUT with
 10 fF, start the precharge generator and the array from `.ic` and release reset after one
 cycle (power-up is the `startup` bench's job). The inputs change 4 ns before the edge that
 samples them, clear of every CLK edge. The access and power benches run the sequencer as its
@@ -220,19 +220,30 @@ from `.ic`) and row 1 again, so every bit line reads a 1 under 15 zeros, and pri
 time, CLK to SAE and the read margins: BL minus its reference sample at SAE's 50% point for
 the read of 1 and the reads of 0, worst column.
 
+CLK comes from one of two sources. The access and power benches use a PULSE with linear 50 ps
+edges (`benches/clock_linear.spice`). The march and halves benches use a raised-cosine
+50 ps edge with one breakpoint at the start of each edge (`benches/clock_smooth.spice`): the
+PULSE's breakpoint at each end of an edge made ngspice restart at a tenth of its step twice an
+edge, about ten time points an edge and 54% of the march's points, and the smooth source cut
+the march's transient time by about a fifth (`doc/failures/ci-time-march-cost.md`). The
+harness's sg13g2 buffer shapes the edge that the macro sees in both cases.
+
 The march (96 cycles) and the `halves` bench (distinct bytes in the two halves of a row, one
 half rewritten alone) run the same netlist in Icarus through `d_cosim`, with the cell
 functions taken from the kit's typical Liberty file, behind sg13g2 buffers. The Icarus view has
-no delays, so XSPICE adds them behind it: d_cosim's own output delay of 210 ps for every output,
-and digital buffers that bring the row selects to 700 ps and PRE_N to 340 ps. These are the
+no delays, so XSPICE adds them behind it: 10 ps in the input bridge, d_cosim's own output
+delay of 210 ps for every output, and digital buffers that bring the row selects to 700 ps and
+PRE_N to 340 ps. These are the
 transistor netlist's CLK-to-output delays at ss, -40 C less what the bridges and output buffer
 add. The `seq_delay` bench drives both views side by side with the macro's loads and holds the
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
-does. The march judges logic levels, so it runs at reltol 5e-3 with the trapezoidal rule.
-Gear once stopped it with "timestep too small" after a 200 ps step through a sense
-amplifier's regeneration, and the charge tolerance that would prevent such steps costs more
-than signoff's 30 minutes a run allow (`doc/failures/march-timestep-too-small.md`).
+does. The march judges logic levels, so it runs at reltol 5e-3 and integrates with gear
+(second order). The plain and the damped trapezoidal rule each left one or two of the ten march
+runs stopped with "timestep too small" after a long step across a CLK or buffer edge; gear and
+the input bridge's 10 ps (in place of 1 ps, which forced a 1 ps step straight after such a long
+one) ran all ten in the runs listed in `doc/failures/march-timestep-too-small.md`. The charge
+tolerance that would keep steps short costs more than signoff's 30 minutes a run allow.
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,

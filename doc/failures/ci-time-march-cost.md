@@ -18,8 +18,9 @@ with time points times iterations.
   and restarts at a tenth of the step, then doubles it back to 200 ps, about eight points
   for each breakpoint.
 - Iterations. The march takes 4.4 Newton iterations a point. The column bench alone takes
-  2.1 and the precharge generator alone 3.6, so the generator's analog loop sets the count
-  for the whole macro, whose every device is evaluated on every iteration.
+  2.1 and the precharge generator alone 3.6, which first suggested that the generator's loop
+  set the count for the whole macro, whose every device is evaluated on every iteration. The
+  next section shows that the edges set it.
 
 ## What was tried
 
@@ -47,6 +48,49 @@ regeneration costs 12% here and more over a whole run; in CI it took seven of th
 past signoff's 30-minute limit (see the note on the march's "timestep too small"). The precharge generator alone reached
 2.9 iterations a point only with every tolerance loosened together (reltol 2e-2, vntol 1e-2,
 abstol 1e-6, chgtol 1e-12), which the march cannot take.
+
+## Where the time points go
+
+A second look, on the first 72.5 ns of the march at tt in fast mode (the deck that
+`signoff sim` writes, run alone with `.option acct`), placed each time point within its
+10 ns cycle. Each of the eight CLK edges of a cycle took about ten points (the PULSE source
+puts a breakpoint at both ends of its 50 ps edge; after the second ngspice restarts at a tenth
+of a step of 15 ps and doubles back to 200 ps), which is 54% of all the points. The stretches
+between edges took one point each 200 ps.
+
+The iteration count per point is not the precharge generator's after all. With the clock
+stopped and nothing switching, the whole macro takes 3.2 Newton iterations a point, but the
+harness alone (stimulus, input buffers, no macro) also takes 3.0, and the same harness with
+constant sources in place of the XSPICE stimulus takes 2.0. A constant XSPICE DAC or an ADC
+bridge on its own costs nothing; a buffer switched by a DAC ramp costs about 50 iterations an
+edge, against 32 for the same buffer switched by a PWL source. Iterations come from edges, and
+the clock brings most of them.
+
+## What changed
+
+The march's CLK source is now a raised-cosine edge of 50 ps with one breakpoint at the start
+of each edge (`benches/clock_smooth.spice`). On the 72.5 ns:
+
+| CLK source | Time points | Iterations | Time |
+|---|---|---|---|
+| PULSE, 50 ps linear edges | 1068 | 5150 | 132 s |
+| raised cosine, one breakpoint an edge | 730 | 4128 | 109 s |
+| the same with a 1 ns largest step | 725 | 4349 | 117 s |
+
+The operating point is about 25 s of each, so the transient itself took 22% less. Eight whole
+marches run together on the eight cores took 18.6 to 20.9 minutes each, against 27 to 28
+minutes for the first round of eight in the CI run of commit 5d28f4a. The solver now crosses a
+CLK edge in steps of 20 and 40 ps instead of 5 to 30 ps, which a logic-level check can take;
+the timing benches (access, power) keep the linear source. The access bench was tried with
+the smooth source: it ran 20% faster, and gave 1.89 to 2.70 ns where it finished, but at tt,
+-40 C it stopped at 20.9 ns with "timestep too small" (see the march's note on that message),
+so it was not kept.
+
+The offset bench now bisects seven times over +/-51.2 mV instead of eight over +/-102.4 mV.
+The intervals are the same, so every offset within +/-51.2 mV comes out unchanged, and each
+sample runs one transient fewer. A largest step of 40 ps instead of 20 ps was tried and not
+kept: at ff in fast mode 6 of the 30 samples moved up by one bisection step (0.8 mV), all the
+same way, and the sigma went from 7.49 to 7.59 mV.
 
 ## Where this leaves CI
 

@@ -173,8 +173,9 @@ Review of the first cut
      - serious
      - KLU on the transient benches, each compared with Sparse at one corner; the access
        deck cut to the three reads that ``access_fast`` needs; reset released after one
-       cycle instead of three in the whole-macro benches. CI still takes longer than the
-       50 minutes aimed at (see the README's CI table for why).
+       cycle instead of three in the whole-macro benches; the march's CLK source with one
+       breakpoint an edge. CI took 54 minutes in the run of commit efd4081, still longer
+       than the 50 minutes aimed at (see the README's CI table for why).
      - CI's per-bench minutes and wall time in the README.
    * - 12
      - As PRE_N rises the precharge switch lifts the floating bit line by 130 to 175 mV, so

@@ -41,13 +41,13 @@ areas and estimated wire loads. The column is not drawn yet.
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
 not drawn yet), with fixed mismatch seeds where samples are drawn. All come from one CI
 sign-off run (`.ci/run` on a clean clone with an empty HOME, `signoff run
-signoff/bosun_sram.toml`, every corner, commit 5d28f4a), which ended SIGNOFF OPEN: everything
+signoff/bosun_sram.toml`, every corner, commit efd4081), which ended SIGNOFF OPEN: everything
 that failed is on the pending list.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
 | function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | met |
-| function_corners: march errors at every corner | 0 bits | 0 bits in 9 of 10 runs; the run at fs in margin mode stopped at 133.5 ns with "timestep too small" | fs, margin mode | open, pending |
+| function_corners: march errors at every corner | 0 bits | 0 bits, 32 words read in each of the 10 runs | every corner, both modes | met |
 | access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.71 ns | ss, 105 C | met |
 | snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | met |
 | offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.49 mV, every sample of every corner measured | ff, fast mode | met |
@@ -61,7 +61,7 @@ that failed is on the pending list.
 | read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 107 mV | fs, 105 C | met |
 | read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 274 mV | ss, -40 C | met |
 | halves_typical (project row): distinct bytes in the two halves of a row | 0 bits | 0 bits | tt | met |
-| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 13 ps | ss | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 21 ps | ss | met |
 | snm_float_margin (project row): margin-mode read SNM with BL at its kicked level | 100 mV or more | 141 mV | fs | met |
 | mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 15.7 mV | ff | met |
 | mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.8 mV | ss | met |
@@ -73,41 +73,42 @@ the cell is read there. The SNM at that level is the snm_float_margin row; the k
 lowered precharge about half of its SNM gain (11.6 mV of gain left at tt in margin mode), and
 its compensation is on the pending list. The crossings run (`make crossings`,
 `results/crossings.csv`) met every row except offset_mean, 15.7 mV in fast mode at fast
-transistors, 105 C, 1.08 V with slow passives, which is listed. The rows still open (the march
-stop at fs, the model, the logic bench and reset test, the flow, the column layout and the faults)
-are listed in `signoff/pending`.
+transistors, 105 C, 1.08 V with slow passives, which is listed. The rows still open (the model,
+the logic bench and reset test, the flow, the column layout and the faults) are listed in
+`signoff/pending`.
 
 ### CI time
 
-The clean-clone CI run took 57 minutes on 8 cores, against the 30-minute aim and the 50 minutes
-we set out to reach. The table gives each bench's runs and minutes from the run folders' deck
-and log times (`tools/bench_minutes.py`). Each ngspice run is one thread and the pool has one
-worker a core, so these wall minutes stand for CPU minutes on a fully loaded machine.
+The clean-clone CI run of commit efd4081 took 54 minutes on 8 cores, of which the sign-off was
+53.8, against the 50 minutes aimed at and the specification's 30. No simulation ran longer than
+25 minutes, inside signoff's 30-minute limit. The table gives each bench's runs and minutes from
+that run's folders (deck and log times, `tools/bench_minutes.py`). Each ngspice run is one
+thread and the pool has one worker a core, so these wall minutes stand for CPU minutes on a
+fully loaded machine.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| march | 10 | 252.0 | 28.9 |
-| offset | 300 | 52.3 | 0.3 |
-| access | 10 | 39.4 | 4.3 |
-| settle | 10 | 24.1 | 2.7 |
-| power | 1 | 16.9 | 16.9 |
-| mode_change | 5 | 16.2 | 3.5 |
-| seq_delay | 5 | 10.1 | 2.3 |
-| kick | 10 | 9.0 | 1.0 |
-| snm | 151 | 8.1 | 0.1 |
-| halves | 1 | 2.0 | 2.0 |
-| ota_offset, startup, write, leakage, ota | 321 | 4.8 | 0.3 |
-| all | 824 | 434.8 | |
+| march | 10 | 235.7 | 24.9 |
+| offset | 300 | 45.6 | 0.2 |
+| access | 10 | 40.0 | 4.4 |
+| settle | 10 | 24.5 | 2.9 |
+| mode_change | 5 | 17.1 | 4.0 |
+| power | 1 | 17.0 | 17.0 |
+| seq_delay | 5 | 12.4 | 2.6 |
+| kick | 10 | 9.2 | 1.2 |
+| snm | 151 | 7.1 | 0.1 |
+| ota_offset, halves, write, startup, leakage, ota | 322 | 6.5 | 2.2 |
+| all | 824 | 415.1 | |
 
-The march is 58% of the CPU time. Its ten runs of 25 to 29 minutes do not fit on eight
-workers, so two of them start only when the first ones end, and the march alone sets a wall
-time of about 55 minutes. Each run is also close to signoff's limit of 30 minutes for one
-simulation. Releasing reset after one cycle instead of three took the access runs from 48.6
-to 39.4 minutes and shortened the march by 20 of its 995 simulated nanoseconds. The rest of the march's cost is in evaluating the PSP
-devices: about five time points after each breakpoint (the 400 MHz clock gives four a period)
-and 4.4 Newton iterations a point, a count set by the precharge generator's loop and not moved
-by any tolerance tried (`doc/failures/ci-time-march-cost.md`). Getting to 50 minutes needs the
-march at about two thirds of its cost, and to 30 minutes at about a third.
+The 415 CPU minutes need 52 minutes on eight cores however they are packed, so the run is over
+50 minutes by its total, not by its order. The march is 57% of it. Its time points are now a
+fifth fewer (a CLK source with one breakpoint an edge, `doc/failures/ci-time-march-cost.md`),
+but with eight marches running together each took 22 to 25 minutes, against 19.6 to 20.8
+minutes when seven ran beside lighter runs, and 25 to 29 minutes in the CI run of commit
+5d28f4a. The offset bench lost one transient a sample (45.6 against 52.3 minutes) with the
+same figures. Getting under 50 minutes needs about 30 CPU minutes more. The access bench ran 20%
+faster with the smooth CLK source but stopped at tt, -40 C with the trapezoidal rule, and has
+not been tried with gear; the rest is the march's Newton iterations at each edge.
 
 ## Set-up
 
@@ -242,7 +243,8 @@ does. The march judges logic levels, so it runs at reltol 5e-3 and integrates wi
 (second order). The plain and the damped trapezoidal rule each left one or two of the ten march
 runs stopped with "timestep too small" after a long step across a CLK or buffer edge; gear and
 the input bridge's 10 ps (in place of 1 ps, which forced a 1 ps step straight after such a long
-one) ran all ten in the runs listed in `doc/failures/march-timestep-too-small.md`. The charge
+one) ran all ten, in the CI run of commit efd4081 and in the runs listed in
+`doc/failures/march-timestep-too-small.md`. The charge
 tolerance that would keep steps short costs more than signoff's 30 minutes a run allow.
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change

@@ -77,8 +77,9 @@ of each edge (`benches/clock_smooth.spice`). On the 72.5 ns:
 | raised cosine, one breakpoint an edge | 730 | 4128 | 109 s |
 | the same with a 1 ns largest step | 725 | 4349 | 117 s |
 
-The operating point is about 25 s of each, so the transient itself took 22% less. Eight whole
-marches run together on the eight cores took 18.6 to 20.9 minutes each, against 27 to 28
+The operating point is about 25 s of each, so the transient itself took 22% less. Six whole
+marches with the trapezoidal rule, started together with two more that stopped within six
+minutes, took 18.6 to 20.9 minutes each, against 27 to 28
 minutes for the first round of eight in the CI run of commit 5d28f4a. The solver now crosses a
 CLK edge in steps of 20 and 40 ps instead of 5 to 30 ps, which a logic-level check can take;
 the timing benches (access, power) keep the linear source. The access bench was tried with
@@ -94,7 +95,11 @@ same way, and the sigma went from 7.49 to 7.59 mV.
 
 ## Where this leaves CI
 
-Releasing reset after one cycle instead of three shortened the march by 20 of
-its 995 simulated nanoseconds and took the access runs from 48.6 to 39.4 minutes (CI run of commit 5d28f4a, 57 minutes in all). CI stays above the 50 minutes aimed at. Getting there needs the march at about
-two thirds of its cost, through fewer Newton iterations in the precharge generator or a
-clock that does not restart the step four times a period; neither is done.
+In the clean-clone CI run of commit efd4081 the ten marches took 235.7 CPU minutes (22.5 to
+24.9 minutes each, eight at a time) against 252.0 in the run of commit 5d28f4a, and the whole
+run 415 CPU minutes and 54 minutes of wall time against 435 and 57. The marches are slower
+together than alone: seven of them beside lighter runs took 19.6 to 20.8 minutes each. CI is
+still 4 minutes over the 50 aimed at, and by its total: 415 CPU minutes need 52 minutes on
+eight cores. What is left to try is the access bench with the smooth source and gear (it ran
+20% faster with the smooth source but stopped once with the trapezoidal rule), and fewer Newton
+iterations at the march's edges.

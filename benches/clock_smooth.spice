@@ -1,4 +1,4 @@
-* CLK source for the march: 400 MHz, raised-cosine 50 ps edges, rising at multiples of 2.5 ns.
+* CLK source for the march and halves benches: 400 MHz, raised-cosine 50 ps edges, rising at multiples of 2.5 ns.
 *
 * The march judges logic levels, so it pays for each CLK edge once. A PULSE edge has a
 * breakpoint at each end; after each one ngspice drops to a tenth of the step and doubles it

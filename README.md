@@ -101,8 +101,9 @@ fully loaded machine.
 | all | 824 | 415.1 | |
 
 The 415 CPU minutes need 52 minutes on eight cores however they are packed, so the run is over
-50 minutes by its total, not by its order. The march is 57% of it. Its time points are now a
-fifth fewer (a CLK source with one breakpoint an edge, `doc/failures/ci-time-march-cost.md`),
+50 minutes by its total, not by its order. The march is 57% of it. A CLK source with one
+breakpoint an edge took its transient time down by about a fifth on the first 72.5 ns
+(trapezoidal rule, `doc/failures/ci-time-march-cost.md`),
 but with eight marches running together each took 22 to 25 minutes, against 19.6 to 20.8
 minutes when seven ran beside lighter runs, and 25 to 29 minutes in the CI run of commit
 5d28f4a. The offset bench lost one transient a sample (45.6 against 52.3 minutes) with the

@@ -11,7 +11,7 @@ Vbench vbench 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 Xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 Xclk_in clk_pin clk vdd 0 sg13g2_buf_2
-Xclk_seq clk_seq clk_pin vdd 0 sg13g2_buf_4
+Xclk_seq clk_seq clk_pin vdd 0 sg13g2_buf_2
 Cclk_seq clk_seq 0 8f
 
 * inputs: reset released at 6 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its

@@ -12,9 +12,9 @@ from pathlib import Path
 # transistors' at each corner, so the march reads with no more bit-line time than the macro has.
 # Icarus itself must run without delays: d_cosim steps it in the analog time points, and a
 # delayed Verilog output is lost when ngspice rejects a step and goes back.
-ENABLE_PS = 210
-ROW_SELECT_PS = 700
-PRECHARGE_PS = 340
+ENABLE_PS = 500
+ROW_SELECT_PS = 750
+PRECHARGE_PS = 590
 
 INPUTS = ["clk", "rst_n", "req", "we"] + [f"addr{i}" for i in range(4)] + ["half"] + \
          [f"din{i}" for i in range(8)] + ["mode"]

@@ -10,8 +10,11 @@
 + CYCLE BUSY VDD VSS
 
 * clock input: one small buffer at the pin, then the sequencer's clock and the SAE driver
+* The sequencer's clock carries only 2 flops and 5 clock gates (about 38 fF with its wire), so
+* a buf_2 drives it. The pin and SAE buffers stay as they were, because CLK to SAE is already
+* at its limit at ss, -40 C and a buf_2 for SAE added 25 ps.
 Xclk_in  clk_pin CLK     VDD VSS sg13g2_buf_2
-Xclk_seq clk_seq clk_pin VDD VSS sg13g2_buf_4
+Xclk_seq clk_seq clk_pin VDD VSS sg13g2_buf_2
 Xclk_sae clk_sae clk_pin VDD VSS sg13g2_buf_4
 Cclk_seq clk_seq VSS 8f
 Cclk_sae clk_sae VSS 4f

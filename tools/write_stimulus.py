@@ -83,6 +83,11 @@ def power():
     return cycles
 
 
+def idle():
+    """No request at all after reset, for the idle supply current."""
+    return [("I", 0, 0, 0)] * 8
+
+
 def edge_ns(index):
     return FIRST_EDGE_NS + CYCLE_NS * index
 
@@ -152,7 +157,7 @@ def main():
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     for name, cycles in (("march", march()), ("access", access()), ("halves", halves()),
-                         ("power", power())):
+                         ("power", power()), ("idle", idle())):
         end = write_bench(name, cycles, folder)
         print(f"{name}: {len(cycles)} cycles, last edge at {end:.1f} ns")
     write_array_state(folder, "array_zero")

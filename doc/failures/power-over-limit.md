@@ -149,3 +149,83 @@ With the change the power bench gives 0.897 mW at tt (`signoff sim signoff/bosun
 power --corner tt -j 1`), so power_fast is met, with 3 uW to spare. The kick bench's mean
 offset stays within its row at the five corners (worst 10.65 mV at ff in fast mode) and the
 access bench at ss, -40 C gives 2.66 ns with read margins of 130 and 274 mV.
+
+## Second change: the sequencer's clocks and the idle cycle
+
+Before the column is drawn, power_fast must come down to 0.855 mW, and the compensating
+dummies of the precharge switch and the reference sample will add about 15 to 20 uW, so we
+aimed at about 0.83 mW. The precharge generator kept its currents (its OTA sets bl_settle).
+The power came from the sequencer and its clock buffer instead:
+
+- The word-line, write and sense enables (rwl_en, wwl_en_l, wwl_en_h, sae_fast, read_margin)
+  moved behind a clock gate that opens only at the edge that opens an accepted cycle and at
+  the next one, where they clear.
+- The three precharge flops were replaced by one falling-edge flop, released, behind its own
+  gate. It ends precharge at the falling edge in phase 3 only when REQ is high and BUSY low,
+  and restarts it at the falling edge in phase 1. In margin mode a second flop on the enable
+  clock, margin_hold, keeps precharge off until the edge that opens phase 2. The same gate
+  clocks sae_margin, which is therefore no longer clocked on every falling edge.
+- The row selects are clocked only for an accepted request and at the edge that clears them,
+  the write data only for an accepted write, and the mode and BUSY registers only in reset
+  and while a mode change is counted down.
+- The sequencer's clock buffer went from buf_4 to buf_2, because the sequencer's clock now
+  carries only the two phase flops and five clock gates.
+
+While no request comes, PRE_N stays low (precharge on), the reference samples stay on VREF,
+and no enable, row select or write data moves. Only the phase counter, the five clock gates'
+clock pins and the precharge gate's one falling edge a cycle (which looks at REQ) still run.
+A request is taken only if its precharge was released, so REQ must be high from before the
+falling CLK edge in phase 3, half a clock ahead of the edge that samples it. Every bench
+stimulus changes its inputs 4 ns before that edge.
+
+The co-simulated view used by the march needed new delays, because the enables now come
+through a clock gate (the gate, its 6 loads and the flop take 590 to 630 ps at ss against
+about 360 ps before). See the note on late gated enables for the figures.
+
+### Figures
+
+All figures are from the schematic at tt, 1.2 V, 27 C, with the committed decks on KLU.
+
+| Row | Before | After | Command |
+|---|---|---|---|
+| power_fast | 0.897 mW | 0.832 mW | `signoff sim signoff/bosun_sram.toml power --corner tt -j 1 --out build/power_tt_final` |
+| idle_power, fast mode | 0.648 mW | 0.369 mW | `signoff sim signoff/bosun_sram.toml idle --corner tt --at margin=0 -j 1 --out build/idle_tt_fast_final` |
+| idle_power, margin mode | 0.640 mW | 0.359 mW | `signoff sim signoff/bosun_sram.toml idle --corner tt --at margin=1 -j 1 --out build/idle_tt_margin_final` |
+
+The idle figures before the change come from a copy of the power deck with REQ held low; the
+idle bench (`benches/idle.sp`) is that deck with its own stimulus and a shorter run: reset,
+then 8 cycles with REQ low, averaged over the last 4. Its two halves agree to 0.1% and VPC
+moves by 2 mV over the window (0.896 to 0.898 V, split run below), so 4 cycles of warm-up are
+enough.
+
+### Breakdown
+
+As before, the split comes from a copy of the deck whose `bosun_sram` and `bosun_core` carry
+a 0 V source in each block's VDD feed, kept in the run folder only. This time the split stops
+at the core's blocks and does not open the precharge generator, whose currents did not
+change. On KLU the split deck crawled (13 CPU minutes for the idle deck that takes 4 without
+the sources), so the idle split ran on Sparse.
+
+Idle, fast mode, from `signoff sim build/split/split.toml idle_split --corner tt --at margin=0 -j 1 --out build/idle_split_tt_sparse`
+(Sparse). The blocks add up to 0.36905 mW against the split deck's idle_power_mw of
+0.36905 mW, and the committed deck on KLU gives 0.36903 mW.
+
+| Block | Power (uW) | Share |
+|---|---|---|
+| Precharge generator (OTA, bias and ladder) | 204.6 | 55.4% |
+| Sequencer (`xdut.xseq`) | 92.0 | 24.9% |
+| Clock buffers | 64.7 | 17.5% |
+| of which the pin (buf_2) | 11.5 | 3.1% |
+| of which the sequencer's clock (buf_2) | 32.1 | 8.7% |
+| of which the SAE clock (buf_4) | 21.1 | 5.7% |
+| SAE driver | 5.4 | 1.5% |
+| Control buffers (CYCLE toggles once a cycle, PRE_N is still) | 2.4 | 0.7% |
+| Sense amplifiers, word-line drivers, columns | 0.02 | 0.0% |
+| Sum | 369.1 | 100% |
+
+Most of what is left in idle must stay: the precharge generator holds VPC and VREF at their
+taps for the next request. The sequencer's 92 uW are the phase counter, the five clock gates'
+clock pins and the decode of the phase, all at 400 MHz. The sequencer's clock buffer costs
+more than the SAE buffer although it is smaller, because the five gates' clock pins
+(4.9 fF each) make up most of its 38 fF. Stopping the phase counter while idle would take
+most of the rest, but CYCLE and the BUSY count need it.

@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings layout model test signoff check clean
+.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns layout model test signoff check clean
 
 all: xschem sequencer generated
 
@@ -76,6 +76,11 @@ sweep-snm: all
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --csv results/crossings.csv
+
+# outside CI: the march deck on two random request patterns at the five corners in both modes
+patterns: all
+	$(PYTHON) tools/write_patterns.py --out patterns
+	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv
 
 layout:
 	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2

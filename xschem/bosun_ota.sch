@@ -19,12 +19,12 @@ N -500 -600 -460 -600 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=M3
 l=0.4u
 w=21.2u
-ng=4
+ng=8
 m=1
-as=4.081p
+as=3.047p
 ad=2.014p
-ps=33.34u
-pd=21.96u
+ps=28.8u
+pd=22.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -39,13 +39,13 @@ C {lab_pin.sym} -50 -450 0 0 {name=p4 sig_type=std_logic lab=MIR}
 T {4 load units, L = 0.4 um for matching} 130 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=M4
 l=0.4u
-w=15.9u
-ng=3
+w=18.55u
+ng=7
 m=1
-as=2.544p
-ad=2.544p
-ps=22.16u
-pd=22.16u
+as=2.279p
+ad=2.279p
+ps=22.92u
+pd=22.92u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -57,16 +57,16 @@ N 420 -450 450 -450 {lab=VDD}
 C {lab_pin.sym} 450 -450 0 1 {name=p7 sig_type=std_logic lab=VDD}
 N 380 -450 350 -450 {lab=MIR}
 C {lab_pin.sym} 350 -450 0 0 {name=p8 sig_type=std_logic lab=MIR}
-T {3 units mirrored} 530 -495 0 0 0.2 0.2 {}
+T {3.5 units mirrored, so M5 carries 1/16 of the tail} 530 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=M5
-l=0.4u
-w=5.3u
+l=0.15u
+w=2u
 ng=1
 m=1
-as=1.537p
-ad=1.537p
-ps=11.18u
-pd=11.18u
+as=0.58p
+ad=0.58p
+ps=4.58u
+pd=4.58u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -78,7 +78,7 @@ N 820 -450 850 -450 {lab=VDD}
 C {lab_pin.sym} 850 -450 0 1 {name=p11 sig_type=std_logic lab=VDD}
 N 780 -450 750 -450 {lab=X}
 C {lab_pin.sym} 750 -450 0 0 {name=p12 sig_type=std_logic lab=X}
-T {1 unit diode, sets the first-stage gain} 930 -495 0 0 0.2 0.2 {}
+T {diode, first-stage gain about 15; L of M6 so the pair tracks} 930 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M2
 l=0.5u
 w=20u
@@ -123,13 +123,13 @@ C {lab_pin.sym} 350 -250 0 0 {name=p20 sig_type=std_logic lab=INP}
 T {matches M2} 530 -295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M8
 l=1u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
-as=1.72p
-ad=1.72p
-ps=17.72u
-pd=17.72u
+as=1.92p
+ad=1.14p
+ps=17.92u
+pd=13.14u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -141,16 +141,16 @@ N 220 -50 250 -50 {lab=VSS}
 C {lab_pin.sym} 250 -50 0 1 {name=p23 sig_type=std_logic lab=VSS}
 N 180 -50 150 -50 {lab=NBIAS}
 C {lab_pin.sym} 150 -50 0 0 {name=p24 sig_type=std_logic lab=NBIAS}
-T {7 bias units, about 70 uA at tt} 330 -95 0 0 0.2 0.2 {}
+T {6 bias units, about 60 uA at tt} 330 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=M6
-l=0.2u
-w=40u
-ng=8
+l=0.15u
+w=32u
+ng=16
 m=1
-as=5.75p
-ad=3.8p
-ps=52.3u
-pd=41.52u
+as=3.82p
+ad=3.04p
+ps=39.82u
+pd=35.04u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -162,16 +162,16 @@ N 1220 -450 1250 -450 {lab=VDD}
 C {lab_pin.sym} 1250 -450 0 1 {name=p27 sig_type=std_logic lab=VDD}
 N 1180 -450 1150 -450 {lab=X}
 C {lab_pin.sym} 1150 -450 0 0 {name=p28 sig_type=std_logic lab=X}
-T {gm2 about 1.1 mS at tt; sources the read current} 1330 -495 0 0 0.2 0.2 {}
+T {16 copies of M5, so at balance it carries the tail current} 1330 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -250 0 0 {name=M7
 l=1u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
-as=1.72p
-ad=1.72p
-ps=17.72u
-pd=17.72u
+as=1.92p
+ad=1.14p
+ps=17.92u
+pd=13.14u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -183,5 +183,5 @@ N 1220 -250 1250 -250 {lab=VSS}
 C {lab_pin.sym} 1250 -250 0 1 {name=p31 sig_type=std_logic lab=VSS}
 N 1180 -250 1150 -250 {lab=NBIAS}
 C {lab_pin.sym} 1150 -250 0 0 {name=p32 sig_type=std_logic lab=NBIAS}
-T {class-A sink, 7 units} 1330 -295 0 0 0.2 0.2 {}
+T {class-A sink equal to the tail, no systematic offset} 1330 -295 0 0 0.2 0.2 {}
 T {written by tools/schematics/pregen_blocks.py, do not edit} -400 -1500 0 0 0.2 0.2 {}

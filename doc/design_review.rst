@@ -216,3 +216,52 @@ Review of the first cut
      - Drawn schematics, the column's leaves with the layout and the rest with the
        datasheet.
      - Not built yet (pending).
+
+Review after the corners work
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At ss, -40 C, 1.08 V the precharge switch kicks the floating bit line from 0.809
+       to 0.946 V in fast mode and by about 130 mV in margin mode as PRE_N rises, and the
+       reference sample by about 110 mV, so the margin-mode read happens near 0.72 VDD.
+     - serious
+     - KICK_FIX
+     - ``snm`` bench at every corner in both modes (``kick_mv``, ``ref_kick_mv``,
+       ``snm_float_mv`` and its gain over the VDD precharge; project row
+       ``snm_float_margin``); ``kick`` bench (``offset_mean``); ``access`` read margins
+       (``read_margin_one``, ``read_margin_zero``); ``march``.
+   * - 18
+     - power_fast at 0.897 mW and bl_settle at 18.5 mV (ss, margin mode) leave no room for
+       the dummies of finding 17 or the drawn column; with no request the macro still
+       draws 0.648 mW.
+     - serious
+     - POWER_FIX
+     - ``power_fast``, the ``idle`` bench's project row, and ``bl_settle`` at every corner
+       in both modes; ``ota``, ``startup``, ``mode_change`` and ``ota_offset`` for the
+       precharge generator's change.
+   * - 19
+     - A random pattern through the march's deck stopped with "timestep too small" at
+       564 ns at ss in fast mode (node ``clk``) and at 605 ns at sf in margin mode (the SAE
+       clock buffer).
+     - serious
+     - MARCH_FIX
+     - ``march`` at every corner in both modes (``function_corners``); ``make patterns``,
+       two fixed-seed random patterns at the ten sign-off points, recorded in
+       ``results/patterns.csv``.
+   * - 20
+     - At ff, 105 C in margin mode, after about 300 ns of a random pattern VPC ends every
+       precharge 14 mV above its tap and the reference sample 22 mV below its own.
+     - moderate
+     - LEVELS_FIX
+     - ``settle`` bench at every corner in both modes: ``vpc_level_mv`` and
+       ``ref_level_mv`` after 16 mixed reads and half-row writes that follow the eight
+       all-zeros reads.

@@ -141,7 +141,8 @@ module bosun_sequencer (
     // seen to change still runs with the old mode, because mode_q follows the sample one
     // cycle later, and BUSY blocks every request until the levels have settled. While
     // RST_N is low both registers follow MODE, so the first cycle after reset is not busy.
-    // Outside reset and BUSY the two registers already equal MODE, so their clock stops.
+    // Outside reset and BUSY both registers hold the last MODE sampled, so their gate opens
+    // only when MODE differs from it.
     always_ff @(posedge clk_mode) begin
         mode_sampled <= mode;
         mode_q       <= rst_n ? mode_sampled : mode;

@@ -6,7 +6,8 @@ build/seq_ss`, transistor netlist) put them 590 to 610 ps after the sequencer's 
 instead of about 360 ps, and PRE_N's falling edge at 686 ps. The co-simulated view still had
 the old delays, so march_sequencer_late read -244 ps. The d_cosim delays were raised to
 500 ps for every output, 750 ps for the row selects and 590 ps for PRE_N, which gives 18 ps at
-ss and 122 to 329 ps at the other four corners.
+ss and 122 to 329 ps at the other four corners (`signoff sim signoff/bosun_sram.toml seq_delay
+--corner tt,ss,ff,sf,fs -j 2 --out build/seq_all_final`).
 
 In the first version the margin-mode precharge restarted through row_loaded, a flop on the row
 clock, whose gate drives 17 flops. That clock reached its flops about 250 ps later than the

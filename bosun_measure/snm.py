@@ -210,6 +210,7 @@ def main(argv=None):
     print(f"kick_mv = {bit_line_kick * 1e3:.2f}")
     print(f"ref_kick_mv = {reference_kick * 1e3:.2f}")
     print(f"snm_float_mv = {snm_float:.2f}")
+    print(f"snm_float_gain_mv = {snm_float - snm_vdd:.2f}")
     print(f"kick_cost_mv = {snm_tap - snm_float:.2f}")
     return 0
 

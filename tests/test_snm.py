@@ -161,6 +161,20 @@ def test_post_prints_kick_and_floating_snm(tmp_path, capsys):
     assert figures["kick_cost_mv"] == pytest.approx(25, abs=2)
 
 
+def test_post_floating_gain_is_taken_over_the_vdd_precharge(tmp_path, capsys):
+    # floating 600 (1 - 1/6) = 500 mV against VDD 600 (1 - 1/4) = 450 mV, not against the tap
+    supply = 1.2
+    write_run(tmp_path, supply, gains=(8, 4, 6))
+    code, figures, _ = run_main(tmp_path, capsys)
+    assert code == 0
+    assert figures["snm_float_gain_mv"] == pytest.approx(50, abs=2)
+
+    write_run(tmp_path, supply, gains=(8, 6, 4))
+    code, figures, _ = run_main(tmp_path, capsys)
+    assert code == 0
+    assert figures["snm_float_gain_mv"] == pytest.approx(-50, abs=2)
+
+
 def test_post_cost_keeps_its_sign(tmp_path, capsys):
     # a floating level that helps gives a negative cost
     supply = 1.2

@@ -15,7 +15,7 @@ from bosun_measure.snm import ButterflyError, lobes, read_butterfly  # noqa: E40
 
 CONFIG = "signoff/bosun_sram.toml"
 RUNS = "build/sweep-snm"
-CELLS = ["bosun_cell", "bosun_precharge_switch"]
+CELLS = ["bosun_cell", "bosun_precharge_switch", "bosun_sense_amp"]
 FRACTIONS = [round(0.5 + 0.05 * step, 2) for step in range(11)]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 

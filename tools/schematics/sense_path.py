@@ -56,21 +56,31 @@ ports = [("inout", "BL"), ("inout", "VREF"), ("in", "PRE_N"), ("in", "SAE"), ("o
          ("inout", "VDD"), ("inout", "VSS")]
 d = []
 # local PRE
-d.append(mos("pmos", "M1", "pre", "PRE_N", "VDD", "VDD", 0.6, 0.13, "local PRE, light load"))
+d.append(mos("pmos", "M1", "pre", "PRE_N", "VDD", "VDD", 0.6, 0.13, "local PRE, loaded by M3 and M32, about 8 fF"))
 d.append(mos("nmos", "M2", "pre", "PRE_N", "VSS", "VSS", 0.3, 0.13, "local PRE"))
 # reference sample gate
 WN = 0.6
 WP = 6.8
 d.append(mos("nmos", "M3", "VREF", "pre", "ref_sample", "VSS", WN, 0.13, "passes 0.5 VDD at ss, -40 C, small to keep its opposite injection low"))
 d.append(mos("pmos", "M4", "VREF", "PRE_N", "ref_sample", "VDD", WP, 0.13, "replica of the 6 um precharge switch, so its injection is common mode"))
+# charge compensation on the sample, both halves of the gate
+# The pMOS dummy is wider than half of M4 because the kick bench is centred with it, between
+# fast mode at slow passives and margin mode at fast passives.
+d.append(mos("pmos", "M32", "ref_sample", "pre", "ref_sample", "VDD", 4.4, 0.13, "dummy of M4, mean offset centred at the passive extremes"))
+d.append(mos("nmos", "M33", "ref_sample", "PRE_N", "ref_sample", "VSS", WN, 0.13, "dummy of M3, narrows the offset gap between the modes"))
 LNW = 4.0
 LNL = 0.5
 LPW = 2.0
 LPL = 0.4
 TW = 1.0
 TL = 0.13
-CW = 3.3
-d.append(cmim("C1", "ref_sample", "VSS", CW, CW, "17 fF, set with the kick bench so the evaluation kick is common mode"))
+CW = 1.9
+# sample capacitance, part cmim and part n+ junction and overlap
+# A cap_cmim alone moved the mean offset by 16 mV between the passive extremes, because BL's
+# own load is junctions and wire. M34 gives the sample a share of junction capacitance, so the
+# sample's kick follows BL's over the corners.
+d.append(cmim("C1", "ref_sample", "VSS", CW, CW, "5.4 fF, centres the mean offset with M34 and M32"))
+d.append(mos("nmos", "M34", "ref_sample", "VSS", "ref_sample", "VSS", 6.0, 0.13, "off, about 11 fF of junction and overlap, halves the passive spread"))
 # StrongARM input pair and tail
 d.append(mos("nmos", "M5", "drain_bl", "BL", "tail", "VSS", W_IN, L_IN, "2.4 um2 per side for offset sigma"))
 d.append(mos("nmos", "M6", "drain_ref", "ref_sample", "tail", "VSS", W_IN, L_IN, "matches M5"))

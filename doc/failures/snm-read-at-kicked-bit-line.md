@@ -1,47 +1,104 @@
 # Cell read with its bit line kicked above precharge
 
-The lowered precharge exists to ease the read disturb, but the cell never sees BL at VPC. When PRE_N rises, the 6 um precharge switch pushes its overlap and channel charge into the floating bit line (about 23 fF with the sense amplifier's input), and BL settles 130 to 175 mV above VPC before any word line rises. In margin mode at tt that is 0.73 VDD instead of 0.6 VDD, close to the fast-mode level.
+## Cause
 
-The snm bench now measures this in the same run. A transient of one column's bit line (in these runs the real column, with word lines off and every cell holding 1, so no cell current moves BL) with its sense amplifier opens the switch with PRE_N from an sg13g2_buf_16 loaded by 274 fF for the other columns, and reads BL 1 ns after PRE_N crosses mid-supply. The butterflies are then run again with BL held at VPC plus that kick, which gives `snm_float_mv`, and `kick_cost_mv` is `snm_mv` less `snm_float_mv`. The committed bench replaces the column in that transient with its precharge switch and a 14 fF lump, which cuts a run from about 7.5 s to 2.9 s of CPU; against the real column it agreed within 0.6 mV on the kick and 0.02 mV on the SNM at the corners compared.
+The lowered precharge exists to ease the read disturb, but the cell never saw BL at VPC. When
+PRE_N rose, the 6 um precharge switch pushed its overlap and channel charge into the floating
+bit line (about 23 fF with the sense amplifier's input), and BL settled 130 to 175 mV above VPC
+before any word line rose. In margin mode at tt that was 0.73 VDD instead of 0.6 VDD, close to
+the fast-mode level, and the charge went back to the hold capacitor at every precharge. The
+reference sample was lifted by 100 to 150 mV in the same way by its own pMOS sample switch.
 
-## Measured
+The snm bench measures this in the same run. A transient of the precharge switch cell with a
+14 fF lump for the rest of the column and a sense amplifier opens the switch with PRE_N from an
+sg13g2_buf_16 loaded by 274 fF for the other columns, and reads BL (`kick_mv`) and the
+reference sample (`ref_kick_mv`) 1 ns after PRE_N crosses mid-supply. The butterflies are then
+run again with BL held at VPC plus that kick. This gives `snm_float_mv`, its gain over a VDD
+precharge (`snm_float_gain_mv`, next to `snm_gain_mv` at VPC) and `kick_cost_mv`, which is
+`snm_mv` less `snm_float_mv`. Against the real column the lump agreed within 0.6 mV on the
+kick and 0.02 mV on the SNM at the corners compared.
 
-Margin mode, from `signoff sim build/h_snm/snm.toml snm --corner X --samples 30 -j 2` (one run per corner, fixed seeds). The kick and the cost are the nominal run's, and the SNM figures are mean minus 3 sigma of the 30 samples.
-
-| Corner | kick_mv | snm_mv | snm_float_mv | snm_gain_mv | kick_cost_mv |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 156.0 | 215.9 | 205.9 | 20.65 | 9.0 |
-| ss, 1.08 V, -40 C | 132.5 | 245.4 | 232.6 | 19.29 | 10.9 |
-| ff, 1.32 V, 105 C | 175.3 | 161.4 | 146.2 | 30.68 | 13.8 |
-| sf, 1.08 V, -40 C | 142.9 | 236.7 | 230.3 | 14.37 | 5.9 |
-| fs, 1.08 V, 105 C | 133.3 | 153.2 | 141.4 | 22.83 | 10.3 |
-
-Fast mode, no mismatch, from `signoff sim build/h_snm/snm.toml snm --corner tt,ss,ff,sf,fs --samples 0 --at margin=0 -j 2`. Here `snm_gain_mv` compares the fast-mode precharge with VDD.
-
-| Corner | kick_mv | snm_mv | snm_float_mv | snm_gain_mv | kick_cost_mv |
-|---|---|---|---|---|---|
-| tt | 150.8 | 242.2 | 236.4 | 10.57 | 5.8 |
-| ss | 136.5 | 268.9 | 264.8 | 7.43 | 4.1 |
-| ff | 161.9 | 182.9 | 174.4 | 15.53 | 8.5 |
-| sf | 141.2 | 267.4 | 263.1 | 7.84 | 4.4 |
-| fs | 128.7 | 176.4 | 170.5 | 11.05 | 5.8 |
-
-At ss in fast mode BL goes from 0.81 V to 0.947 V, as seen in the march. The kick costs about half of what the lowered precharge gains over a VDD precharge, at every corner and in both modes (44% at tt in margin mode, 56% at ss). The margin-mode read SNM at the floating level still clears 100 mV (141 mV at fs), but the gain at tt falls from 20.65 mV to 11.6 mV, below the 20 mV the specification asks for.
+Before the fix, in margin mode, the kick cost 9.0 mV of SNM at tt (156 mV of kick) and 13.8 mV
+at ff (175 mV), which left 11.6 mV of the 20.65 mV gain at tt. In fast mode the kick was 129 to
+162 mV. BL went from 0.81 V to 0.947 V at ss in fast mode, as seen in the march.
 
 ## Fix
 
-We propose a charge-compensating dummy, which we have not applied to the circuits yet. The dummy is a 3 um pMOS (half the switch, L = 0.13 um) with source and drain on BL, placed in `bosun_precharge_switch` and driven by PRE, a local inverter's output from PRE_N, so the cell gains a VSS pin. As PRE falls, the dummy takes back about the charge the switch injects. The sense amplifier's reference sample needs the same treatment to stay matched, because its own pMOS sample switch (6.8 um) kicks the sample capacitor by 100 to 150 mV on the same edge, and this kick is what keeps the read-1 margin today. A 3.4 um dummy (scaled by 6.8/6) on `ref_sample`, gated by the amplifier's existing `pre` net, keeps the reference kick tracking the bit line's.
+Both nodes now get a dummy that takes the charge back on the same edge.
 
-A copy of the snm deck with both dummies and an sg13g2_inv_1 as the inverter (`signoff sim build/h_snm/snm.toml snm_dummy --corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0 -j 2`) gives these results with no mismatch.
+| Device | Cell | Size | Gate | Role |
+|---|---|---|---|---|
+| MDUMMY | bosun_precharge_switch | pMOS 3 um / 0.13 um, source and drain on BL | PRE | half of MPC |
+| MPRE_P, MPRE_N | bosun_precharge_switch | 0.6 um and 0.3 um | PRE_N | local PRE inverter, so the cell has a VSS pin |
+| M32 | bosun_sense_amp | pMOS 4.4 um / 0.13 um on `ref_sample` | `pre` | dummy of the 6.8 um sample switch M4 |
+| M33 | bosun_sense_amp | nMOS 0.6 um / 0.13 um on `ref_sample` | PRE_N | dummy of the 0.6 um sample switch M3 |
+| C1 and M34 | bosun_sense_amp | 5.4 fF cap_cmim and a 6 um nMOS held off | | sample capacitance, part junction |
 
-| Corner, mode | kick_mv | ref_kick_mv | kick_cost_mv | BL minus reference kick, now, mV | BL minus reference kick, with dummies, mV |
-|---|---|---|---|---|---|
-| tt, margin | -3.3 | -20.3 | -0.3 | 32.8 | 17.0 |
-| ss, margin | 0.4 | -12.9 | 0.2 | 29.6 | 13.2 |
-| ff, margin | -12.1 | -36.0 | -1.3 | 33.1 | 23.9 |
-| tt, fast | -19.4 | -22.5 | -0.9 | 17.3 | 3.1 |
-| ff, fast | -35.6 | -41.8 | -2.2 | 11.9 | 6.2 |
+As PRE_N rises, MPC turns off and the inverter then pulls PRE down, so MDUMMY forms its
+channel only once BL floats. The inverter is small on purpose. It toggles in 16 columns every
+cycle, and a slow PRE edge only delays the dummy, which is done long before a word line rises.
 
-The kick cost is 0.2 mV or less at all five corners in both modes (negative where BL settles below VPC), so the full gain of the lowered precharge is available. The BL-to-reference difference stays positive and is smaller than today, which favours the read of 0 and uses up 10 to 20 mV of the read of 1's extra margin. Both dummies add about 4 fF when on, to BL and to the sample capacitor in proportion. The settle, access, offset, kick and march benches must therefore be rerun once the change is made.
+On the bit line the half-width dummy works as planned. In margin mode the kick is now between
+-12 and +0.2 mV and costs at most 0.11 mV of SNM, so the floating-level gain is the full gain
+of the lowered precharge. In fast mode MPC gives a larger share of its channel charge to the
+low-impedance VPC side, so the same dummy overshoots and leaves BL 6 to 36 mV below VPC, which
+helps the SNM a little.
 
-We rejected the other two options. A slower PRE_N edge helps little in margin mode, because the switch turns off once PRE_N passes VPC less its threshold (about 0.3 V) and the rest of the swing couples through the overlap capacitance at any rate. With an sg13g2_buf_4 driving PRE_N (300 ps rise at tt) the kick is still 144 mV, and with an sg13g2_buf_1 (1.2 ns) it is 112 mV (`signoff sim build/h_snm/snm.toml kick_trim --corner tt,ss --samples 0 --at margin=1,0 -j 2`). A narrower switch scales the kick with its width, but the 6 um is set by the 2 ns settling at ss, -40 C.
+On the reference sample, half-width dummies (3.4 um, no M33) left the sample 13 to 36 mV low,
+and the kick bench's mean offset spread from -13.0 mV to +19.0 mV over the five corners and the
+crossings, both modes (`signoff sim crossings/crossings.toml kick` at the corners of the table
+in "Kickback residual over its limit at fast, hot, low supply with slow passives"). What
+matters is the offset the StrongARM sees, that is the difference of the two kicks together with
+the evaluation kick, and not the reference kick alone. M32's width shifts that offset in both
+modes alike (about 36 mV per um, from runs at ff in margin mode and at ss_hot_high_wcs in fast
+mode with the width edited in the netlist), so it is used to centre the offset. M33 narrows the
+gap between the modes by 5 mV, and M34 halves the spread that the cap_cmim brings between the
+passive extremes. The sample now sits 20 to 57 mV low, with the kick bench's worst magnitude at
+8.69 mV over all 20 runs (see the note above).
+
+## Measured
+
+Both dummies in, no mismatch, from the schematic: `signoff sim signoff/bosun_sram.toml snm
+--corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0 -j 2`. The gains are taken against a VDD
+precharge on the same devices.
+
+| Corner | Mode | kick_mv | ref_kick_mv | snm_mv | snm_float_mv | snm_gain_mv | snm_float_gain_mv |
+|---|---|---|---|---|---|---|---|
+| tt | margin | -3.36 | -28.35 | 252.24 | 252.52 | 20.65 | 20.93 |
+| ss | margin | 0.22 | -19.65 | 280.73 | 280.62 | 19.29 | 19.18 |
+| ff | margin | -12.07 | -45.31 | 198.08 | 199.33 | 30.68 | 31.93 |
+| sf | margin | -1.18 | -21.24 | 273.98 | 274.04 | 14.37 | 14.44 |
+| fs | margin | -2.89 | -26.23 | 188.13 | 188.51 | 22.83 | 23.21 |
+| tt | fast | -19.36 | -34.92 | 242.16 | 243.02 | 10.57 | 11.43 |
+| ss | fast | -6.39 | -20.87 | 268.87 | 269.08 | 7.43 | 7.64 |
+| ff | fast | -35.52 | -57.21 | 182.93 | 185.13 | 15.53 | 17.73 |
+| sf | fast | -13.42 | -28.02 | 267.44 | 267.90 | 7.84 | 8.30 |
+| fs | fast | -16.23 | -29.09 | 176.35 | 177.20 | 11.05 | 11.89 |
+
+The other rows rerun with both dummies in, from the schematic, worst case of each:
+
+| Row | Limit | Worst | Where | Command |
+|---|---|---|---|---|
+| snm_margin | 100 mV min | 154.35 mV | fs | `signoff sim signoff/bosun_sram.toml snm --corner tt,ss,ff,sf,fs --samples 30 --at margin=1 -j 1` |
+| snm_float_margin | 100 mV min | 154.74 mV | fs | same run |
+| snm_gain (stretch, tt only) | 20 mV min | 20.65 mV (20.93 mV at the floating level) | tt | same run, nominal sample |
+| offset_mean | 15 mV max | 8.69 mV | ff_cold_high_bcs, margin (crossing); 8.11 mV at ff, margin | see "Kickback residual over its limit at fast, hot, low supply with slow passives" |
+| offset_sigma | 8 mV max | not measured: 20 of 300 runs stopped (18 at ss, 2 at sf, margin mode); 5.56 mV at ff, fast mode, where measured | ss, margin | `signoff sim signoff/bosun_sram.toml offset --corner tt,ss,ff,sf,fs --at margin=0,1 --samples 30 -j 1` |
+| access_fast | 3.5 ns max | 2.80 ns | ss, 105 C | `signoff sim signoff/bosun_sram.toml access --corner tt,ss,ff,sf,fs --at temp=-40,105 -j 1` |
+| read_margin_one | 40 mV min | 108.9 mV | fs, 105 C | same run |
+| read_margin_zero | 40 mV min | 203.1 mV | ss, -40 C | same run |
+| write_time | 1.5 ns max | 0.178 ns | ss, -40 C | `signoff sim signoff/bosun_sram.toml write --corner tt,ss,ff,sf,fs --at temp=-40,105 -j 1` |
+
+The offset runs that stopped are not a resolution problem of the bench. With the kicks gone,
+the sense amplifier's inputs sit about 120 mV lower in margin mode, and at ss, -40 C the
+StrongARM no longer decides a read of 0 within the 1.25 ns SAE pulse (see "StrongARM too slow
+at the compensated margin-mode levels"). The settle, march and power benches were not rerun
+here.
+
+The dummies cost power. Every cycle the new inverter charges MDUMMY's gate and its own
+drains, and the amplifier's `pre` net now carries M32. One column with its amplifier, driven
+by an sg13g2_buf_16 at 100 MHz, takes 19.7 fJ more a cycle than before at tt, 1.2 V (163.8
+against 144.1 fJ, from a transient of the old and new cells side by side, each on its own
+supply, run through `signoff sim` at tt), which
+is 31.5 uW for the 16 columns. The power_fast row stood at 0.897 mW against 0.9 mW before this
+change, so it will be over its limit until the savings planned elsewhere are made.

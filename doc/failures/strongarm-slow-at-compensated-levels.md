@@ -39,3 +39,7 @@ ss, -40 C, or the amplifier must be made to decide at these levels within the pu
 that keep the bit line compensated are a longer margin-mode SAE pulse in the sequencer, a
 wider input pair and tail, or a pMOS-input StrongARM for margin mode. Each one moves the
 kick bench's mean offset and the offset sigma, which must be rerun after it.
+
+Sizing alone did not help in the same deck. With the tail (M7) at 2 um or 4 um, the input
+pair at 8 um, or the input pair at L = 0.3 um, the -41 mV and -81 mV cases were still
+undecided when the pulse ended.

@@ -24,7 +24,7 @@ xcell14 RWL14 WWL14 BL BLB VDD VSS bosun_cell
 xcell15 RWL15 WWL15 BL BLB VDD VSS bosun_cell
 
 * periphery at the foot of the column
-xprecharge PRE_N VPC BL VDD VSS bosun_precharge_switch
+xprecharge PRE_N VPC BL VDD bosun_precharge_switch
 xwrite WEN WD BL BLB VDD VSS bosun_write_driver
 
 * estimated wire load, until the column is drawn

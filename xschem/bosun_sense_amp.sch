@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 120 -230 2 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 120 -170 2 0 {name=l3 lab=pre}
 C {devices/lab_pin.sym} 120 -200 2 0 {name=l4 lab=VDD}
-T {local PRE, loaded by M3 and M32, about 8 fF} 40 -155 0 0 0.2 0.2 {}
+T {local PRE, loaded by M3 and two NOR gates} 40 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=M2
 l=0.13u
 w=0.3u
@@ -98,7 +98,7 @@ pd=9.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 120 -10 2 0 {name=l17 lab=ref_sample}
-C {devices/lab_pin.sym} 80 20 0 0 {name=l18 lab=pre}
+C {devices/lab_pin.sym} 80 20 0 0 {name=l18 lab=hold}
 C {devices/lab_pin.sym} 120 50 2 0 {name=l19 lab=ref_sample}
 C {devices/lab_pin.sym} 120 20 2 0 {name=l20 lab=VDD}
 T {dummy of M4, mean offset centred at the passive extremes} 40 65 0 0 0.2 0.2 {}
@@ -116,7 +116,7 @@ pd=1.78u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 540 -10 2 0 {name=l21 lab=ref_sample}
-C {devices/lab_pin.sym} 500 20 0 0 {name=l22 lab=PRE_N}
+C {devices/lab_pin.sym} 500 20 0 0 {name=l22 lab=hold_n}
 C {devices/lab_pin.sym} 540 50 2 0 {name=l23 lab=ref_sample}
 C {devices/lab_pin.sym} 540 20 2 0 {name=l24 lab=VSS}
 T {dummy of M3, narrows the offset gap between the modes} 460 65 0 0 0.2 0.2 {}
@@ -634,3 +634,273 @@ C {devices/lab_pin.sym} 920 1560 0 0 {name=l136 lab=q}
 C {devices/lab_pin.sym} 960 1590 2 0 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 960 1560 2 0 {name=l138 lab=VSS}
 T {dummy} 880 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1560 0 0 {name=M35
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.8700p
+ad=0.8700p
+ps=6.58u
+pd=6.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 1380 1530 2 0 {name=l139 lab=BL}
+C {devices/lab_pin.sym} 1340 1560 0 0 {name=l140 lab=hold}
+C {devices/lab_pin.sym} 1380 1590 2 0 {name=l141 lab=BL}
+C {devices/lab_pin.sym} 1380 1560 2 0 {name=l142 lab=VDD}
+T {half of the 6 um precharge switch} 1300 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1780 0 0 {name=M36
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 1750 2 0 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 80 1780 0 0 {name=l144 lab=SAE}
+C {devices/lab_pin.sym} 120 1810 2 0 {name=l145 lab=sensed_n_mid}
+C {devices/lab_pin.sym} 120 1780 2 0 {name=l146 lab=VDD}
+T {NOR series pair, minimum} 40 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1780 0 0 {name=M37
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 540 1750 2 0 {name=l147 lab=sensed_n_mid}
+C {devices/lab_pin.sym} 500 1780 0 0 {name=l148 lab=sensed}
+C {devices/lab_pin.sym} 540 1810 2 0 {name=l149 lab=sensed_n}
+C {devices/lab_pin.sym} 540 1780 2 0 {name=l150 lab=VDD}
+T {NOR series pair, minimum} 460 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1780 0 0 {name=M38
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 960 1750 2 0 {name=l151 lab=sensed_n}
+C {devices/lab_pin.sym} 920 1780 0 0 {name=l152 lab=SAE}
+C {devices/lab_pin.sym} 960 1810 2 0 {name=l153 lab=VSS}
+C {devices/lab_pin.sym} 960 1780 2 0 {name=l154 lab=VSS}
+T {minimum, keeps the SAE load down} 880 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1780 0 0 {name=M39
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 1380 1750 2 0 {name=l155 lab=sensed_n}
+C {devices/lab_pin.sym} 1340 1780 0 0 {name=l156 lab=sensed}
+C {devices/lab_pin.sym} 1380 1810 2 0 {name=l157 lab=VSS}
+C {devices/lab_pin.sym} 1380 1780 2 0 {name=l158 lab=VSS}
+T {NOR, minimum} 1300 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=M40
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 1970 2 0 {name=l159 lab=VDD}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l160 lab=pre}
+C {devices/lab_pin.sym} 120 2030 2 0 {name=l161 lab=sensed_mid}
+C {devices/lab_pin.sym} 120 2000 2 0 {name=l162 lab=VDD}
+T {NOR series pair, on the release path} 40 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=M41
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 540 1970 2 0 {name=l163 lab=sensed_mid}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l164 lab=sensed_n}
+C {devices/lab_pin.sym} 540 2030 2 0 {name=l165 lab=sensed}
+C {devices/lab_pin.sym} 540 2000 2 0 {name=l166 lab=VDD}
+T {NOR series pair, on the release path} 460 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2000 0 0 {name=M42
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 960 1970 2 0 {name=l167 lab=sensed}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l168 lab=pre}
+C {devices/lab_pin.sym} 960 2030 2 0 {name=l169 lab=VSS}
+C {devices/lab_pin.sym} 960 2000 2 0 {name=l170 lab=VSS}
+T {clears the latch, minimum} 880 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=M43
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 1380 1970 2 0 {name=l171 lab=sensed}
+C {devices/lab_pin.sym} 1340 2000 0 0 {name=l172 lab=sensed_n}
+C {devices/lab_pin.sym} 1380 2030 2 0 {name=l173 lab=VSS}
+C {devices/lab_pin.sym} 1380 2000 2 0 {name=l174 lab=VSS}
+T {NOR, minimum} 1300 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2220 0 0 {name=M44
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 2190 2 0 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} 80 2220 0 0 {name=l176 lab=pre}
+C {devices/lab_pin.sym} 120 2250 2 0 {name=l177 lab=hold_n_mid}
+C {devices/lab_pin.sym} 120 2220 2 0 {name=l178 lab=VDD}
+T {NOR series pair, edge after PRE_N is not timed} 40 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2220 0 0 {name=M45
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 540 2190 2 0 {name=l179 lab=hold_n_mid}
+C {devices/lab_pin.sym} 500 2220 0 0 {name=l180 lab=sensed}
+C {devices/lab_pin.sym} 540 2250 2 0 {name=l181 lab=hold_n}
+C {devices/lab_pin.sym} 540 2220 2 0 {name=l182 lab=VDD}
+T {NOR series pair, minimum} 460 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2220 0 0 {name=M46
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 960 2190 2 0 {name=l183 lab=hold_n}
+C {devices/lab_pin.sym} 920 2220 0 0 {name=l184 lab=pre}
+C {devices/lab_pin.sym} 960 2250 2 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 960 2220 2 0 {name=l186 lab=VSS}
+T {NOR, minimum} 880 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2220 0 0 {name=M47
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 1380 2190 2 0 {name=l187 lab=hold_n}
+C {devices/lab_pin.sym} 1340 2220 0 0 {name=l188 lab=sensed}
+C {devices/lab_pin.sym} 1380 2250 2 0 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 1380 2220 2 0 {name=l190 lab=VSS}
+T {release edge, drives M33 and M48} 1300 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2440 0 0 {name=M48
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.4350p
+ad=0.4350p
+ps=3.58u
+pd=3.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 2410 2 0 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 80 2440 0 0 {name=l192 lab=hold_n}
+C {devices/lab_pin.sym} 120 2470 2 0 {name=l193 lab=hold}
+C {devices/lab_pin.sym} 120 2440 2 0 {name=l194 lab=VDD}
+T {release edge into 7.4 um of dummy gates} 40 2485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2440 0 0 {name=M49
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 540 2410 2 0 {name=l195 lab=hold}
+C {devices/lab_pin.sym} 500 2440 0 0 {name=l196 lab=hold_n}
+C {devices/lab_pin.sym} 540 2470 2 0 {name=l197 lab=VSS}
+C {devices/lab_pin.sym} 540 2440 2 0 {name=l198 lab=VSS}
+T {takes the kicks, edge is not timed} 460 2485 0 0 0.2 0.2 {}

@@ -56,7 +56,7 @@ ports = [("inout", "BL"), ("inout", "VREF"), ("in", "PRE_N"), ("in", "SAE"), ("o
          ("inout", "VDD"), ("inout", "VSS")]
 d = []
 # local PRE
-d.append(mos("pmos", "M1", "pre", "PRE_N", "VDD", "VDD", 0.6, 0.13, "local PRE, loaded by M3 and M32, about 8 fF"))
+d.append(mos("pmos", "M1", "pre", "PRE_N", "VDD", "VDD", 0.6, 0.13, "local PRE, loaded by M3 and two NOR gates"))
 d.append(mos("nmos", "M2", "pre", "PRE_N", "VSS", "VSS", 0.3, 0.13, "local PRE"))
 # reference sample gate
 WN = 0.6
@@ -66,8 +66,8 @@ d.append(mos("pmos", "M4", "VREF", "PRE_N", "ref_sample", "VDD", WP, 0.13, "repl
 # charge compensation on the sample, both halves of the gate
 # The pMOS dummy is wider than half of M4 because the kick bench is centred with it, between
 # fast mode at slow passives and margin mode at fast passives.
-d.append(mos("pmos", "M32", "ref_sample", "pre", "ref_sample", "VDD", 4.4, 0.13, "dummy of M4, mean offset centred at the passive extremes"))
-d.append(mos("nmos", "M33", "ref_sample", "PRE_N", "ref_sample", "VSS", WN, 0.13, "dummy of M3, narrows the offset gap between the modes"))
+d.append(mos("pmos", "M32", "ref_sample", "hold", "ref_sample", "VDD", 4.4, 0.13, "dummy of M4, mean offset centred at the passive extremes"))
+d.append(mos("nmos", "M33", "ref_sample", "hold_n", "ref_sample", "VSS", WN, 0.13, "dummy of M3, narrows the offset gap between the modes"))
 LNW = 4.0
 LNL = 0.5
 LPW = 2.0
@@ -114,4 +114,25 @@ d.append(mos("pmos", "M28", "DOUT", "qb", "VDD", "VDD", 1.5, 0.13, "10 fF load")
 d.append(mos("nmos", "M29", "DOUT", "qb", "VSS", "VSS", 0.8, 0.13, "10 fF load"))
 d.append(mos("pmos", "M30", "q_load", "q", "VDD", "VDD", 1.5, 0.13, "dummy, balances the latch"))
 d.append(mos("nmos", "M31", "q_load", "q", "VSS", "VSS", 0.8, 0.13, "dummy"))
+# charge compensation on the bit line
+d.append(mos("pmos", "M35", "BL", "hold", "BL", "VDD", 3.0, 0.13, "half of the 6 um precharge switch"))
+# dummy hold
+# The dummies take the kicks while the word line is up and give them back as SAE rises, so
+# the cell is read at VPC and the StrongARM decides at the kicked levels it was sized for.
+# A latch set by SAE keeps them released until the next precharge, so they toggle once a
+# cycle, and in a write cycle they are released when precharge starts.
+d.append(mos("pmos", "M36", "sensed_n_mid", "SAE", "VDD", "VDD", 0.3, 0.13, "NOR series pair, minimum"))
+d.append(mos("pmos", "M37", "sensed_n", "sensed", "sensed_n_mid", "VDD", 0.3, 0.13, "NOR series pair, minimum"))
+d.append(mos("nmos", "M38", "sensed_n", "SAE", "VSS", "VSS", 0.3, 0.13, "minimum, keeps the SAE load down"))
+d.append(mos("nmos", "M39", "sensed_n", "sensed", "VSS", "VSS", 0.3, 0.13, "NOR, minimum"))
+d.append(mos("pmos", "M40", "sensed_mid", "pre", "VDD", "VDD", 0.6, 0.13, "NOR series pair, on the release path"))
+d.append(mos("pmos", "M41", "sensed", "sensed_n", "sensed_mid", "VDD", 0.6, 0.13, "NOR series pair, on the release path"))
+d.append(mos("nmos", "M42", "sensed", "pre", "VSS", "VSS", 0.3, 0.13, "clears the latch, minimum"))
+d.append(mos("nmos", "M43", "sensed", "sensed_n", "VSS", "VSS", 0.3, 0.13, "NOR, minimum"))
+d.append(mos("pmos", "M44", "hold_n_mid", "pre", "VDD", "VDD", 0.3, 0.13, "NOR series pair, edge after PRE_N is not timed"))
+d.append(mos("pmos", "M45", "hold_n", "sensed", "hold_n_mid", "VDD", 0.3, 0.13, "NOR series pair, minimum"))
+d.append(mos("nmos", "M46", "hold_n", "pre", "VSS", "VSS", 0.3, 0.13, "NOR, minimum"))
+d.append(mos("nmos", "M47", "hold_n", "sensed", "VSS", "VSS", 0.6, 0.13, "release edge, drives M33 and M48"))
+d.append(mos("pmos", "M48", "hold", "hold_n", "VDD", "VDD", 1.5, 0.13, "release edge into 7.4 um of dummy gates"))
+d.append(mos("nmos", "M49", "hold", "hold_n", "VSS", "VSS", 0.6, 0.13, "takes the kicks, edge is not timed"))
 write(folder / "bosun_sense_amp.sch", ports, d, title=MARK)

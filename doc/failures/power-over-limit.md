@@ -229,3 +229,23 @@ clock pins and the decode of the phase, all at 400 MHz. The sequencer's clock bu
 more than the SAE buffer although it is smaller, because the five gates' clock pins
 (4.9 fF each) make up most of its 38 fF. Stopping the phase counter while idle would take
 most of the rest, but CYCLE and the BUSY count need it.
+
+### Other rows after the change
+
+Each was run from the schematic with `signoff sim signoff/bosun_sram.toml BENCH --corner C -j 1
+--out build/NAME`, with the bench, corner and folder given below.
+
+| Row | Figure | Bench, corner and folder |
+|---|---|---|
+| access_fast | 2.656 ns (CLK to SAE 0.471 ns) | access, ss, `--at temp=-40`, build/access_ss_cold_final |
+| access_fast | 2.701 ns (CLK to SAE 0.474 ns) | access, ss, `--at temp=105`, build/access_ss_hot |
+| access_fast | 2.234 ns (CLK to SAE 0.305 ns) | access, tt, both temperatures, build/access_tt |
+| read_margin_one, read_margin_zero | 115 mV and 215 mV | access, ss, -40 C, build/access_ss_cold_final |
+| halves_typical | 0 bits | halves, tt, build/halves_tt |
+| function_typical | 0 bits, 32 words read | march, tt, `--at margin=0`, build/march_tt_fast |
+| march_sequencer_late | 18.4 ps (ss) to 329 ps (ff) | seq_delay, five corners with `-j 2`, build/seq_all_final |
+
+The reads of 0 at ss, -40 C keep 215 mV against 274 mV in the last sign-off run. Their word
+line rises with the row select, which the seq_delay bench now puts 891 ps after the clock edge
+at ss against at most 843 ps before, so the bit line probably has less time before SAE. The
+row stays far above its 40 mV.

@@ -230,6 +230,44 @@ more than the SAE buffer although it is smaller, because the five gates' clock p
 (4.9 fF each) make up most of its 38 fF. Stopping the phase counter while idle would take
 most of the rest, but CYCLE and the BUSY count need it.
 
+Active, from `signoff sim build/split/split.toml power_split_sparse --corner tt -j 1 --out build/power_split_tt_sparse`
+(Sparse, the same deck as power.sp with the sources). The blocks add up to 0.8320 mW against
+the split deck's power_mw of 0.8320 mW, equal to the committed deck's 0.83199 mW. The split
+on KLU did not finish within signoff's 40 minutes. The figures before are those of the first
+breakdown above, except the precharge generator, which is from after the first change.
+
+| Block | Before (uW) | After (uW) | Budget (uW) |
+|---|---|---|---|
+| Sequencer (`xdut.xseq`) | 343.4 | 314.9 | 250 |
+| Precharge generator | about 238 | 239.0 | 300 |
+| Sense amplifiers | 85.9 | 85.3 | 50 |
+| Clock buffers (pin, sequencer, SAE) | 81.3 | 65.0 (11.5, 32.7, 20.7) | |
+| PRE_N buffer | 56.8 | 55.0 | |
+| Other control buffers | 41.1 | 35.3 | |
+| SAE driver | 18.2 | 18.1 | |
+| Columns | 25.8 | 13.3 | |
+| Word-line drivers | 6.3 | 6.2 | |
+| Sum | about 897 | 832.0 | |
+
+The columns gained because the write drivers' inputs (WD0 to WD7) no longer swing in every
+read. The sequencer is still 65 uW over its line in active cycles, although it draws only
+92 uW in idle. The rest of its 315 uW is what a request moves: about 2.2 pJ a cycle in the
+decode, the gated flops and their outputs' wire loads. That split was not taken further here.
+
+### Savings
+
+| Change | Saving, active (fast mode) | Saving, idle (fast mode) |
+|---|---|---|
+| All of the changes below together | 65 uW (0.897 to 0.832 mW) | 279 uW (0.648 to 0.369 mW) |
+| Sequencer clocking: enables, precharge, row, write and mode flops behind gates; precharge held on and enables still while idle | 28.5 uW in the sequencer (343.4 to 314.9 uW), 12.5 uW in the columns (25.8 to 13.3 uW) | most of the idle saving, including about 57 uW of the PRE_N buffer, which is now still in idle |
+| Write data loaded only for writes (WD0 to WD7 no longer fall to 0 in reads) | 5.9 uW in the control buffers other than PRE_N (41.1 to 35.3 uW) | none (no data moves in idle either way) |
+| Sequencer clock buffer, buf_4 to buf_2 | 16.4 uW in the three clock buffers (81.3 to 65.0 uW) | in the clock buffers' 64.7 uW |
+| Pin buffer to buf_1 and SAE clock buffer to buf_2 (not kept) | about 10 uW (0.822 mW with the first version of the sequencer, build/power_tt) | 4.8 uW for the SAE buffer alone (0.364 mW, build/idle_tt_fast) |
+
+The last line was tried and undone: it cost 25 to 37 ps of CLK to SAE at ss, -40 C (0.487 and
+0.499 ns, build/access_ss_cold2 and build/access_ss_cold), where that path is already over its
+0.45 ns budget.
+
 ### Other rows after the change
 
 Each was run from the schematic with `signoff sim signoff/bosun_sram.toml BENCH --corner C -j 1

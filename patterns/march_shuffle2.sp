@@ -23,10 +23,10 @@ Xcosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 di
 
 * The march judges logic levels, so it runs with looser tolerances than the timing benches.
 * It integrates with gear (second order), which does not ring after a long step across an
-* edge; the trapezoidal rule, plain or damped, left one or two of the ten march runs stopped
-* with "timestep too small", and a charge tolerance tight enough to steer the steps ran past
-* signoff's 30 minutes (doc/failures/march-timestep-too-small.md).
-.options reltol = 5e-3 vntol = 1e-4 abstol = 1e-9 klu method = gear maxord = 2
+* edge. vntol is 1 mV because with 0.1 mV the nodes near ground could miss their tolerance at
+* every retry after a long step across an edge, while nodes at the supply are allowed 5 mV,
+* and the run stopped with "timestep too small" (doc/failures/march-timestep-too-small.md).
+.options reltol = 5e-3 vntol = 1e-3 abstol = 1e-9 klu method = gear maxord = 2
 
 .control
 * XSPICE would otherwise force trtol to 1.

@@ -79,6 +79,11 @@ def test_finished_run_without_figures_or_words(tmp_path):
     assert run_patterns.run_record(run_folder(tmp_path, FINISHED, short), 24)["status"] == "finished, words missing"
 
 
+def test_interrupted_run(tmp_path):
+    record = run_patterns.run_record(run_folder(tmp_path, "Simulation interrupted due to error!\n"), 24)
+    assert record["status"] == "did not finish"
+
+
 def test_missing_log(tmp_path):
     assert run_patterns.run_record(tmp_path, 24)["status"] == "no run.log"
 

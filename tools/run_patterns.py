@@ -39,7 +39,7 @@ def run_record(folder, reads):
         record["stop_ns"] = f"{float(stop.group(1)) * 1e9:.3f}"
         record["stop_step_s"] = stop.group(2)
         record["stop_node"] = stop.group(3) or ""
-    elif "Simulation interrupted" in text or not cpu:
+    elif "Simulation interrupted" in text or "No. of Data Rows" not in text:
         record["status"] = "did not finish"
     else:
         record["status"] = "finished"
@@ -96,7 +96,10 @@ def main():
     out = Path(args.csv)
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w", newline="") as target:
-        target.write(f"# written by tools/run_patterns.py from: {' '.join(command)}\n")
+        if args.collect:
+            target.write(f"# written by tools/run_patterns.py from the run folders {' '.join(args.sources or [args.out])}\n")
+        else:
+            target.write(f"# written by tools/run_patterns.py from: {' '.join(command)}\n")
         writer = csv.DictWriter(target, fieldnames=fields, restval="")
         writer.writeheader()
         writer.writerows(rows)

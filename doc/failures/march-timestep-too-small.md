@@ -43,8 +43,8 @@ in steps of 90 to 180 ps.
   28, 56 and 89 ps, and in the last step WD3 falls from 1.21 to 0.68 V and WD0 rises from 0.00
   to 0.52 V. No XSPICE event or breakpoint lies near 53.211 ns (the next one is the row select
   at 53.515 ns).
-- shuffle2, sf, margin mode: after the rising CLK edge at 595.0 ns the steps are 3, 7, 13, 27,
-  51, 85, 102 and 176 ps. In the last one `clk_sae` rises from 0.10 to 0.99 V and the SAE
+- shuffle2, sf, margin mode: after a step of 3 ps onto the breakpoint of the rising CLK edge at
+  595.0 ns the steps are 7, 13, 27, 51, 85, 102 and 176 ps. In the last one `clk_sae` rises from 0.10 to 0.99 V and the SAE
   driver's output from 0.00 to 0.62 V, so all 16 sense amplifiers are starting to regenerate.
 
 The sequencer's and the sense clock are crossed this way at almost every edge. In the
@@ -72,7 +72,7 @@ looser vntol let the same point pass:
 | vntol 1e-3 from the start | ran through (its steps differ from 0.3 ns on, by up to 1 ps near 53.2 ns) |
 | vntol 1e-3 set at 53.067 ns (`stop after`, `option`, `resume`) | the same points as the plain deck up to 53.211 ns, with WD0 at 0.519 V and WD3 at 0.678 V, then a step of 98 ps to 53.309 ns, and on to the end |
 
-The last run settles it: from the very state at which every retry had failed, the next step
+The last run shows that from the very state at which every retry had failed, the next step
 converges once ground-level nodes are held to 1 mV instead of 0.1 mV. The long step before it
 only makes the next Newton solve harder, and with 0.1 mV near ground and 5.4 mV at the supply
 the solve can end with every node at the supply converged and a quiet node near ground still
@@ -117,13 +117,23 @@ only in their stimulus and stop time):
 | shuffle2, sf, margin mode | stopped at 595.462 ns after 13.8 CPU minutes | 0 errors in 24 words, 13.1 CPU minutes, 40789 iterations |
 | shuffle2, fs, fast mode | stopped at 503.352 ns after 10.2 CPU minutes | 0 errors in 24 words, 12.5 CPU minutes, 38272 iterations |
 | shuffle1, tt, fast mode, to 60 ns | stopped at 53.211 ns | ran through |
+| shuffle1, tt, margin mode | stopped at 143.206 ns after 2.6 CPU minutes | stopped at 123.206 ns (`xdut.xclk_sae.net1`) |
+| march, own pattern, ss, fast mode | 0 errors in 32 words | 0 errors in 32 words, 18.4 CPU minutes |
 
-Up to 503 ns the fs runs took the same number of time points (6172) with either vntol. The run with 1 mV
-needed 60.5 Newton iterations a simulated nanosecond over the whole run, against 62.8 for the
+Up to 503 ns the fs runs took the same number of time points (6172) with either vntol. The
+run with 1 mV needed 60.5 Newton iterations a simulated nanosecond over the whole run, against 62.8 for the
 first 503 ns with 0.1 mV (ngspice counts a stopped transient's statistics twice, so that
 run's count is halved), so the march is not slower. The halves bench read both of its words
 right at tt in both modes with the new vntol. Gear and the ADC bridge's 10 ps delay, which
 came from earlier stops, stay as they are.
+
+The fix is not complete. shuffle1 at tt in margin mode still stops, 20 ns earlier than
+before and at the same phase of its cycle (0.71 ns after a rising CLK edge, as the tt stop in
+fast mode), and the node reported is again `xdut.xclk_sae.net1`, so there the iterations do
+not settle even to 1 mV. A wider vntol would only move that stop again. What is left is to find why the iterations do
+not settle after a long step across the write-data and clock edges, which needs the Newton
+iterates at that point (ngspice prints none), or to resolve those edges as the second grid
+breakpoint does for the clock, at its cost.
 
 `make patterns` keeps the check. It writes two 62-cycle patterns from fixed seeds (distinct
 bytes in every write, shuffled rows, one-half rewrites, 24 reads), runs each at tt, ss, ff, sf

@@ -14,7 +14,7 @@ with the deck of commit 219c9ae:
 | Pattern | Corner, mode | Stopped at | Node reported | What is switching at the last point |
 |---|---|---|---|---|
 | shuffle1 | tt, fast | 53.211 ns | `xdut.xclk_sae.net1` | write data buffers WD0 to WD7, 190 ps after the sequencer's outputs |
-| shuffle1 | tt, margin | 143.206 ns | `xdut.xclk_in.net1` | not traced |
+| shuffle1 | tt, margin | 143.206 ns | `xdut.xclk_in.net1` | not traced (with vntol 1e-3 it stops at 123.206 ns, below) |
 | shuffle2 | sf, margin | 595.462 ns | `xdut.xclk_sae.net1` | clock tree and SAE, 460 ps after a rising CLK edge |
 | shuffle2 | fs, fast | 503.352 ns | `xdut.xclk_sae.net1` | write enable WEN_H, 230 ps after the sequencer's outputs |
 
@@ -129,8 +129,10 @@ came from earlier stops, stay as they are.
 
 The fix is not complete. shuffle1 at tt in margin mode still stops, 20 ns earlier than
 before and at the same phase of its cycle (0.71 ns after a rising CLK edge, as the tt stop in
-fast mode), and the node reported is again `xdut.xclk_sae.net1`, so there the iterations do
-not settle even to 1 mV. A wider vntol would only move that stop again. What is left is to find why the iterations do
+fast mode). It is the same site: the sequencer's outputs change at 123.020 ns, and after
+steps of 14, 27, 55 and 90 ps WD1, WD4, WD5 and WD7 stand at 0.70 V on their way down. The
+node reported is again `xdut.xclk_sae.net1`, so there the iterations do not settle even to
+1 mV. A wider vntol would only move that stop again. What is left is to find why the iterations do
 not settle after a long step across the write-data and clock edges, which needs the Newton
 iterates at that point (ngspice prints none), or to resolve those edges as the second grid
 breakpoint does for the clock, at its cost.

@@ -116,7 +116,7 @@ only in their stimulus and stop time):
 |---|---|---|
 | shuffle2, sf, margin mode | stopped at 595.462 ns after 13.8 CPU minutes | 0 errors in 24 words, 13.1 CPU minutes, 40789 iterations |
 | shuffle2, fs, fast mode | stopped at 503.352 ns after 10.2 CPU minutes | 0 errors in 24 words, 12.5 CPU minutes, 38272 iterations |
-| shuffle1, tt, fast mode, to 60 ns | stopped at 53.211 ns | ran through |
+| shuffle1, tt, fast mode | stopped at 53.211 ns after 1.3 CPU minutes | stopped at 243.210 ns (`xdut.xseq.xcosim.xout_row_sel0.net1`) |
 | shuffle1, tt, margin mode | stopped at 143.206 ns after 2.6 CPU minutes | stopped at 123.206 ns (`xdut.xclk_sae.net1`) |
 | march, own pattern, ss, fast mode | 0 errors in 32 words | 0 errors in 32 words, 18.4 CPU minutes |
 
@@ -127,9 +127,10 @@ run's count is halved), so the march is not slower. The halves bench read both o
 right at tt in both modes with the new vntol. Gear and the ADC bridge's 10 ps delay, which
 came from earlier stops, stay as they are.
 
-The fix is not complete. shuffle1 at tt in margin mode still stops, 20 ns earlier than
-before and at the same phase of its cycle (0.71 ns after a rising CLK edge, as the tt stop in
-fast mode). It is the same site: the sequencer's outputs change at 123.020 ns, and after
+The fix is not complete. shuffle1 at tt still stops in both modes, in fast mode at 243.210 ns
+instead of 53.211 ns and in margin mode at 123.206 ns instead of 143.206 ns, each 0.71 ns
+after a rising CLK edge as before. In margin mode it is the same site as the first tt stop: the sequencer's outputs change at
+123.020 ns, and after
 steps of 14, 27, 55 and 90 ps WD1, WD4, WD5 and WD7 stand at 0.70 V on their way down. The
 node reported is again `xdut.xclk_sae.net1`, so there the iterations do not settle even to
 1 mV. A wider vntol would only move that stop again. What is left is to find why the iterations do

@@ -128,15 +128,14 @@ right at tt in both modes with the new vntol. Gear and the ADC bridge's 10 ps de
 came from earlier stops, stay as they are.
 
 The fix is not complete. shuffle1 at tt still stops in both modes, in fast mode at 243.210 ns
-instead of 53.211 ns and in margin mode at 123.206 ns instead of 143.206 ns, each 0.71 ns
-after a rising CLK edge as before. In margin mode it is the same site as the first tt stop: the sequencer's outputs change at
-123.020 ns, and after
-steps of 14, 27, 55 and 90 ps WD1, WD4, WD5 and WD7 stand at 0.70 V on their way down. The
-node reported is again `xdut.xclk_sae.net1`, so there the iterations do not settle even to
-1 mV. A wider vntol would only move that stop again. What is left is to find why the iterations do
-not settle after a long step across the write-data and clock edges, which needs the Newton
-iterates at that point (ngspice prints none), or to resolve those edges as the second grid
-breakpoint does for the clock, at its cost.
+instead of 53.211 ns and in margin mode at 123.206 ns instead of 143.206 ns, each 0.71 ns after
+a rising CLK edge as before. In margin mode it is the same site as the first tt stop: the
+sequencer's outputs change at 123.020 ns, and after steps of 14, 27, 55 and 90 ps WD1, WD4, WD5
+and WD7 stand at 0.70 V on their way down. The node reported is again `xdut.xclk_sae.net1`, so
+there the iterations do not settle even to 1 mV. A wider vntol would only move those stops
+again. What is left is to find why the iterations do not settle after a long step across the
+write-data and clock edges, which needs the Newton iterates at that point (ngspice prints
+none), or to resolve those edges as the second grid breakpoint does for the clock, at its cost.
 
 `make patterns` keeps the check. It writes two 62-cycle patterns from fixed seeds (distinct
 bytes in every write, shuffled rows, one-half rewrites, 24 reads), runs each at tt, ss, ff, sf

@@ -35,24 +35,28 @@ line's own mix of junction and fixed capacitance over the corners, and the passi
 the spread halves (7.52 mV at slow passives against 2.05 mV at fast ones). The dummy pMOS on
 the sample (M32) was widened to 4.4 um to centre the residual.
 
-The kick bench at the five sign-off corners and the five crossings, both modes
+The dummies are now released as SAE rises (see "Cell read with its bit line kicked above
+precharge"), so both inputs carry their kicks when the StrongARM decides. M32 kept its 4.4 um.
+The kick bench at the five sign-off corners
+(`signoff sim signoff/bosun_sram.toml kick --corner tt,ss --at margin=0,1 -j 3` and
+`--corner ff,sf,fs --at margin=0,1 -j 1`) and at the five crossings
 (`signoff sim crossings/crossings.toml kick --corner
-ff,ss_hot_high_wcs,ff_hot_low_wcs,tt,ss,sf,fs,ff_hot_low_bcs,ss_cold_bcs,ff_cold_high_bcs
---at margin=0,1 -j 2`, schematic):
+ss_cold_bcs,ff_hot_low_wcs,ff_hot_low_bcs,ss_hot_high_wcs,ff_cold_high_bcs --at margin=0,1
+-j 1`), schematic, signed offsets:
 
 | Corner | Fast mode, mV | Margin mode, mV |
 |---|---|---|
-| tt | 2.83 | -3.22 |
-| ss | 1.86 | 0.78 |
-| ff | 2.44 | -8.11 |
-| sf | -0.88 | -3.13 |
-| fs | 5.57 | -1.47 |
-| ss_cold_bcs | -1.27 | -0.98 |
-| ff_hot_low_wcs | 7.52 | 0.10 |
-| ff_hot_low_bcs | 2.05 | -4.00 |
-| ss_hot_high_wcs | 8.11 | -1.27 |
-| ff_cold_high_bcs | -0.88 | -8.69 |
+| tt | -0.68 | -4.79 |
+| ss | -1.66 | -0.49 |
+| ff | 1.27 | -6.93 |
+| sf | -4.20 | -3.42 |
+| fs | 2.64 | -3.22 |
+| ss_cold_bcs | -4.79 | -1.07 |
+| ff_hot_low_wcs | 5.18 | -1.27 |
+| ff_hot_low_bcs | 0.49 | -3.81 |
+| ss_hot_high_wcs | 4.20 | -3.42 |
+| ff_cold_high_bcs | -4.40 | -9.47 |
 
-The worst magnitude is 8.69 mV, in margin mode at ff, -40 C, 1.32 V with fast passives.
-The crossing itself (`signoff sim crossings/crossings.toml kick --corner ff_hot_low_wcs --at
-margin=0 -j 1`) gives 7.52 mV.
+The worst magnitude is 9.47 mV, in margin mode at ff, -40 C, 1.32 V with fast passives, and the
+crossing itself (ff_hot_low_wcs, fast mode) gives 5.18 mV. The values run from -9.47 to
++5.18 mV, so the centre sits 2.1 mV below zero, less than 0.1 um of M32.

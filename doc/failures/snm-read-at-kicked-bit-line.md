@@ -24,81 +24,111 @@ at ff (175 mV), which left 11.6 mV of the 20.65 mV gain at tt. In fast mode the 
 
 ## Fix
 
-Both nodes now get a dummy that takes the charge back on the same edge.
+Both nodes get a dummy that takes the charge back while the word line is up, and every dummy
+sits in the sense amplifier, so the precharge switch is again a single 6 um pMOS and the column
+has no new pin.
 
-| Device | Cell | Size | Gate | Role |
-|---|---|---|---|---|
-| MDUMMY | bosun_precharge_switch | pMOS 3 um / 0.13 um, source and drain on BL | PRE | half of MPC |
-| MPRE_P, MPRE_N | bosun_precharge_switch | 0.6 um and 0.3 um | PRE_N | local PRE inverter, so the cell has a VSS pin |
-| M32 | bosun_sense_amp | pMOS 4.4 um / 0.13 um on `ref_sample` | `pre` | dummy of the 6.8 um sample switch M4 |
-| M33 | bosun_sense_amp | nMOS 0.6 um / 0.13 um on `ref_sample` | PRE_N | dummy of the 0.6 um sample switch M3 |
-| C1 and M34 | bosun_sense_amp | 5.4 fF cap_cmim and a 6 um nMOS held off | | sample capacitance, part junction |
+| Device | Size | Gate | Role |
+|---|---|---|---|
+| M35 | pMOS 3 um / 0.13 um, source and drain on BL | `hold` | half of the precharge switch |
+| M32 | pMOS 4.4 um / 0.13 um on `ref_sample` | `hold` | dummy of the 6.8 um sample switch M4 |
+| M33 | nMOS 0.6 um / 0.13 um on `ref_sample` | `hold_n` | dummy of the 0.6 um sample switch M3 |
+| C1 and M34 | 5.4 fF cap_cmim and a 6 um nMOS held off | | sample capacitance, part junction |
+| M36 to M49 | 0.3 um to 0.6 um, M48 1.5 um | | latch and gates that drive `hold` |
 
-As PRE_N rises, MPC turns off and the inverter then pulls PRE down, so MDUMMY forms its
-channel only once BL floats. The inverter is small on purpose. It toggles in 16 columns every
-cycle, and a slow PRE edge only delays the dummy, which is done long before a word line rises.
+The dummies are on from the rise of PRE_N until SAE rises, and off from then until the end of
+the next precharge. A NOR latch holds that state, with `sensed` set by SAE and cleared by the
+amplifier's local `pre`:
 
-On the bit line the half-width dummy works as planned. In margin mode the kick is now between
--12 and +0.2 mV and costs at most 0.11 mV of SNM, so the floating-level gain is the full gain
-of the lowered precharge. In fast mode MPC gives a larger share of its channel charge to the
-low-impedance VPC side, so the same dummy overshoots and leaves BL 6 to 36 mV below VPC, which
-helps the SNM a little.
+| Net | Function |
+|---|---|
+| `sensed_n` | NOR(SAE, `sensed`) |
+| `sensed` | NOR(`pre`, `sensed_n`) |
+| `hold_n` | NOR(`pre`, `sensed`), drives M33 |
+| `hold` | NOT(`hold_n`), drives M32 and M35 |
 
-On the reference sample, half-width dummies (3.4 um, no M33) left the sample 13 to 36 mV low,
-and the kick bench's mean offset spread from -13.0 mV to +19.0 mV over the five corners and the
-crossings, both modes (`signoff sim crossings/crossings.toml kick` at the corners of the table
-in "Kickback residual over its limit at fast, hot, low supply with slow passives"). What
-matters is the offset the StrongARM sees, that is the difference of the two kicks together with
-the evaluation kick, and not the reference kick alone. M32's width shifts that offset in both
-modes alike (about 36 mV per um, from runs at ff in margin mode and at ss_hot_high_wcs in fast
-mode with the width edited in the netlist), so it is used to centre the offset. M33 narrows the
-gap between the modes by 5 mV, and M34 halves the spread that the cap_cmim brings between the
-passive extremes. The sample now sits 20 to 57 mV low, with the kick bench's worst magnitude at
-8.69 mV over all 20 runs (see the note above).
+During precharge `hold` is high and the pMOS dummies are off. When PRE_N rises, `hold` falls,
+and the dummies form their channels as the switches open, so BL and the sample stay at their
+taps while the word line is up. When SAE rises the latch sets and `hold` rises (about 0.2 ns
+after SAE at tt, in the deck described under Power), which hands both kicks back to the StrongARM's inputs at the same time. The
+amplifier therefore decides at the kicked levels it was designed for (see "StrongARM too slow
+at the compensated margin-mode levels"). `hold` stays high after SAE falls and through the next
+precharge, so the dummy gates toggle once a cycle. In a write cycle there is no SAE, and `hold`
+rises when the next precharge starts.
+
+We first switched the dummies from PRE directly, with the BL dummy in the precharge switch
+behind its own inverter. That read the cell at VPC as well, but it also left the StrongARM's
+inputs about 120 mV lower in margin mode, and at ss, -40 C the amplifier could not decide in
+the 1.25 ns margin-mode SAE pulse.
+
+On the bit line the half-width dummy cancels the kick in margin mode. In fast mode the switch
+gives a larger share of its channel charge to the low-impedance VPC side, so the same dummy
+overshoots and leaves BL below VPC, which helps the SNM a little. On the reference sample what
+matters is the offset the StrongARM sees, which is the difference of the two kicks together with
+the evaluation kick. M32's width shifts that offset in both modes alike (about 36 mV per um), so
+it is used to centre the offset. M33 narrows the gap between the modes, and M34 halves the spread
+that the cap_cmim brings between the passive extremes. M32 kept its 4.4 um with the latch,
+because the kick bench stays within 9.5 mV of zero everywhere.
 
 ## Measured
 
-Both dummies in, no mismatch, from the schematic: `signoff sim signoff/bosun_sram.toml snm
---corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0 -j 2`. The gains are taken against a VDD
-precharge on the same devices.
+All figures come from the schematic. `kick_mv` and `ref_kick_mv` are read 1 ns after PRE_N
+rises with SAE low, so they are the compensated levels that the cell sees. The StrongARM sees
+BL and the sample lifted by their full kicks again once `hold` rises. The gains are taken
+against a VDD precharge on the same devices. No mismatch
+(`signoff sim signoff/bosun_sram.toml snm --corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0
+-j 1`):
 
 | Corner | Mode | kick_mv | ref_kick_mv | snm_mv | snm_float_mv | snm_gain_mv | snm_float_gain_mv |
 |---|---|---|---|---|---|---|---|
-| tt | margin | -3.36 | -28.35 | 252.24 | 252.52 | 20.65 | 20.93 |
-| ss | margin | 0.22 | -19.65 | 280.73 | 280.62 | 19.29 | 19.18 |
-| ff | margin | -12.07 | -45.31 | 198.08 | 199.33 | 30.68 | 31.93 |
-| sf | margin | -1.18 | -21.24 | 273.98 | 274.04 | 14.37 | 14.44 |
-| fs | margin | -2.89 | -26.23 | 188.13 | 188.51 | 22.83 | 23.21 |
-| tt | fast | -19.36 | -34.92 | 242.16 | 243.02 | 10.57 | 11.43 |
-| ss | fast | -6.39 | -20.87 | 268.87 | 269.08 | 7.43 | 7.64 |
-| ff | fast | -35.52 | -57.21 | 182.93 | 185.13 | 15.53 | 17.73 |
-| sf | fast | -13.42 | -28.02 | 267.44 | 267.90 | 7.84 | 8.30 |
-| fs | fast | -16.23 | -29.09 | 176.35 | 177.20 | 11.05 | 11.89 |
+| tt | margin | -2.92 | -25.83 | 252.24 | 252.48 | 20.65 | 20.89 |
+| ss | margin | 0.27 | -19.16 | 280.73 | 280.59 | 19.29 | 19.15 |
+| ff | margin | -11.02 | -39.89 | 198.08 | 199.22 | 30.68 | 31.82 |
+| sf | margin | -0.94 | -20.55 | 273.98 | 274.03 | 14.37 | 14.42 |
+| fs | margin | -2.48 | -23.43 | 188.13 | 188.46 | 22.83 | 23.16 |
+| tt | fast | -17.97 | -33.08 | 242.16 | 242.95 | 10.57 | 11.37 |
+| ss | fast | -5.75 | -20.68 | 268.87 | 269.06 | 7.43 | 7.62 |
+| ff | fast | -33.8 | -52.44 | 182.93 | 185.02 | 15.53 | 17.62 |
+| sf | fast | -12.36 | -26.99 | 267.44 | 267.87 | 7.84 | 8.26 |
+| fs | fast | -15.09 | -27.46 | 176.35 | 177.14 | 11.05 | 11.83 |
 
-The other rows rerun with both dummies in, from the schematic, worst case of each:
+The other rows, worst case of each:
 
 | Row | Limit | Worst | Where | Command |
 |---|---|---|---|---|
-| snm_margin | 100 mV min | 154.35 mV | fs | `signoff sim signoff/bosun_sram.toml snm --corner tt,ss,ff,sf,fs --samples 30 --at margin=1 -j 1` |
-| snm_float_margin | 100 mV min | 154.74 mV | fs | same run |
-| snm_gain (stretch, tt only) | 20 mV min | 20.65 mV (20.93 mV at the floating level) | tt | same run, nominal sample |
-| offset_mean | 15 mV max | 8.69 mV | ff_cold_high_bcs, margin (crossing); 8.11 mV at ff, margin | see "Kickback residual over its limit at fast, hot, low supply with slow passives" |
-| offset_sigma | 8 mV max | not measured: 20 of 300 runs stopped (18 at ss, 2 at sf, margin mode); 5.56 mV at ff, fast mode, where measured | ss, margin | `signoff sim signoff/bosun_sram.toml offset --corner tt,ss,ff,sf,fs --at margin=0,1 --samples 30 -j 1` |
-| access_fast | 3.5 ns max | 2.80 ns | ss, 105 C | `signoff sim signoff/bosun_sram.toml access --corner tt,ss,ff,sf,fs --at temp=-40,105 -j 1` |
-| read_margin_one | 40 mV min | 108.9 mV | fs, 105 C | same run |
-| read_margin_zero | 40 mV min | 203.1 mV | ss, -40 C | same run |
-| write_time | 1.5 ns max | 0.178 ns | ss, -40 C | `signoff sim signoff/bosun_sram.toml write --corner tt,ss,ff,sf,fs --at temp=-40,105 -j 1` |
+| snm_margin | 100 mV min | 153.19 mV (3 sigma of 30 samples) | fs | `signoff sim signoff/bosun_sram.toml snm --corner tt,ss,ff,sf,fs --samples 30 --at margin=1 -j 2` |
+| snm_float_margin | 100 mV min | 153.55 mV (3 sigma of 30 samples) | fs | same run |
+| snm_gain (stretch) | 20 mV min | 20.65 mV at tt (20.89 mV at the floating level), 14.37 mV at sf | sf | same run, nominal sample; the gain depends on the cell and VPC alone and is unchanged |
+| offset_mean | 15 mV max | 9.47 mV | ff_cold_high_bcs, margin mode (crossing); 6.93 mV at ff, margin mode | see "Kickback residual over its limit at fast, hot, low supply with slow passives" |
+| offset_sigma | 8 mV max | 5.90 mV, all 300 samples with a value | ff, fast mode | `signoff sim signoff/bosun_sram.toml offset --corner tt,ss,ff,sf,fs --at margin=1 --samples 30 -j 2`, then `--at margin=0` |
+| access_fast | 3.5 ns max | 2.78 ns | ss, 105 C | `signoff sim signoff/bosun_sram.toml access --corner ss,ff --at temp=-40,105 -j 1`, then `--corner tt,sf,fs -j 2` |
+| read_margin_one | 40 mV min | 107.98 mV | fs, 105 C | same runs |
+| read_margin_zero | 40 mV min | 204.42 mV | ss, -40 C | same runs |
+| write_time | 1.5 ns max | 0.177 ns | ss, -40 C | `signoff sim signoff/bosun_sram.toml write --corner tt,ss,ff,sf,fs --at temp=-40,105 -j 1` |
 
-The offset runs that stopped are not a resolution problem of the bench. With the kicks gone,
-the sense amplifier's inputs sit about 120 mV lower in margin mode, and at ss, -40 C the
-StrongARM no longer decides a read of 0 within the 1.25 ns SAE pulse (see "StrongARM too slow
-at the compensated margin-mode levels"). The settle, march and power benches were not rerun
-here.
+The kick bench's signed offsets at every corner and crossing are listed in "Kickback residual
+over its limit at fast, hot, low supply with slow passives". The settle, march and power benches
+were not rerun here.
 
-The dummies cost power. Every cycle the new inverter charges MDUMMY's gate and its own
-drains, and the amplifier's `pre` net now carries M32. One column with its amplifier, driven
-by an sg13g2_buf_16 at 100 MHz, takes 19.7 fJ more a cycle than before at tt, 1.2 V (163.8
-against 144.1 fJ, from a transient of the old and new cells side by side, each on its own
-supply, run through `signoff sim` at tt), which
-is 31.5 uW for the 16 columns. The power_fast row stood at 0.897 mW against 0.9 mW before this
-change, so it will be over its limit until the savings planned elsewhere are made.
+## Power
+
+The dummies and their latch cost power, because the dummy gates (7.4 um of pMOS and M33)
+toggle once every cycle and the latch adds a little load to SAE. We measured it with one
+column of 16 cells, the write driver, the precharge switch and the sense amplifier, driven by
+standard-cell buffers, next to the same column with the uncompensated sense amplifier, each on
+its own supply. At tt, 1.2 V and 100 MHz, in fast mode, with reads and writes alternating and
+the written data alternating between 1 and 0:
+
+| | Uncompensated | Compensated | Difference |
+|---|---|---|---|
+| Energy a cycle, one column | 273.1 fJ | 308.5 fJ | 35.3 fJ |
+| Power, one column | 27.3 uW | 30.8 uW | 3.53 uW |
+| Power, 16 columns | 437.0 uW | 493.5 uW | 56.5 uW |
+
+Besides the dummy gates, the latch adds its own gates and a little SAE load, and in a write
+cycle the BL dummy is on while the write driver swings BL. The side-by-side deck ran through
+`signoff sim` at tt and is not kept in the repository. The power bench has not been rerun with
+this change, and the power_fast row must be checked against these 56.5 uW.
+
+The VPC source gives 11.4 fC a cycle to the compensated column against 11.9 fC to the old one,
+so the precharge generator sees no extra load.

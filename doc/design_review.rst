@@ -4,7 +4,8 @@ Design review
 The plan of bosun-sram was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. They worked concrete cases through it at the
 worst corner and reported the faults they could show. A second review of the revised plan
-added five cases, and a review of the landed first cut seven more. Each fault below has its fix, or the reason there is none yet, and names the
+added five cases, a review of the landed first cut seven more, and a review of the macro after
+the corners work four more. Each fault below has its fix, or the reason there is none yet, and names the
 test or run that covers it. Where that test or the part it needs is not built yet, the fault
 stays on the pending list (``signoff/pending``) and the table says so.
 
@@ -234,7 +235,11 @@ Review after the corners work
        to 0.946 V in fast mode and by about 130 mV in margin mode as PRE_N rises, and the
        reference sample by about 110 mV, so the margin-mode read happens near 0.72 VDD.
      - serious
-     - KICK_FIX
+     - A 3 um dummy pMOS on BL and dummies scaled to the reference sample's gate (a 4.4 um
+       pMOS and a 0.6 um nMOS), all in the sense amplifier, take the kicks back while the
+       word line is up. A latch set by SAE and cleared by precharge releases them when the
+       StrongARM fires, because at the compensated levels its nMOS pair could not decide in
+       margin mode at ss, -40 C. The precharge switch stays one pMOS.
      - ``snm`` bench at every corner in both modes (``kick_mv``, ``ref_kick_mv``,
        ``snm_float_mv`` and its gain over the VDD precharge; project row
        ``snm_float_margin``); ``kick`` bench (``offset_mean``); ``access`` read margins
@@ -244,7 +249,13 @@ Review after the corners work
        the dummies of finding 17 or the drawn column; with no request the macro still
        draws 0.648 mW.
      - serious
-     - POWER_FIX
+     - Only the sequencer's phase counter runs on every 400 MHz edge; the enables,
+       precharge, row-select, write-data and mode registers sit behind clock gates, and
+       while no request comes precharge stays on and every enable stays low (REQ must be
+       high at the falling CLK edge in phase 3). The sequencer's clock buffer is a buf_2.
+       The OTA's second stage now tracks its diode load with a first-stage gain of 15,
+       which removes the loop's systematic offset and speeds it up, so its bias went from
+       7 to 5 units.
      - ``power_fast``, the ``idle`` bench's project row, and ``bl_settle`` at every corner
        in both modes; ``ota``, ``startup``, ``mode_change`` and ``ota_offset`` for the
        precharge generator's change.
@@ -253,7 +264,11 @@ Review after the corners work
        564 ns at ss in fast mode (node ``clk``) and at 605 ns at sf in margin mode (the SAE
        clock buffer).
      - serious
-     - MARCH_FIX
+     - Not removed. The stops need a long step across a buffer edge whose node charges are
+       below chgtol, after which Newton's voltage test at a node near ground fails at every
+       step size. A 1 mV vntol (0.1 mV before) let the failing point converge from the same
+       state and cleared three of four stops on random patterns without slowing the march;
+       the random patterns still stop at tt. Listed in ``signoff/pending``.
      - ``march`` at every corner in both modes (``function_corners``); ``make patterns``,
        two fixed-seed random patterns at the ten sign-off points, recorded in
        ``results/patterns.csv``.
@@ -261,7 +276,9 @@ Review after the corners work
      - At ff, 105 C in margin mode, after about 300 ns of a random pattern VPC ends every
        precharge 14 mV above its tap and the reference sample 22 mV below its own.
      - moderate
-     - LEVELS_FIX
+     - The kick compensation removes the kicks' returned charge, and the tracking OTA its
+       systematic offset. The march's and the random patterns' first read comes after 33
+       writes (332 to 342 ns), once VPC and VREF have left their ``.ic`` levels.
      - ``settle`` bench at every corner in both modes: ``vpc_level_mv`` and
        ``ref_level_mv`` after 16 mixed reads and half-row writes that follow the eight
        all-zeros reads.

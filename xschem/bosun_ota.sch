@@ -123,13 +123,13 @@ C {lab_pin.sym} 350 -250 0 0 {name=p20 sig_type=std_logic lab=INP}
 T {matches M2} 530 -295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M8
 l=1u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
-as=1.92p
-ad=1.14p
-ps=17.92u
-pd=13.14u
+as=1.34p
+ad=1.34p
+ps=13.34u
+pd=13.34u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -141,7 +141,7 @@ N 220 -50 250 -50 {lab=VSS}
 C {lab_pin.sym} 250 -50 0 1 {name=p23 sig_type=std_logic lab=VSS}
 N 180 -50 150 -50 {lab=NBIAS}
 C {lab_pin.sym} 150 -50 0 0 {name=p24 sig_type=std_logic lab=NBIAS}
-T {6 bias units, about 60 uA at tt} 330 -95 0 0 0.2 0.2 {}
+T {5 bias units, about 50 uA at tt} 330 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=M6
 l=0.15u
 w=32u
@@ -165,13 +165,13 @@ C {lab_pin.sym} 1150 -450 0 0 {name=p28 sig_type=std_logic lab=X}
 T {16 copies of M5, so at balance it carries the tail current} 1330 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -250 0 0 {name=M7
 l=1u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
-as=1.92p
-ad=1.14p
-ps=17.92u
-pd=13.14u
+as=1.34p
+ad=1.34p
+ps=13.34u
+pd=13.34u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -139,6 +139,7 @@ and prints the pending list.
 | `make offset` | the sense amplifier's fixed-seed mismatch bench (30 samples) |
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
+| `make patterns` | the march deck on two random request patterns from fixed seeds (`shuffle1`, `shuffle2`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
 | `make layout`, `make model` | not built yet; they stop with a message |
 | `make check` | pytest, then `signoff run` on every configuration |
 
@@ -158,15 +159,30 @@ whole row during a write too, so the eight cells of the other half see a read an
 | WWL and write drivers, addressed half-row | phase 0 | phase 0 |
 | SAE, read | CLK low half of phase 0 | CLK high half of phase 1 |
 | PRE_N low, reference sample closed | falling edge in phase 1 to falling edge in phase 3 | rising edge of phase 2 to falling edge in phase 3 |
+| PRE_N, no request | low (precharge on) | low (precharge on) |
 | bit-line precharge (VPC) | 0.75 VDD | 0.6 VDD |
 | sense reference (VREF) | 0.65 VDD | 0.5 VDD |
 
 SAE is gated from CLK by its own transistor driver, so no flop sits in the access path. Each
-sense amplifier samples VREF onto its own cap_cmim through a transmission gate while PRE_N is
+sense amplifier samples VREF onto its own capacitor through a transmission gate while PRE_N is
 low. When the StrongARM fires, its input pair kicks the floating bit line and the floating
 reference sample alike, so the kick is common mode. The reference gate's pMOS is a replica of
 the column's precharge switch, so the charge both switches push into their nodes as PRE_N rises
-cancels as well.
+is common mode as well.
+
+That charge would lift the bit line 130 to 175 mV above VPC, and the cell would then be read
+near 0.72 VDD in margin mode rather than 0.6 VDD. Each sense amplifier therefore carries
+dummies that take the charge back: a 3 um pMOS on BL (half the switch) and a 4.4 um pMOS and a
+0.6 um nMOS on the reference sample. They turn on as PRE_N rises, so the cell is read with BL
+at VPC, and a latch set by SAE and cleared by precharge turns them off again as the StrongARM
+fires. The StrongARM therefore sees both inputs lifted by their kicks, as it would without the
+dummies; at the compensated levels its nMOS pair could not decide within the margin-mode SAE
+pulse at ss, -40 C (`doc/failures/strongarm-slow-at-compensated-levels.md`).
+
+While no request comes, precharge stays on and every enable stays low. The sequencer ends
+precharge at the falling CLK edge in phase 3 only if REQ is high at that edge, and takes the
+request at the next rising edge only if precharge was ended for it, so REQ must be high half a
+clock period before the edge that samples it.
 
 ### Macro ports
 
@@ -175,7 +191,8 @@ cancels as well.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | input | 400 MHz, duty cycle 45 to 55% |
 | RST_N | input | asynchronous reset, active low; CLK must run while it is low |
-| REQ, WE, ADDR[3:0] | input | request, write (1) or read (0), row; sampled at the edge that opens a cycle |
+| REQ | input | request; must be high at the falling CLK edge in phase 3 (CYCLE high) and is sampled at the next rising edge; a REQ that rises after that falling edge is not taken |
+| WE, ADDR[3:0] | input | write (1) or read (0), row; sampled at the edge that opens a cycle |
 | HALF, DIN[7:0] | input | half-row (0 for bits 7:0) and its data |
 | MODE | input | 1 margin mode, 0 fast mode; sampled at the edge that opens a cycle |
 | DOUT[15:0] | output | read word, held by the SR latches until the next read's sense enable |
@@ -198,17 +215,18 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | `bosun_column` | SPICE | 16 cells, the precharge switch, the write driver and estimated bit-line wiring |
 | `bosun_wl_driver` | xschem | per row, a NAND2 and inverter for each of RWL, WWL_L and WWL_H |
 | `bosun_sae_driver` | xschem | gates CLK with the two sense enables and drives the 16 sense amplifiers |
-| `bosun_sense_amp` | xschem | reference sample gate and cap_cmim, StrongARM with nMOS inputs, SR latch and DOUT driver |
+| `bosun_sense_amp` | xschem | reference sample gate and capacitor, kick-compensating dummies on BL and the sample with their latch, StrongARM with nMOS inputs, SR latch and DOUT driver |
 | `bosun_ladder` | xschem | 20 rppd units with mode-selected taps and 2 pF of cap_cmim on VREF |
 | `bosun_bias` | xschem | constant-gm reference with a start-up device |
-| `bosun_ota` | xschem | nMOS pair with a low-gain load and a pMOS common-source stage onto the hold capacitor |
+| `bosun_ota` | xschem | nMOS pair with a load of gain 15, and a pMOS common-source stage onto the hold capacitor that copies the load's diode at the sink current |
 | `bosun_pregen` | SPICE | ladder, bias, OTA and the 10 pF cap_cmim hold capacitor on VPC |
 | `bosun_core`, `bosun_sram` | SPICE | core: columns, drivers, sense amplifiers and precharge generator; macro: core, sequencer netlist and control buffers |
-| `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated row-select, data, mode and BUSY registers |
+| `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated enables, precharge, row-select, data, mode and BUSY registers |
 
 The sequencer is synthesised by Yosys (`read_slang`) onto sg13g2_stdcell and written as a SPICE
-netlist of kit cells. Only the phase counter and the phase-enable flops run at 400 MHz; the other
-registers sit behind two sg13g2_lgcp_1 clock gates and are clocked once a cycle.
+netlist of kit cells. Only the two-bit phase counter is clocked on every 400 MHz edge; the
+other registers sit behind five sg13g2_lgcp_1 clock gates that open only for the edges where
+they change, so an idle cycle clocks nothing but the counter.
 
 ### Benches
 
@@ -234,19 +252,20 @@ The march (96 cycles) and the `halves` bench (distinct bytes in the two halves o
 half rewritten alone) run the same netlist in Icarus through `d_cosim`, with the cell
 functions taken from the kit's typical Liberty file, behind sg13g2 buffers. The Icarus view has
 no delays, so XSPICE adds them behind it: 10 ps in the input bridge, d_cosim's own output
-delay of 210 ps for every output, and digital buffers that bring the row selects to 700 ps and
-PRE_N to 340 ps. These are the
+delay of 500 ps for every output, and digital buffers that bring the row selects to 750 ps and
+PRE_N to 590 ps. These are the
 transistor netlist's CLK-to-output delays at ss, -40 C less what the bridges and output buffer
 add. The `seq_delay` bench drives both views side by side with the macro's loads and holds the
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
-does. The march judges logic levels, so it runs at reltol 5e-3 and integrates with gear
-(second order). The plain and the damped trapezoidal rule each left one or two of the ten march
+does. The march judges logic levels, so it runs at reltol 5e-3 and vntol 1 mV and integrates
+with gear (second order). The plain and the damped trapezoidal rule each left one or two of the ten march
 runs stopped with "timestep too small" after a long step across a CLK or buffer edge; gear and
 the input bridge's 10 ps (in place of 1 ps, which forced a 1 ps step straight after such a long
 one) ran all ten, in the CI run of commit efd4081 and in the runs listed in
 `doc/failures/march-timestep-too-small.md`. The charge
 tolerance that would keep steps short costs more than signoff's 30 minutes a run allow.
+Random request patterns through the same deck still stop now and then (`make patterns`, below).
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,
@@ -255,7 +274,11 @@ run at ss, -40 C, where Sparse stalled. The short column and sense-amplifier ben
 Sparse. The precharge generator has two more benches: `mode_change`
 switches MODE from fast to margin and back with precharge running at 100 MHz and compares VPC
 and VREF with their new taps when BUSY falls, 1.28 us later, and `startup` ramps VDD in 10 ns,
-1 us and 100 us and reports the slowest. The `snm` bench also measures how far the precharge
+1 us and 100 us and reports the slowest. The `settle` bench follows its eight all-zeros reads
+with 16 cycles of reads of both rows and half-row writes, and prints how far VPC and the
+reference samples end precharge from their ladder taps after them (`vpc_level_mv`,
+`ref_level_mv`). The `idle` bench holds REQ low after reset and averages the supply over four
+cycles (`idle_power_mw`). The `snm` bench also measures how far the precharge
 switch kicks the floating bit line as PRE_N rises and repeats the butterflies at that level
 (`snm_float_mv`).
 
@@ -274,5 +297,6 @@ switch kicks the floating bit line as PRE_N rises and repeats the butterflies at
 | `tests/` | pytest cases of the measurements |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `results/` | recorded sweeps: SNM against precharge (`tools/sweep_snm.py`) and the crossings (`tools/crossings.py`) |
+| `patterns/` | the random request patterns and their march decks (written by `tools/write_patterns.py`) and the configuration of `make patterns`, outside CI |
+| `results/` | recorded sweeps: SNM against precharge (`tools/sweep_snm.py`), the crossings (`tools/crossings.py`) and the random patterns (`tools/run_patterns.py`) |
 | `doc/` | design review table and the design failures met on the way |

@@ -23,7 +23,8 @@ M5 at the same 0.15 um length. At balance M6 then carries the tail current whate
 corner, and the sink is set equal to the tail, so the loop has no systematic offset by
 construction. The shorter, narrower M6 loads the first stage less, which keeps the phase
 margin above 67 degrees with the higher gain. With the faster loop the tail and sink were
-each cut from 7 to 6 bias units, 24 uW less at tt.
+each cut from 7 to 5 bias units, about 48 uW less at tt, which pays for most of the 56.5 uW the
+kick compensation costs.
 
 Each step was run with the settle bench (its eight all-zeros reads) at ss and ff in margin
 mode and fs in fast mode, on a copy of the project with both dummies (a 3 um dummy on BL and a 3.4 um one on the
@@ -37,13 +38,19 @@ only), and the `ota` bench at the five corners (`signoff sim signoff/bosun_sram.
 | tracking, gain 15, M6 21.2/0.2 um, 7 and 7 units | 16.3 | 3.1 | 34.0 | 67.4 deg |
 | tracking, gain 15, M6 42.4/0.2 um, 7 and 7 units | 13.7 | | 5.1 | 60.6 deg |
 | tracking, gain 15, M6 32/0.15 um, 7 and 7 units | 14.8 | 10.2 | 10.3 | 67.1 deg |
-| the same with 6 and 6 units (kept) | 16.3 | | 10.8 | 67.1 deg |
+| the same with 6 and 6 units | 16.3 | | 10.8 | 67.1 deg |
 
 The 21.2 um pMOS left fast mode at fs, 1.08 V with 0.27 V across M6, where its gain collapsed
-(VPC 16 mV below its tap at DC); the 42.4 um one left too little phase margin. The kept
-version's other generator rows were run at the five corners on the same copy: phase margin
-67.1 to 72.2 degrees, start-up 0.106 us at most, VPC offset sigma 1.34 to 1.47 mV. The
-figures of the project as committed are in the README.
+(VPC 16 mV below its tap at DC); the 42.4 um one left too little phase margin. With 6 units the
+other generator rows were run at the five corners on the same copy: phase margin 67.1 to 72.2
+degrees, start-up 0.106 us at most, VPC offset sigma 1.34 to 1.47 mV, and VPC and VREF within
+5.0 mV of their taps when BUSY falls after a MODE change (ss and ff).
+
+With the compensation as finally built (the dummies in the sense amplifier, released at SAE)
+and 6 units, the settle bench gave 14.9 mV at ss and 12.0 mV at ff in margin mode, and the power
+bench 0.862 mW at tt, above the 0.855 mW we hold to before the column is drawn. With 5 units
+the settle bench gave 16.7 mV at ss in margin mode and 11.4 mV at fs in fast mode, so 5 units
+were kept. The figures at every corner are the sign-off run's, in the README.
 
 A smaller hold capacitor was also tried (7 pF with the tracking OTA): the faster loop did not
 make up for the larger droop, 26.8 mV at ss against 23.6 mV at 10 pF.

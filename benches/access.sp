@@ -11,7 +11,10 @@ bosun-sram access: fast-mode read of 1 under 15 zeros and back
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
 
 * KLU gives the same figures as Sparse here and finishes at ss, -40 C, where Sparse stalls.
-.options klu
+* Gear (second order), as in the march: with the trapezoidal rule the runs at ff and fs, 105 C
+* stopped with "timestep too small", and where both finish the access times agree within 14 ps
+* (doc/failures/access-timestep-too-small.md).
+.options klu method = gear maxord = 2
 
 .control
 * XSPICE sources would otherwise force trtol to 1; their outputs are slow ramps, so the usual 7 holds

@@ -7,7 +7,12 @@
 * end, so the solver crosses the edge in steps of 20 and 40 ps and needs about five points
 * (doc/failures/ci-time-march-cost.md). The harness's sg13g2 buffer shapes the edge the
 * macro sees, as with the linear source.
-Vgrid clk_grid 0 PWL(0 0 1.25n 1 2.5n 0) r=0
+*
+* The grid has a second breakpoint 250 ps into each edge, where the macro's own clock buffers
+* switch. Without it the step had grown past 100 ps there and crossed clk_seq and clk_sae in
+* one step, after which some runs stopped with "timestep too small"
+* (doc/failures/march-timestep-too-small.md).
+Vgrid clk_grid 0 PWL(0 0 0.25n 0.2 1.25n 1 1.5n 0.8 2.5n 0) r=0
 Rgrid clk_grid 0 1k
 Bclk clk_src 0 V = vdd * ((0.5 - 0.5 * cos(pi * min(max((time - 2.5n * floor(time / 2.5n)) / 50p, 0), 1)))
 + - (0.5 - 0.5 * cos(pi * min(max((time - 2.5n * floor(time / 2.5n) - 1.25n) / 50p, 0), 1))))

@@ -245,8 +245,10 @@ edges (`benches/clock_linear.spice`). The march and halves benches use a raised-
 50 ps edge with one breakpoint at the start of each edge (`benches/clock_smooth.spice`): the
 PULSE's breakpoint at each end of an edge made ngspice restart at a tenth of its step twice an
 edge, about ten time points an edge and 54% of the march's points, and the smooth source cut
-the march's transient time by about a fifth (`doc/failures/ci-time-march-cost.md`). The
-harness's sg13g2 buffer shapes the edge that the macro sees in both cases.
+the march's transient time by about a fifth (`doc/failures/ci-time-march-cost.md`). A second
+breakpoint 250 ps into each edge makes the solver resolve the macro's own clock buffers, which
+it otherwise crossed in one step of 100 to 200 ps. The harness's sg13g2 buffer shapes the edge
+that the macro sees in both cases.
 
 The march (96 cycles) and the `halves` bench (distinct bytes in the two halves of a row, one
 half rewritten alone) run the same netlist in Icarus through `d_cosim`, with the cell

@@ -143,3 +143,18 @@ and fs in both modes, and lists every run in `results/patterns.csv` with its err
 read, whether it finished or where it stopped, and its CPU minutes. A stop or a read error
 there is a listed miss. The runs of the deck before this change are kept in
 `results/patterns_219c9ae.csv`.
+
+## The sign-off march, and the second grid breakpoint
+
+With the clock-gated sequencer, the kick compensation and the OTA at 5 bias units, the
+sign-off run of commit d9f314a stopped the march's own pattern at sf in margin mode at
+885.297 ns, node `xdut.xclk_sae.net1`, again the SAE clock buffer; the other nine marches read
+all 32 words right. The CLK source's grid now has a second breakpoint 250 ps into each edge,
+where `clk_seq` and `clk_sae` switch, so the solver no longer crosses them in one step. On a
+copy of d9f314a with that change (and gear in the access bench) the march ran through at sf in
+margin mode and at ss in fast mode, each reading all 32 words right in 17 and 18 minutes with
+two runs sharing the machine, against 16 and 18 minutes in the sign-off run
+(`signoff sim signoff/bosun_sram.toml march --corner sf --at margin=1 -j 1`, and `--corner ss
+--at margin=0`). The breakpoint resolves the edge where the stops sit; it does not explain why
+the iterations failed there, and the write-data edges that stopped shuffle1 at tt are not
+covered by it.

@@ -268,7 +268,10 @@ Review after the corners work
        below chgtol, after which Newton's voltage test at a node near ground fails at every
        step size. A 1 mV vntol (0.1 mV before) let the failing point converge from the same
        state and cleared three of four stops on random patterns without slowing the march;
-       the random patterns still stop at tt. Listed in ``signoff/pending``.
+       a second CLK grid breakpoint 250 ps into each edge makes the solver resolve the
+       macro's clock buffers, where the sign-off march then stopped at sf in margin mode;
+       the access bench moved to gear after stops at ff and fs, 105 C. The write-data
+       edges are not covered and the cause is not found. Listed in ``signoff/pending``.
      - ``march`` at every corner in both modes (``function_corners``); ``make patterns``,
        two fixed-seed random patterns at the ten sign-off points, recorded in
        ``results/patterns.csv``.

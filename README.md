@@ -39,77 +39,149 @@ areas and estimated wire loads. The column is not drawn yet.
 ## Results
 
 Every figure below comes from ngspice on schematics with estimated wire loads (the column is
-not drawn yet), with fixed mismatch seeds where samples are drawn. All come from one CI
-sign-off run (`.ci/run` on a clean clone with an empty HOME, `signoff run
-signoff/bosun_sram.toml`, every corner, commit efd4081), which ended SIGNOFF OPEN: everything
-that failed is on the pending list.
+not drawn yet), with fixed mismatch seeds where samples are drawn. Unless a figure names
+another run, it comes from one CI sign-off run (`.ci/run` on a clean clone with an empty HOME,
+`signoff run signoff/bosun_sram.toml`, every corner, commit 91461f1), which ended SIGNOFF OPEN: everything that failed is on the pending list.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| function_typical: march errors, both modes | 0 bits | 0 bits, 32 words read in each mode | tt | met |
-| function_corners: march errors at every corner | 0 bits | 0 bits, 32 words read in each of the 10 runs | every corner, both modes | met |
-| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.71 ns | ss, 105 C | met |
-| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153 mV | fs | met |
-| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 7.49 mV, every sample of every corner measured | ff, fast mode | met |
-| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 18.5 mV | ss, margin mode | met |
-| write_time: WWL to cell flip | 1.5 ns or less | 0.177 ns | ss, -40 C | met |
-| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.897 mW | tt | met |
-| ota_stability: precharge loop phase margin | 60 degrees or more | 66.8 degrees | ff | met |
-| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.126 us, after a 10 ns ramp (VPC follows its tap during the 1 us and 100 us ramps) | ss | met |
-| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 10.6 mV | ff, fast mode | met |
-| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.37 mV | fs, fast mode | met |
-| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 107 mV | fs, 105 C | met |
-| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 274 mV | ss, -40 C | met |
+| function_typical: march errors, both modes | 0 bits | 0 bits | tt, fast mode | met |
+| function_corners: march errors at every corner | 0 bits | 0 bits | tt, fast mode | met |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.7663 ns | ss, 105 C | met |
+| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153.1869 mV | fs | met |
+| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 5.903064 mV | ff, fast mode | met |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 16.733 mV | ss, margin mode | met |
+| write_time: WWL to cell flip | 1.5 ns or less | 0.1767967 ns | ss, -40 C | met |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8377598 mW | tt | met |
+| ota_stability: precharge loop phase margin | 60 degrees or more | 67.58 deg | ff | met |
+| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.107 us | ss | met |
+| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3200514 mW | tt, fast mode | met |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 6.934 mV | ff, margin mode | met |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | met |
+| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 108.4092 mV | fs, 105 C | met |
+| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 178.8115 mV | ss, -40 C | met |
 | halves_typical (project row): distinct bytes in the two halves of a row | 0 bits | 0 bits | tt | met |
-| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 21 ps | ss | met |
-| snm_float_margin (project row): margin-mode read SNM with BL at its kicked level | 100 mV or more | 141 mV | fs | met |
-| mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 15.7 mV | ff | met |
-| mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.8 mV | ss | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | met |
+| snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 153.5455 mV | fs | met |
+| mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 8.15 mV | ff | met |
+| mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.87 mV | ss | met |
 | snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | met |
 | array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA | ff, 105 C | missed |
 
-The precharge switch kicks the floating bit line 130 to 175 mV above VPC as PRE_N rises, so
-the cell is read there. The SNM at that level is the snm_float_margin row; the kick costs the
-lowered precharge about half of its SNM gain (11.6 mV of gain left at tt in margin mode), and
-its compensation is on the pending list. The crossings run (`make crossings`,
-`results/crossings.csv`) met every row except offset_mean, 15.7 mV in fast mode at fast
-transistors, 105 C, 1.08 V with slow passives, which is listed. The rows still open (the model,
-the logic bench and reset test, the flow, the column layout and the faults) are listed in
+Every run of every row gave a value. In the run of commit d9f314a before it, the march at sf in
+margin mode and the access runs at ff and fs, 105 C had stopped with "timestep too small"; the
+access bench now integrates with gear and the march's CLK grid has a second breakpoint where
+the macro's clock buffers switch (`doc/failures/access-timestep-too-small.md`,
+`doc/failures/march-timestep-too-small.md`).
+
+Power comes from the macro's VDD at tt in fast mode. Before this work it was 0.897 mW. Clocking
+the sequencer only where its registers change and holding precharge on while idle saved
+65 uW (`doc/failures/power-over-limit.md`), the kick compensation costs 56.5 uW (sixteen
+latches and their dummies, `doc/failures/snm-read-at-kicked-bit-line.md`), and the precharge
+OTA, faster since its second stage tracks its load, runs at 5 bias units instead of 7, about
+48 uW less (`doc/failures/precharge-loop-too-slow.md`). That leaves 0.838 mW, 6.9%
+below the limit, and 0.320 mW while idle. The sequencer still draws about 315 uW against its
+250 uW budget line, and CLK to SAE is 0.47 ns at ss against its 0.45 ns line; neither line is
+a row, and access_fast has 0.7 ns to spare.
+
+The settle bench also prints how far VPC and the reference samples end precharge from their
+ladder taps after 16 mixed reads and half-row writes that follow the eight all-zeros reads:
+
+| Corner | Mode | bl_error_mv | vpc_level_mv | ref_level_mv |
+|---|---|---|---|---|
+| tt | margin | 1.7 | 5.3 | 0.9 |
+| tt | fast | 2.1 | 5.4 | 0.9 |
+| ss | margin | 16.7 | 16.4 | 8.7 |
+| ss | fast | 11.9 | 13.5 | 1.9 |
+| ff | margin | 10.5 | 4.5 | 0.6 |
+| ff | fast | 8.6 | 3.5 | 0.7 |
+| sf | margin | 5.3 | 7.5 | 2.7 |
+| sf | fast | 4.4 | 6.8 | 1.0 |
+| fs | margin | 4.1 | 7.0 | 1.0 |
+| fs | fast | 11.4 | 13.2 | 1.2 |
+
+The reference samples stay within 8.7 mV of their taps. VPC ends up to 16.4 mV
+from its tap, which is the same restore error as bl_settle's, since the last cycles before the
+samples read zeros; it misses the 10 mV we aimed at, at ss in both modes and at fs in fast
+mode, and is listed in `signoff/pending`.
+
+### Kick compensation
+
+The `snm` bench opens the precharge switch of one column with its sense amplifier and reads BL
+1 ns after PRE_N rises, before any SAE. `kick_mv` is BL there less VPC, `ref_kick_mv` the
+reference sample less VREF, and `snm_float_gain_mv` the margin-mode SNM at that BL level less
+the SNM with a VDD precharge (`snm_gain_mv` holds BL at VPC instead). Without the dummies
+`kick_mv` was 130 to 175 mV. No mismatch, from `signoff sim signoff/bosun_sram.toml snm
+--corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0` on commit c896852, whose sense amplifier and column are the ones committed (its
+OTA had 7 bias units, not 5):
+
+| Corner | Mode | kick_mv | ref_kick_mv | snm_gain_mv | snm_float_gain_mv |
+|---|---|---|---|---|---|
+| tt | margin | -2.92 | -25.83 | 20.65 | 20.89 |
+| ss | margin | 0.27 | -19.16 | 19.29 | 19.15 |
+| ff | margin | -11.02 | -39.89 | 30.68 | 31.82 |
+| sf | margin | -0.94 | -20.55 | 14.37 | 14.42 |
+| fs | margin | -2.48 | -23.43 | 22.83 | 23.16 |
+| tt | fast | -17.97 | -33.08 | 10.57 | 11.37 |
+| ss | fast | -5.75 | -20.68 | 7.43 | 7.62 |
+| ff | fast | -33.8 | -52.44 | 15.53 | 17.62 |
+| sf | fast | -12.36 | -26.99 | 7.84 | 8.26 |
+| fs | fast | -15.09 | -27.46 | 11.05 | 11.83 |
+
+The cell is read with BL within 11 mV of VPC in margin mode and within 34 mV in fast mode, so
+the lowered precharge keeps its SNM gain at the floating level (20.9 mV at tt in margin mode
+against the stretch row's 20 mV). In fast mode the gains compare the fast-mode precharge with
+VDD. The reference sample sits 19 to 52 mV below VREF until SAE, which does not matter, because
+the latch releases both dummies as SAE rises and the StrongARM then compares BL and the sample
+with their kicks, as before.
+
+The crossings run (`make crossings`, `results/crossings.csv`) was not repeated for this
+change. Its kick bench alone was rerun at the five crossings on commit c896852, whose sense
+amplifier is the committed one: the mean offset is 9.47 mV at most (fast transistors,
+-40 C, 1.32 V, fast passives, margin mode), and 5.18 mV at the crossing that gave 15.7 mV
+before (`signoff sim crossings/crossings.toml kick --corner
+ss_cold_bcs,ff_hot_low_wcs,ff_hot_low_bcs,ss_hot_high_wcs,ff_cold_high_bcs --at margin=0,1`).
+
+`make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
+sign-off points. On this commit it has not been run in full: four of its twenty runs were
+started beside the sign-off run above, and `results/patterns.csv` still holds the runs of the
+deck before the vntol change (commit 219c9ae and its successor), in which shuffle1 stopped at tt in
+both modes and shuffle2 at sf in margin mode and fs in fast mode. The item stays in
 `signoff/pending`.
 
 ### CI time
 
-The clean-clone CI run of commit efd4081 took 54 minutes on 8 cores, of which the sign-off was
-53.8, against the 50 minutes aimed at and the specification's 30. No simulation ran longer than
-25 minutes, inside signoff's 30-minute limit. The table gives each bench's runs and minutes from
-that run's folders (deck and log times, `tools/bench_minutes.py`). Each ngspice run is one
-thread and the pool has one worker a core, so these wall minutes stand for CPU minutes on a
-fully loaded machine.
+The clean-clone CI run of commit 91461f1 took 54 minutes on 8 cores, against the
+60 minutes it must stay within and the specification's aim of 30. For its last nine minutes,
+four runs of `make patterns` shared the machine with it, so the run alone would have been a
+little shorter; the run of commit d9f314a, alone, took 45 minutes. The table gives each bench's
+runs and minutes from that run's folders (deck and log times, `tools/bench_minutes.py`). Each
+ngspice run is one thread and the pool has one worker a core, so these wall minutes stand for
+CPU minutes on a fully loaded machine.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| march | 10 | 235.7 | 24.9 |
-| offset | 300 | 45.6 | 0.2 |
-| access | 10 | 40.0 | 4.4 |
-| settle | 10 | 24.5 | 2.9 |
-| mode_change | 5 | 17.1 | 4.0 |
-| power | 1 | 17.0 | 17.0 |
-| seq_delay | 5 | 12.4 | 2.6 |
-| kick | 10 | 9.2 | 1.2 |
-| snm | 151 | 7.1 | 0.1 |
-| ota_offset, halves, write, startup, leakage, ota | 322 | 6.5 | 2.2 |
-| all | 824 | 415.1 | |
+| access | 10 | 43.6 | 4.9 |
+| halves | 1 | 2.0 | 2.0 |
+| idle | 2 | 12.7 | 6.6 |
+| kick | 10 | 7.2 | 0.8 |
+| leakage | 1 | 0.2 | 0.2 |
+| march | 10 | 205.2 | 21.4 |
+| mode_change | 5 | 34.0 | 7.3 |
+| offset | 300 | 39.4 | 0.2 |
+| ota | 5 | 0.1 | 0.0 |
+| ota_offset | 300 | 1.3 | 0.0 |
+| power | 1 | 14.8 | 14.8 |
+| seq_delay | 5 | 12.4 | 2.7 |
+| settle | 10 | 35.8 | 3.8 |
+| snm | 151 | 6.8 | 0.1 |
+| startup | 5 | 0.5 | 0.1 |
+| write | 10 | 0.7 | 0.1 |
+| all | 826 | 416.8 | |
 
-The 415 CPU minutes need 52 minutes on eight cores however they are packed, so the run is over
-50 minutes by its total, not by its order. The march is 57% of it. A CLK source with one
-breakpoint an edge took its transient time down by about a fifth on the first 72.5 ns
-(trapezoidal rule, `doc/failures/ci-time-march-cost.md`),
-but with eight marches running together each took 22 to 25 minutes, against 19.6 to 20.8
-minutes when seven ran beside lighter runs, and 25 to 29 minutes in the CI run of commit
-5d28f4a. The offset bench lost one transient a sample (45.6 against 52.3 minutes) with the
-same figures. Getting under 50 minutes needs about 30 CPU minutes more. The access bench ran 20%
-faster with the smooth CLK source but stopped at tt, -40 C with the trapezoidal rule, and has
-not been tried with gear; the rest is the march's Newton iterations at each edge.
+The march is still the largest share, but it took 205.2 CPU minutes against 235.7 in the
+run of commit efd4081. We have not split that saving between the changes since then; the 1 mV
+vntol alone saved about 4% of the Newton iterations on a random pattern.
 
 ## Set-up
 
@@ -135,7 +207,7 @@ and prints the pending list.
 |---|---|
 | `make` | netlists the xschem leaf cells, synthesises the sequencer with Yosys into sg13g2 cells and writes it as SPICE and as an Icarus netlist, and rebuilds the bench stimuli for comparison |
 | `make sim MODE=fast CORNER=ss VDD=1.08 TEMP=-40` | the march at one corner: checkerboard and inverse written in half-rows and read back as words; prints the words read and the error count |
-| `make snm MODE=margin` | read butterflies of the cell with its bit line held at precharge, and again at the level the precharge switch's kick leaves it |
+| `make snm MODE=margin` | read butterflies of the cell with its bit line held at precharge, and again at the level where it floats once the precharge switch opens |
 | `make offset` | the sense amplifier's fixed-seed mismatch bench (30 samples) |
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
@@ -280,9 +352,9 @@ and VREF with their new taps when BUSY falls, 1.28 us later, and `startup` ramps
 with 16 cycles of reads of both rows and half-row writes, and prints how far VPC and the
 reference samples end precharge from their ladder taps after them (`vpc_level_mv`,
 `ref_level_mv`). The `idle` bench holds REQ low after reset and averages the supply over four
-cycles (`idle_power_mw`). The `snm` bench also measures how far the precharge
-switch kicks the floating bit line as PRE_N rises and repeats the butterflies at that level
-(`snm_float_mv`).
+cycles (`idle_power_mw`). The `snm` bench also measures where BL and the reference sample sit
+1 ns after the precharge switch opens, with the compensating dummies of one sense amplifier
+(`kick_mv`, `ref_kick_mv`), and repeats the butterflies at that BL level (`snm_float_mv`).
 
 ## Files
 

@@ -143,11 +143,13 @@ before (`signoff sim crossings/crossings.toml kick --corner
 ss_cold_bcs,ff_hot_low_wcs,ff_hot_low_bcs,ss_hot_high_wcs,ff_cold_high_bcs --at margin=0,1`).
 
 `make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
-sign-off points. On this commit it has not been run in full: four of its twenty runs were
-started beside the sign-off run above, and `results/patterns.csv` still holds the runs of the
-deck before the vntol change (commit 219c9ae and its successor), in which shuffle1 stopped at tt in
-both modes and shuffle2 at sf in margin mode and fs in fast mode. The item stays in
-`signoff/pending`.
+sign-off points. On commit 91461f1 four of its twenty runs were made, beside the sign-off run
+above (`signoff sim patterns/patterns.toml march_shuffle1 --corner tt --at margin=0,1` and
+`march_shuffle2 --corner sf --at margin=0,1`): each finished and read all 24 words right, in
+16 to 17 CPU minutes (`results/patterns.csv`). They are the points where the deck before the
+vntol change and the second clock breakpoint had stopped (shuffle1 at tt in both modes,
+shuffle2 at sf in margin mode). The other sixteen runs were not made for lack of time, so
+the item stays in `signoff/pending`.
 
 ### CI time
 

@@ -287,3 +287,10 @@ The reads of 0 at ss, -40 C keep 215 mV against 274 mV in the last sign-off run.
 line rises with the row select, which the seq_delay bench now puts 891 ps after the clock edge
 at ss against at most 843 ps before, so the bit line probably has less time before SAE. The
 row stays far above its 40 mV.
+
+## With the kick compensation and the faster OTA
+
+The kick compensation's dummies and latches cost 56.5 uW (see the note on the cell read with
+its bit line kicked), and the precharge OTA now runs at 5 bias units instead of 7, about 48 uW
+less (see the note on the precharge loop at ss). The sign-off run of commit 91461f1 gave
+power_mw = 0.838 mW and idle_power_mw = 0.320 mW (fast mode) at tt.

@@ -42,9 +42,9 @@ def level_list(changes, initial):
     return points
 
 
-def pwl(name, node, points):
+def pwl(node, points):
     body = " ".join(f"{time:g}n {{{level}*vdd}}" for time, level in points)
-    return f"v{name} {node} 0 pwl({body})"
+    return f"v{node} {node} 0 pwl({body})"
 
 
 def cycle_start(index):
@@ -67,11 +67,11 @@ def sources():
             wwl[half].append(start + 0.5)
             data_even.append((start - 2.0, value))
     lines = [
-        pwl("rwl0_in", "rwl0_in", pulse_list(rwl[0], 1.95)),
-        pwl("rwl1_in", "rwl1_in", pulse_list(rwl[1], 1.95)),
-        pwl("wwl_low_in", "wwl_low_in", pulse_list(wwl["low"], 1.95)),
-        pwl("wwl_high_in", "wwl_high_in", pulse_list(wwl["high"], 1.95)),
-        pwl("data_in", "data_in", level_list(data_even, 1)),
+        pwl("rwl0_in", pulse_list(rwl[0], 1.95)),
+        pwl("rwl1_in", pulse_list(rwl[1], 1.95)),
+        pwl("wwl_low_in", pulse_list(wwl["low"], 1.95)),
+        pwl("wwl_high_in", pulse_list(wwl["high"], 1.95)),
+        pwl("data_in", level_list(data_even, 1)),
     ]
     return lines, sense
 

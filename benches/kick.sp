@@ -23,7 +23,7 @@ Cdecouple VREF 0 2p
 * bit line: the column with every cell at 0, word lines and write driver off
 Vprecharge VPC 0 {vref_share*vdd + delta}
 Xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_N 0 0 VPC BL VDD 0 bosun_column
++ PRE_N HOLD 0 0 VPC BL VDD 0 bosun_column
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
 .ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
 .ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
@@ -63,7 +63,7 @@ Xsae CLK SAE_FAST SAE_MARGIN SAE VDD 0 bosun_sae_driver
 Csae_others SAE 0 94f
 
 * amplifier under test
-Xsa BL VREF PRE_N SAE DOUT VDD 0 bosun_sense_amp
+Xsa BL VREF PRE_N SAE DOUT HOLD VDD 0 bosun_sense_amp
 * estimated DOUT wire and output load
 Cdout DOUT 0 10f
 

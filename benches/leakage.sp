@@ -21,55 +21,56 @@ xbuf_wen wen_off low_in vdd_bench vss sg13g2_buf_4
 xbuf_wd wd_off low_in vdd_bench vss sg13g2_buf_4
 
 * sixteen columns
+* Precharge is on, so the sense amplifiers' latches hold the bit lines' dummies off (HOLD at VDD).
 * The figure includes the columns' write drivers, about a fifth of it at ff and 105 C.
 xcol0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl0 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl0 vdd vss bosun_column
 xcol1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl1 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl1 vdd vss bosun_column
 xcol2 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl2 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl2 vdd vss bosun_column
 xcol3 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl3 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl3 vdd vss bosun_column
 xcol4 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl4 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl4 vdd vss bosun_column
 xcol5 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl5 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl5 vdd vss bosun_column
 xcol6 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl6 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl6 vdd vss bosun_column
 xcol7 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl7 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl7 vdd vss bosun_column
 xcol8 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl8 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl8 vdd vss bosun_column
 xcol9 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl9 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl9 vdd vss bosun_column
 xcol10 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl10 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl10 vdd vss bosun_column
 xcol11 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl11 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl11 vdd vss bosun_column
 xcol12 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl12 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl12 vdd vss bosun_column
 xcol13 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl13 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl13 vdd vss bosun_column
 xcol14 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl14 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl14 vdd vss bosun_column
 xcol15 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen_off wd_off vpc bl15 vdd vss bosun_column
++ pre_n vdd wen_off wd_off vpc bl15 vdd vss bosun_column
 
 * checkerboard
 * Only Q is set. The operating point then finds QB and the floating BLB nodes at

@@ -41,9 +41,9 @@ xpregen MODE VPC VREF VDD VSS bosun_pregen
 * stay in the 18 fF (the column's own estimate of BL with its junctions). The sense
 * amplifier brings its reference sample gate and capacitor onto VREF.
 .subckt column_load PRE_N SAE VPC VREF VDD VSS
-xswitch PRE_N VPC BL VDD bosun_precharge_switch
+xswitch PRE_N HOLD VPC BL VDD bosun_precharge_switch
 cbl BL VSS 18f
-xsense BL VREF PRE_N SAE DOUT VDD VSS bosun_sense_amp
+xsense BL VREF PRE_N SAE DOUT HOLD VDD VSS bosun_sense_amp
 cdout DOUT VSS 10f
 .ends column_load
 

@@ -29,7 +29,7 @@ Cdecouple VREF 0 2p
 * checks can make the first read decide the other way.
 Vprecharge VPC 0 PWL(0 {vref_share*vdd + delta_first} 8.5n {vref_share*vdd + delta_first}
 + 8.55n {vref_share*vdd + delta})
-Xprecharge PRE_N VPC BL VDD bosun_precharge_switch
+Xprecharge PRE_N HOLD VPC BL VDD bosun_precharge_switch
 * estimated column load: Metal2 wire, 16 cells and the write driver (14 fF of the column's 23 fF)
 Cbitline BL 0 14f
 
@@ -55,7 +55,7 @@ Xsae CLK SAE_FAST SAE_MARGIN SAE VDD 0 bosun_sae_driver
 Csae_others SAE 0 94f
 
 * amplifier under test
-Xsa BL VREF PRE_N SAE DOUT VDD 0 bosun_sense_amp
+Xsa BL VREF PRE_N SAE DOUT HOLD VDD 0 bosun_sense_amp
 * estimated DOUT wire and output load
 Cdout DOUT 0 10f
 

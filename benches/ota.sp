@@ -34,7 +34,8 @@ vac_mc AC_MC 0 dc 0 ac 1
 
 * 16 columns per generator; 25 fF stands for a column's BL with its sense amplifier
 .subckt column_load PRE_N VPC VDD
-xswitch PRE_N VPC BL VDD bosun_precharge_switch
+* the bit line's dummy is off while precharge is on
+xswitch PRE_N VDD VPC BL VDD bosun_precharge_switch
 cbl BL 0 25f
 .ends column_load
 xlfo0 PRE_OFF VPC_FO VDD column_load

@@ -15,7 +15,8 @@ xpregen MODE VPC VREF VDD 0 bosun_pregen
 vpre pre_src 0 0
 rpre pre_src PRE_N 1k
 .subckt column_load PRE_N VPC VDD
-xswitch PRE_N VPC BL VDD bosun_precharge_switch
+* the bit line's dummy is off while precharge is on
+xswitch PRE_N VDD VPC BL VDD bosun_precharge_switch
 cbl BL 0 25f
 .ends column_load
 xload0 PRE_N VPC VDD column_load

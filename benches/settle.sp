@@ -61,83 +61,83 @@ xpregen MODE VPC VREF VDD VSS bosun_pregen
 * 16 columns, each with its sense amplifier and a 10 fF DOUT load
 xcol0 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_EVEN VPC BL0 VDD VSS bosun_column
-xsense0 BL0 VREF PRE_N SAE DOUT0 VDD VSS bosun_sense_amp
++ PRE_N HOLD0 WEN_L WD_EVEN VPC BL0 VDD VSS bosun_column
+xsense0 BL0 VREF PRE_N SAE DOUT0 HOLD0 VDD VSS bosun_sense_amp
 cdout0 DOUT0 VSS 10f
 xcol1 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_ODD VPC BL1 VDD VSS bosun_column
-xsense1 BL1 VREF PRE_N SAE DOUT1 VDD VSS bosun_sense_amp
++ PRE_N HOLD1 WEN_L WD_ODD VPC BL1 VDD VSS bosun_column
+xsense1 BL1 VREF PRE_N SAE DOUT1 HOLD1 VDD VSS bosun_sense_amp
 cdout1 DOUT1 VSS 10f
 xcol2 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_EVEN VPC BL2 VDD VSS bosun_column
-xsense2 BL2 VREF PRE_N SAE DOUT2 VDD VSS bosun_sense_amp
++ PRE_N HOLD2 WEN_L WD_EVEN VPC BL2 VDD VSS bosun_column
+xsense2 BL2 VREF PRE_N SAE DOUT2 HOLD2 VDD VSS bosun_sense_amp
 cdout2 DOUT2 VSS 10f
 xcol3 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_ODD VPC BL3 VDD VSS bosun_column
-xsense3 BL3 VREF PRE_N SAE DOUT3 VDD VSS bosun_sense_amp
++ PRE_N HOLD3 WEN_L WD_ODD VPC BL3 VDD VSS bosun_column
+xsense3 BL3 VREF PRE_N SAE DOUT3 HOLD3 VDD VSS bosun_sense_amp
 cdout3 DOUT3 VSS 10f
 xcol4 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_EVEN VPC BL4 VDD VSS bosun_column
-xsense4 BL4 VREF PRE_N SAE DOUT4 VDD VSS bosun_sense_amp
++ PRE_N HOLD4 WEN_L WD_EVEN VPC BL4 VDD VSS bosun_column
+xsense4 BL4 VREF PRE_N SAE DOUT4 HOLD4 VDD VSS bosun_sense_amp
 cdout4 DOUT4 VSS 10f
 xcol5 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_ODD VPC BL5 VDD VSS bosun_column
-xsense5 BL5 VREF PRE_N SAE DOUT5 VDD VSS bosun_sense_amp
++ PRE_N HOLD5 WEN_L WD_ODD VPC BL5 VDD VSS bosun_column
+xsense5 BL5 VREF PRE_N SAE DOUT5 HOLD5 VDD VSS bosun_sense_amp
 cdout5 DOUT5 VSS 10f
 xcol6 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_EVEN VPC BL6 VDD VSS bosun_column
-xsense6 BL6 VREF PRE_N SAE DOUT6 VDD VSS bosun_sense_amp
++ PRE_N HOLD6 WEN_L WD_EVEN VPC BL6 VDD VSS bosun_column
+xsense6 BL6 VREF PRE_N SAE DOUT6 HOLD6 VDD VSS bosun_sense_amp
 cdout6 DOUT6 VSS 10f
 xcol7 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_L wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_L WD_ODD VPC BL7 VDD VSS bosun_column
-xsense7 BL7 VREF PRE_N SAE DOUT7 VDD VSS bosun_sense_amp
++ PRE_N HOLD7 WEN_L WD_ODD VPC BL7 VDD VSS bosun_column
+xsense7 BL7 VREF PRE_N SAE DOUT7 HOLD7 VDD VSS bosun_sense_amp
 cdout7 DOUT7 VSS 10f
 xcol8 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_EVEN VPC BL8 VDD VSS bosun_column
-xsense8 BL8 VREF PRE_N SAE DOUT8 VDD VSS bosun_sense_amp
++ PRE_N HOLD8 WEN_H WD_EVEN VPC BL8 VDD VSS bosun_column
+xsense8 BL8 VREF PRE_N SAE DOUT8 HOLD8 VDD VSS bosun_sense_amp
 cdout8 DOUT8 VSS 10f
 xcol9 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_ODD VPC BL9 VDD VSS bosun_column
-xsense9 BL9 VREF PRE_N SAE DOUT9 VDD VSS bosun_sense_amp
++ PRE_N HOLD9 WEN_H WD_ODD VPC BL9 VDD VSS bosun_column
+xsense9 BL9 VREF PRE_N SAE DOUT9 HOLD9 VDD VSS bosun_sense_amp
 cdout9 DOUT9 VSS 10f
 xcol10 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_EVEN VPC BL10 VDD VSS bosun_column
-xsense10 BL10 VREF PRE_N SAE DOUT10 VDD VSS bosun_sense_amp
++ PRE_N HOLD10 WEN_H WD_EVEN VPC BL10 VDD VSS bosun_column
+xsense10 BL10 VREF PRE_N SAE DOUT10 HOLD10 VDD VSS bosun_sense_amp
 cdout10 DOUT10 VSS 10f
 xcol11 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_ODD VPC BL11 VDD VSS bosun_column
-xsense11 BL11 VREF PRE_N SAE DOUT11 VDD VSS bosun_sense_amp
++ PRE_N HOLD11 WEN_H WD_ODD VPC BL11 VDD VSS bosun_column
+xsense11 BL11 VREF PRE_N SAE DOUT11 HOLD11 VDD VSS bosun_sense_amp
 cdout11 DOUT11 VSS 10f
 xcol12 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_EVEN VPC BL12 VDD VSS bosun_column
-xsense12 BL12 VREF PRE_N SAE DOUT12 VDD VSS bosun_sense_amp
++ PRE_N HOLD12 WEN_H WD_EVEN VPC BL12 VDD VSS bosun_column
+xsense12 BL12 VREF PRE_N SAE DOUT12 HOLD12 VDD VSS bosun_sense_amp
 cdout12 DOUT12 VSS 10f
 xcol13 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_ODD VPC BL13 VDD VSS bosun_column
-xsense13 BL13 VREF PRE_N SAE DOUT13 VDD VSS bosun_sense_amp
++ PRE_N HOLD13 WEN_H WD_ODD VPC BL13 VDD VSS bosun_column
+xsense13 BL13 VREF PRE_N SAE DOUT13 HOLD13 VDD VSS bosun_sense_amp
 cdout13 DOUT13 VSS 10f
 xcol14 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_EVEN VPC BL14 VDD VSS bosun_column
-xsense14 BL14 VREF PRE_N SAE DOUT14 VDD VSS bosun_sense_amp
++ PRE_N HOLD14 WEN_H WD_EVEN VPC BL14 VDD VSS bosun_column
+xsense14 BL14 VREF PRE_N SAE DOUT14 HOLD14 VDD VSS bosun_sense_amp
 cdout14 DOUT14 VSS 10f
 xcol15 RWL0 RWL1 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off WWL1_H wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ PRE_N WEN_H WD_ODD VPC BL15 VDD VSS bosun_column
-xsense15 BL15 VREF PRE_N SAE DOUT15 VDD VSS bosun_sense_amp
++ PRE_N HOLD15 WEN_H WD_ODD VPC BL15 VDD VSS bosun_column
+xsense15 BL15 VREF PRE_N SAE DOUT15 HOLD15 VDD VSS bosun_sense_amp
 cdout15 DOUT15 VSS 10f
 
 * row 0 holds 0 in every column, row 1 a 1 in the even columns and 0 in the odd ones

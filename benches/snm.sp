@@ -33,9 +33,10 @@ xbuf_pre pre_n low_in vdd vss sg13g2_buf_4
 * BLB is tied to VDD. While the cell reads 0, BL sags below VPC through the switch
 * (about 95 mV at tt in margin mode), and the post prints the lowest BL.
 xforward rwl wwl bl_forward vdd vdd vss bosun_cell
-xprecharge_forward pre_n vpc bl_forward vdd bosun_precharge_switch
+* The bit line's dummy is on, as in a read; it carries no DC current.
+xprecharge_forward pre_n vss vpc bl_forward vdd bosun_precharge_switch
 xbackward rwl wwl bl_backward vdd vdd vss bosun_cell
-xprecharge_backward pre_n vpc bl_backward vdd bosun_precharge_switch
+xprecharge_backward pre_n vss vpc bl_backward vdd bosun_precharge_switch
 vsweep sweep 0 0
 vforce_q xforward.q sweep 0
 vforce_qb xbackward.qb sweep 0
@@ -47,7 +48,7 @@ vforce_qb xbackward.qb sweep 0
 * Word lines are off and every cell holds 1, so no read current moves BL.
 vcolumn_precharge column_vpc_source 0 {tap*vdd}
 rcolumn_precharge column_vpc_source column_vpc 100
-xcolumn_switch column_pre_n column_vpc column_bl vdd bosun_precharge_switch
+xcolumn_switch column_pre_n column_hold column_vpc column_bl vdd bosun_precharge_switch
 * estimated column load: Metal2 wire, 16 cells and the write driver (14 fF of the column's 23 fF)
 ccolumn_bit_line column_bl 0 14f
 
@@ -56,7 +57,7 @@ vcolumn_tap column_tap 0 {(tap - 0.1)*vdd}
 rcolumn_ladder column_tap column_vref 15k
 ccolumn_decouple column_vref 0 2p
 xcolumn_sae column_sae low_in vdd vss sg13g2_buf_1
-xsense column_bl column_vref column_pre_n column_sae column_dout vdd vss bosun_sense_amp
+xsense column_bl column_vref column_pre_n column_sae column_dout column_hold vdd vss bosun_sense_amp
 ccolumn_dout column_dout 0 10f
 
 * PRE_N rises at 1 ns, from an sg13g2_buf_16 as in the macro

@@ -46,9 +46,12 @@ xread rwl_read wl_off read_bl vdd vdd vss bosun_cell
 vforce_read xread.qb vdd 0
 
 * column under test
+* With no SAE in the cycle the sense amplifier's latch holds the bit line's dummy on while
+* PRE_N is high and off while it is low, so an inverter of PRE_N stands in for it.
+xhold hold pre_n vdd vss sg13g2_inv_1
 xcol rwl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wwl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pre_n wen wd vpc bl vdd vss bosun_column
++ pre_n hold wen wd vpc bl vdd vss bosun_column
 
 * cells hold a checkerboard, row 0 holds 1
 .ic v(bl)={tap*vdd} v(xcol.blb)={vdd}

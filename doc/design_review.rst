@@ -236,10 +236,11 @@ Review after the corners work
        reference sample by about 110 mV, so the margin-mode read happens near 0.72 VDD.
      - serious
      - A 3 um dummy pMOS on BL and dummies scaled to the reference sample's gate (a 4.4 um
-       pMOS and a 0.6 um nMOS), all in the sense amplifier, take the kicks back while the
-       word line is up. A latch set by SAE and cleared by precharge releases them when the
-       StrongARM fires, because at the compensated levels its nMOS pair could not decide in
-       margin mode at ss, -40 C. The precharge switch stays one pMOS.
+       pMOS and a 0.6 um nMOS) take the kicks back while the word line is up. The BL
+       dummy sits beside the switch in the precharge switch, the others in the sense
+       amplifier. A latch there, set by SAE and cleared by precharge, drives every dummy
+       gate (HOLD) and releases them when the StrongARM fires, because at the compensated
+       levels its nMOS pair could not decide in margin mode at ss, -40 C.
      - ``snm`` bench at every corner in both modes (``kick_mv``, ``ref_kick_mv``,
        ``snm_float_mv`` and its gain over the VDD precharge; project row
        ``snm_float_margin``); ``kick`` bench (``offset_mean``); ``access`` read margins

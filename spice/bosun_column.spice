@@ -3,7 +3,7 @@
 .subckt bosun_column
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ PRE_N WEN WD VPC BL VDD VSS
++ PRE_N HOLD WEN WD VPC BL VDD VSS
 
 * cells, row 0 nearest the periphery
 xcell0 RWL0 WWL0 BL BLB VDD VSS bosun_cell
@@ -24,7 +24,7 @@ xcell14 RWL14 WWL14 BL BLB VDD VSS bosun_cell
 xcell15 RWL15 WWL15 BL BLB VDD VSS bosun_cell
 
 * periphery at the foot of the column
-xprecharge PRE_N VPC BL VDD bosun_precharge_switch
+xprecharge PRE_N HOLD VPC BL VDD bosun_precharge_switch
 xwrite WEN WD BL BLB VDD VSS bosun_write_driver
 
 * estimated wire load, until the column is drawn

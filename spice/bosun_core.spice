@@ -89,54 +89,54 @@ Cwwl_en_h WWL_EN_H VSS 6f
 * low half-row: columns 0 to 7, write data bit c
 Xcol0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD0 VPC BL0 VDD VSS bosun_column
++ PRE_N HOLD0 WEN_L WD0 VPC BL0 VDD VSS bosun_column
 Xcol1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD1 VPC BL1 VDD VSS bosun_column
++ PRE_N HOLD1 WEN_L WD1 VPC BL1 VDD VSS bosun_column
 Xcol2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD2 VPC BL2 VDD VSS bosun_column
++ PRE_N HOLD2 WEN_L WD2 VPC BL2 VDD VSS bosun_column
 Xcol3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD3 VPC BL3 VDD VSS bosun_column
++ PRE_N HOLD3 WEN_L WD3 VPC BL3 VDD VSS bosun_column
 Xcol4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD4 VPC BL4 VDD VSS bosun_column
++ PRE_N HOLD4 WEN_L WD4 VPC BL4 VDD VSS bosun_column
 Xcol5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD5 VPC BL5 VDD VSS bosun_column
++ PRE_N HOLD5 WEN_L WD5 VPC BL5 VDD VSS bosun_column
 Xcol6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD6 VPC BL6 VDD VSS bosun_column
++ PRE_N HOLD6 WEN_L WD6 VPC BL6 VDD VSS bosun_column
 Xcol7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_L0 WWL_L1 WWL_L2 WWL_L3 WWL_L4 WWL_L5 WWL_L6 WWL_L7 WWL_L8 WWL_L9 WWL_L10 WWL_L11 WWL_L12 WWL_L13 WWL_L14 WWL_L15
-+ PRE_N WEN_L WD7 VPC BL7 VDD VSS bosun_column
++ PRE_N HOLD7 WEN_L WD7 VPC BL7 VDD VSS bosun_column
 
 * high half-row: columns 8 to 15, write data bit c - 8
 Xcol8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD0 VPC BL8 VDD VSS bosun_column
++ PRE_N HOLD8 WEN_H WD0 VPC BL8 VDD VSS bosun_column
 Xcol9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD1 VPC BL9 VDD VSS bosun_column
++ PRE_N HOLD9 WEN_H WD1 VPC BL9 VDD VSS bosun_column
 Xcol10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD2 VPC BL10 VDD VSS bosun_column
++ PRE_N HOLD10 WEN_H WD2 VPC BL10 VDD VSS bosun_column
 Xcol11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD3 VPC BL11 VDD VSS bosun_column
++ PRE_N HOLD11 WEN_H WD3 VPC BL11 VDD VSS bosun_column
 Xcol12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD4 VPC BL12 VDD VSS bosun_column
++ PRE_N HOLD12 WEN_H WD4 VPC BL12 VDD VSS bosun_column
 Xcol13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD5 VPC BL13 VDD VSS bosun_column
++ PRE_N HOLD13 WEN_H WD5 VPC BL13 VDD VSS bosun_column
 Xcol14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD6 VPC BL14 VDD VSS bosun_column
++ PRE_N HOLD14 WEN_H WD6 VPC BL14 VDD VSS bosun_column
 Xcol15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL_H0 WWL_H1 WWL_H2 WWL_H3 WWL_H4 WWL_H5 WWL_H6 WWL_H7 WWL_H8 WWL_H9 WWL_H10 WWL_H11 WWL_H12 WWL_H13 WWL_H14 WWL_H15
-+ PRE_N WEN_H WD7 VPC BL15 VDD VSS bosun_column
++ PRE_N HOLD15 WEN_H WD7 VPC BL15 VDD VSS bosun_column
 
 * column control wires across 16 or 8 columns (about 42 or 21 um), plus the sense amplifiers' PRE_N span
 Cpre_n PRE_N VSS 16f
@@ -154,22 +154,22 @@ Cvpc VPC VSS 10f
 Cvref VREF VSS 10f
 
 * sense amplifiers
-Xsa0  BL0  VREF PRE_N SAE DOUT0  VDD VSS bosun_sense_amp
-Xsa1  BL1  VREF PRE_N SAE DOUT1  VDD VSS bosun_sense_amp
-Xsa2  BL2  VREF PRE_N SAE DOUT2  VDD VSS bosun_sense_amp
-Xsa3  BL3  VREF PRE_N SAE DOUT3  VDD VSS bosun_sense_amp
-Xsa4  BL4  VREF PRE_N SAE DOUT4  VDD VSS bosun_sense_amp
-Xsa5  BL5  VREF PRE_N SAE DOUT5  VDD VSS bosun_sense_amp
-Xsa6  BL6  VREF PRE_N SAE DOUT6  VDD VSS bosun_sense_amp
-Xsa7  BL7  VREF PRE_N SAE DOUT7  VDD VSS bosun_sense_amp
-Xsa8  BL8  VREF PRE_N SAE DOUT8  VDD VSS bosun_sense_amp
-Xsa9  BL9  VREF PRE_N SAE DOUT9  VDD VSS bosun_sense_amp
-Xsa10 BL10 VREF PRE_N SAE DOUT10 VDD VSS bosun_sense_amp
-Xsa11 BL11 VREF PRE_N SAE DOUT11 VDD VSS bosun_sense_amp
-Xsa12 BL12 VREF PRE_N SAE DOUT12 VDD VSS bosun_sense_amp
-Xsa13 BL13 VREF PRE_N SAE DOUT13 VDD VSS bosun_sense_amp
-Xsa14 BL14 VREF PRE_N SAE DOUT14 VDD VSS bosun_sense_amp
-Xsa15 BL15 VREF PRE_N SAE DOUT15 VDD VSS bosun_sense_amp
+Xsa0  BL0  VREF PRE_N SAE DOUT0 HOLD0  VDD VSS bosun_sense_amp
+Xsa1  BL1  VREF PRE_N SAE DOUT1 HOLD1  VDD VSS bosun_sense_amp
+Xsa2  BL2  VREF PRE_N SAE DOUT2 HOLD2  VDD VSS bosun_sense_amp
+Xsa3  BL3  VREF PRE_N SAE DOUT3 HOLD3  VDD VSS bosun_sense_amp
+Xsa4  BL4  VREF PRE_N SAE DOUT4 HOLD4  VDD VSS bosun_sense_amp
+Xsa5  BL5  VREF PRE_N SAE DOUT5 HOLD5  VDD VSS bosun_sense_amp
+Xsa6  BL6  VREF PRE_N SAE DOUT6 HOLD6  VDD VSS bosun_sense_amp
+Xsa7  BL7  VREF PRE_N SAE DOUT7 HOLD7  VDD VSS bosun_sense_amp
+Xsa8  BL8  VREF PRE_N SAE DOUT8 HOLD8  VDD VSS bosun_sense_amp
+Xsa9  BL9  VREF PRE_N SAE DOUT9 HOLD9  VDD VSS bosun_sense_amp
+Xsa10 BL10 VREF PRE_N SAE DOUT10 HOLD10 VDD VSS bosun_sense_amp
+Xsa11 BL11 VREF PRE_N SAE DOUT11 HOLD11 VDD VSS bosun_sense_amp
+Xsa12 BL12 VREF PRE_N SAE DOUT12 HOLD12 VDD VSS bosun_sense_amp
+Xsa13 BL13 VREF PRE_N SAE DOUT13 HOLD13 VDD VSS bosun_sense_amp
+Xsa14 BL14 VREF PRE_N SAE DOUT14 HOLD14 VDD VSS bosun_sense_amp
+Xsa15 BL15 VREF PRE_N SAE DOUT15 HOLD15 VDD VSS bosun_sense_amp
 
 * sense enable
 Xsae CLK SAE_FAST SAE_MARGIN SAE VDD VSS bosun_sae_driver

@@ -146,8 +146,8 @@ for c in range(COLUMNS):
     half = "L" if c < COLUMNS // 2 else "H"
     data = "WD_EVEN" if c % 2 == 0 else "WD_ODD"
     add(f"xcol{c} RWL0 RWL1 {idle}\n+ wl_off WWL1_{half} {idle}\n"
-        f"+ PRE_N WEN_{half} {data} VPC BL{c} VDD VSS bosun_column")
-    add(f"xsense{c} BL{c} VREF PRE_N SAE DOUT{c} VDD VSS bosun_sense_amp")
+        f"+ PRE_N HOLD{c} WEN_{half} {data} VPC BL{c} VDD VSS bosun_column")
+    add(f"xsense{c} BL{c} VREF PRE_N SAE DOUT{c} HOLD{c} VDD VSS bosun_sense_amp")
     add(f"cdout{c} DOUT{c} VSS 10f")
 add("")
 add("* row 0 holds 0 in every column, row 1 a 1 in the even columns and 0 in the odd ones")

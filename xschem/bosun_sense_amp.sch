@@ -10,8 +10,9 @@ C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=VREF}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=PRE_N}
 C {devices/ipin.sym} -200 -80 0 0 {name=p4 lab=SAE}
 C {devices/opin.sym} -200 -40 0 0 {name=p5 lab=DOUT}
-C {devices/iopin.sym} -200 0 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -200 40 0 0 {name=p7 lab=VSS}
+C {devices/opin.sym} -200 0 0 0 {name=p6 lab=HOLD}
+C {devices/iopin.sym} -200 40 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -200 80 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
 w=0.6u
@@ -98,7 +99,7 @@ pd=9.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 120 -10 2 0 {name=l17 lab=ref_sample}
-C {devices/lab_pin.sym} 80 20 0 0 {name=l18 lab=hold}
+C {devices/lab_pin.sym} 80 20 0 0 {name=l18 lab=HOLD}
 C {devices/lab_pin.sym} 120 50 2 0 {name=l19 lab=ref_sample}
 C {devices/lab_pin.sym} 120 20 2 0 {name=l20 lab=VDD}
 T {dummy of M4, mean offset centred at the passive extremes} 40 65 0 0 0.2 0.2 {}
@@ -634,25 +635,7 @@ C {devices/lab_pin.sym} 920 1560 0 0 {name=l136 lab=q}
 C {devices/lab_pin.sym} 960 1590 2 0 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 960 1560 2 0 {name=l138 lab=VSS}
 T {dummy} 880 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1560 0 0 {name=M35
-l=0.13u
-w=3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=0.8700p
-ad=0.8700p
-ps=6.58u
-pd=6.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {devices/lab_pin.sym} 1380 1530 2 0 {name=l139 lab=BL}
-C {devices/lab_pin.sym} 1340 1560 0 0 {name=l140 lab=hold}
-C {devices/lab_pin.sym} 1380 1590 2 0 {name=l141 lab=BL}
-C {devices/lab_pin.sym} 1380 1560 2 0 {name=l142 lab=VDD}
-T {half of the 6 um precharge switch} 1300 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1780 0 0 {name=M36
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1560 0 0 {name=M36
 l=0.13u
 w=0.3u
 ng=1
@@ -665,17 +648,35 @@ ps=1.18u
 pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 120 1750 2 0 {name=l143 lab=VDD}
-C {devices/lab_pin.sym} 80 1780 0 0 {name=l144 lab=SAE}
-C {devices/lab_pin.sym} 120 1810 2 0 {name=l145 lab=sensed_n_mid}
+C {devices/lab_pin.sym} 1380 1530 2 0 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 1340 1560 0 0 {name=l140 lab=SAE}
+C {devices/lab_pin.sym} 1380 1590 2 0 {name=l141 lab=sensed_n_mid}
+C {devices/lab_pin.sym} 1380 1560 2 0 {name=l142 lab=VDD}
+T {NOR series pair, minimum} 1300 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1780 0 0 {name=M37
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 1750 2 0 {name=l143 lab=sensed_n_mid}
+C {devices/lab_pin.sym} 80 1780 0 0 {name=l144 lab=sensed}
+C {devices/lab_pin.sym} 120 1810 2 0 {name=l145 lab=sensed_n}
 C {devices/lab_pin.sym} 120 1780 2 0 {name=l146 lab=VDD}
 T {NOR series pair, minimum} 40 1825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1780 0 0 {name=M37
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1780 0 0 {name=M38
 l=0.13u
 w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 as=0.0870p
 ad=0.0870p
@@ -683,12 +684,12 @@ ps=1.18u
 pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 540 1750 2 0 {name=l147 lab=sensed_n_mid}
-C {devices/lab_pin.sym} 500 1780 0 0 {name=l148 lab=sensed}
-C {devices/lab_pin.sym} 540 1810 2 0 {name=l149 lab=sensed_n}
-C {devices/lab_pin.sym} 540 1780 2 0 {name=l150 lab=VDD}
-T {NOR series pair, minimum} 460 1825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1780 0 0 {name=M38
+C {devices/lab_pin.sym} 540 1750 2 0 {name=l147 lab=sensed_n}
+C {devices/lab_pin.sym} 500 1780 0 0 {name=l148 lab=SAE}
+C {devices/lab_pin.sym} 540 1810 2 0 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 540 1780 2 0 {name=l150 lab=VSS}
+T {minimum, keeps the SAE load down} 460 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1780 0 0 {name=M39
 l=0.13u
 w=0.3u
 ng=1
@@ -702,11 +703,47 @@ pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 960 1750 2 0 {name=l151 lab=sensed_n}
-C {devices/lab_pin.sym} 920 1780 0 0 {name=l152 lab=SAE}
+C {devices/lab_pin.sym} 920 1780 0 0 {name=l152 lab=sensed}
 C {devices/lab_pin.sym} 960 1810 2 0 {name=l153 lab=VSS}
 C {devices/lab_pin.sym} 960 1780 2 0 {name=l154 lab=VSS}
-T {minimum, keeps the SAE load down} 880 1825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1780 0 0 {name=M39
+T {NOR, minimum} 880 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1780 0 0 {name=M40
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 1380 1750 2 0 {name=l155 lab=VDD}
+C {devices/lab_pin.sym} 1340 1780 0 0 {name=l156 lab=pre}
+C {devices/lab_pin.sym} 1380 1810 2 0 {name=l157 lab=sensed_mid}
+C {devices/lab_pin.sym} 1380 1780 2 0 {name=l158 lab=VDD}
+T {NOR series pair, on the release path} 1300 1825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=M41
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.1740p
+ad=0.1740p
+ps=1.78u
+pd=1.78u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 1970 2 0 {name=l159 lab=sensed_mid}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l160 lab=sensed_n}
+C {devices/lab_pin.sym} 120 2030 2 0 {name=l161 lab=sensed}
+C {devices/lab_pin.sym} 120 2000 2 0 {name=l162 lab=VDD}
+T {NOR series pair, on the release path} 40 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=M42
 l=0.13u
 w=0.3u
 ng=1
@@ -719,48 +756,12 @@ ps=1.18u
 pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 1380 1750 2 0 {name=l155 lab=sensed_n}
-C {devices/lab_pin.sym} 1340 1780 0 0 {name=l156 lab=sensed}
-C {devices/lab_pin.sym} 1380 1810 2 0 {name=l157 lab=VSS}
-C {devices/lab_pin.sym} 1380 1780 2 0 {name=l158 lab=VSS}
-T {NOR, minimum} 1300 1825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=M40
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=0.1740p
-ad=0.1740p
-ps=1.78u
-pd=1.78u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {devices/lab_pin.sym} 120 1970 2 0 {name=l159 lab=VDD}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l160 lab=pre}
-C {devices/lab_pin.sym} 120 2030 2 0 {name=l161 lab=sensed_mid}
-C {devices/lab_pin.sym} 120 2000 2 0 {name=l162 lab=VDD}
-T {NOR series pair, on the release path} 40 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=M41
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=0.1740p
-ad=0.1740p
-ps=1.78u
-pd=1.78u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {devices/lab_pin.sym} 540 1970 2 0 {name=l163 lab=sensed_mid}
-C {devices/lab_pin.sym} 500 2000 0 0 {name=l164 lab=sensed_n}
-C {devices/lab_pin.sym} 540 2030 2 0 {name=l165 lab=sensed}
-C {devices/lab_pin.sym} 540 2000 2 0 {name=l166 lab=VDD}
-T {NOR series pair, on the release path} 460 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2000 0 0 {name=M42
+C {devices/lab_pin.sym} 540 1970 2 0 {name=l163 lab=sensed}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l164 lab=pre}
+C {devices/lab_pin.sym} 540 2030 2 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 540 2000 2 0 {name=l166 lab=VSS}
+T {clears the latch, minimum} 460 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2000 0 0 {name=M43
 l=0.13u
 w=0.3u
 ng=1
@@ -774,29 +775,11 @@ pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 960 1970 2 0 {name=l167 lab=sensed}
-C {devices/lab_pin.sym} 920 2000 0 0 {name=l168 lab=pre}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l168 lab=sensed_n}
 C {devices/lab_pin.sym} 960 2030 2 0 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 960 2000 2 0 {name=l170 lab=VSS}
-T {clears the latch, minimum} 880 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=M43
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.0870p
-ad=0.0870p
-ps=1.18u
-pd=1.18u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {devices/lab_pin.sym} 1380 1970 2 0 {name=l171 lab=sensed}
-C {devices/lab_pin.sym} 1340 2000 0 0 {name=l172 lab=sensed_n}
-C {devices/lab_pin.sym} 1380 2030 2 0 {name=l173 lab=VSS}
-C {devices/lab_pin.sym} 1380 2000 2 0 {name=l174 lab=VSS}
-T {NOR, minimum} 1300 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2220 0 0 {name=M44
+T {NOR, minimum} 880 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2000 0 0 {name=M44
 l=0.13u
 w=0.3u
 ng=1
@@ -809,30 +792,30 @@ ps=1.18u
 pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 120 2190 2 0 {name=l175 lab=VDD}
-C {devices/lab_pin.sym} 80 2220 0 0 {name=l176 lab=pre}
-C {devices/lab_pin.sym} 120 2250 2 0 {name=l177 lab=hold_n_mid}
+C {devices/lab_pin.sym} 1380 1970 2 0 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 1340 2000 0 0 {name=l172 lab=pre}
+C {devices/lab_pin.sym} 1380 2030 2 0 {name=l173 lab=hold_n_mid}
+C {devices/lab_pin.sym} 1380 2000 2 0 {name=l174 lab=VDD}
+T {NOR series pair, edge after PRE_N is not timed} 1300 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2220 0 0 {name=M45
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.0870p
+ad=0.0870p
+ps=1.18u
+pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {devices/lab_pin.sym} 120 2190 2 0 {name=l175 lab=hold_n_mid}
+C {devices/lab_pin.sym} 80 2220 0 0 {name=l176 lab=sensed}
+C {devices/lab_pin.sym} 120 2250 2 0 {name=l177 lab=hold_n}
 C {devices/lab_pin.sym} 120 2220 2 0 {name=l178 lab=VDD}
-T {NOR series pair, edge after PRE_N is not timed} 40 2265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2220 0 0 {name=M45
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=0.0870p
-ad=0.0870p
-ps=1.18u
-pd=1.18u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {devices/lab_pin.sym} 540 2190 2 0 {name=l179 lab=hold_n_mid}
-C {devices/lab_pin.sym} 500 2220 0 0 {name=l180 lab=sensed}
-C {devices/lab_pin.sym} 540 2250 2 0 {name=l181 lab=hold_n}
-C {devices/lab_pin.sym} 540 2220 2 0 {name=l182 lab=VDD}
-T {NOR series pair, minimum} 460 2265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2220 0 0 {name=M46
+T {NOR series pair, minimum} 40 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2220 0 0 {name=M46
 l=0.13u
 w=0.3u
 ng=1
@@ -845,12 +828,12 @@ ps=1.18u
 pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 960 2190 2 0 {name=l183 lab=hold_n}
-C {devices/lab_pin.sym} 920 2220 0 0 {name=l184 lab=pre}
-C {devices/lab_pin.sym} 960 2250 2 0 {name=l185 lab=VSS}
-C {devices/lab_pin.sym} 960 2220 2 0 {name=l186 lab=VSS}
-T {NOR, minimum} 880 2265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2220 0 0 {name=M47
+C {devices/lab_pin.sym} 540 2190 2 0 {name=l179 lab=hold_n}
+C {devices/lab_pin.sym} 500 2220 0 0 {name=l180 lab=pre}
+C {devices/lab_pin.sym} 540 2250 2 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 540 2220 2 0 {name=l182 lab=VSS}
+T {NOR, minimum} 460 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2220 0 0 {name=M47
 l=0.13u
 w=0.6u
 ng=1
@@ -863,12 +846,12 @@ ps=1.78u
 pd=1.78u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 1380 2190 2 0 {name=l187 lab=hold_n}
-C {devices/lab_pin.sym} 1340 2220 0 0 {name=l188 lab=sensed}
-C {devices/lab_pin.sym} 1380 2250 2 0 {name=l189 lab=VSS}
-C {devices/lab_pin.sym} 1380 2220 2 0 {name=l190 lab=VSS}
-T {release edge, drives M33 and M48} 1300 2265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2440 0 0 {name=M48
+C {devices/lab_pin.sym} 960 2190 2 0 {name=l183 lab=hold_n}
+C {devices/lab_pin.sym} 920 2220 0 0 {name=l184 lab=sensed}
+C {devices/lab_pin.sym} 960 2250 2 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 960 2220 2 0 {name=l186 lab=VSS}
+T {release edge, drives M33 and M48} 880 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2220 0 0 {name=M48
 l=0.13u
 w=1.5u
 ng=1
@@ -881,12 +864,12 @@ ps=3.58u
 pd=3.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 120 2410 2 0 {name=l191 lab=VDD}
-C {devices/lab_pin.sym} 80 2440 0 0 {name=l192 lab=hold_n}
-C {devices/lab_pin.sym} 120 2470 2 0 {name=l193 lab=hold}
-C {devices/lab_pin.sym} 120 2440 2 0 {name=l194 lab=VDD}
-T {release edge into 7.4 um of dummy gates} 40 2485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2440 0 0 {name=M49
+C {devices/lab_pin.sym} 1380 2190 2 0 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 1340 2220 0 0 {name=l188 lab=hold_n}
+C {devices/lab_pin.sym} 1380 2250 2 0 {name=l189 lab=HOLD}
+C {devices/lab_pin.sym} 1380 2220 2 0 {name=l190 lab=VDD}
+T {release edge into 7.4 um of dummy gates} 1300 2265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2440 0 0 {name=M49
 l=0.13u
 w=0.6u
 ng=1
@@ -899,8 +882,8 @@ ps=1.78u
 pd=1.78u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 540 2410 2 0 {name=l195 lab=hold}
-C {devices/lab_pin.sym} 500 2440 0 0 {name=l196 lab=hold_n}
-C {devices/lab_pin.sym} 540 2470 2 0 {name=l197 lab=VSS}
-C {devices/lab_pin.sym} 540 2440 2 0 {name=l198 lab=VSS}
-T {takes the kicks, edge is not timed} 460 2485 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 2410 2 0 {name=l191 lab=HOLD}
+C {devices/lab_pin.sym} 80 2440 0 0 {name=l192 lab=hold_n}
+C {devices/lab_pin.sym} 120 2470 2 0 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 120 2440 2 0 {name=l194 lab=VSS}
+T {takes the kicks, edge is not timed} 40 2485 0 0 0.2 0.2 {}

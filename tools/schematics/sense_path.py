@@ -53,7 +53,7 @@ write(folder / "bosun_wl_driver.sch", ports, d, columns=6, title=MARK)
 
 W_IN, L_IN = 4.0, 0.6
 ports = [("inout", "BL"), ("inout", "VREF"), ("in", "PRE_N"), ("in", "SAE"), ("out", "DOUT"),
-         ("inout", "VDD"), ("inout", "VSS")]
+         ("out", "HOLD"), ("inout", "VDD"), ("inout", "VSS")]
 d = []
 # local PRE
 d.append(mos("pmos", "M1", "pre", "PRE_N", "VDD", "VDD", 0.6, 0.13, "local PRE, loaded by M3 and two NOR gates"))
@@ -66,7 +66,7 @@ d.append(mos("pmos", "M4", "VREF", "PRE_N", "ref_sample", "VDD", WP, 0.13, "repl
 # charge compensation on the sample, both halves of the gate
 # The pMOS dummy is wider than half of M4 because the kick bench is centred with it, between
 # fast mode at slow passives and margin mode at fast passives.
-d.append(mos("pmos", "M32", "ref_sample", "hold", "ref_sample", "VDD", 4.4, 0.13, "dummy of M4, mean offset centred at the passive extremes"))
+d.append(mos("pmos", "M32", "ref_sample", "HOLD", "ref_sample", "VDD", 4.4, 0.13, "dummy of M4, mean offset centred at the passive extremes"))
 d.append(mos("nmos", "M33", "ref_sample", "hold_n", "ref_sample", "VSS", WN, 0.13, "dummy of M3, narrows the offset gap between the modes"))
 LNW = 4.0
 LNL = 0.5
@@ -114,8 +114,8 @@ d.append(mos("pmos", "M28", "DOUT", "qb", "VDD", "VDD", 1.5, 0.13, "10 fF load")
 d.append(mos("nmos", "M29", "DOUT", "qb", "VSS", "VSS", 0.8, 0.13, "10 fF load"))
 d.append(mos("pmos", "M30", "q_load", "q", "VDD", "VDD", 1.5, 0.13, "dummy, balances the latch"))
 d.append(mos("nmos", "M31", "q_load", "q", "VSS", "VSS", 0.8, 0.13, "dummy"))
-# charge compensation on the bit line
-d.append(mos("pmos", "M35", "BL", "hold", "BL", "VDD", 3.0, 0.13, "half of the 6 um precharge switch"))
+# The bit line's dummy (half of the 6 um precharge switch) sits beside that switch in
+# bosun_precharge_switch, on the same bit-line contact; HOLD drives its gate from here.
 # dummy hold
 # The dummies take the kicks while the word line is up and give them back as SAE rises, so
 # the cell is read at VPC and the StrongARM decides at the kicked levels it was sized for.
@@ -133,6 +133,6 @@ d.append(mos("pmos", "M44", "hold_n_mid", "pre", "VDD", "VDD", 0.3, 0.13, "NOR s
 d.append(mos("pmos", "M45", "hold_n", "sensed", "hold_n_mid", "VDD", 0.3, 0.13, "NOR series pair, minimum"))
 d.append(mos("nmos", "M46", "hold_n", "pre", "VSS", "VSS", 0.3, 0.13, "NOR, minimum"))
 d.append(mos("nmos", "M47", "hold_n", "sensed", "VSS", "VSS", 0.6, 0.13, "release edge, drives M33 and M48"))
-d.append(mos("pmos", "M48", "hold", "hold_n", "VDD", "VDD", 1.5, 0.13, "release edge into 7.4 um of dummy gates"))
-d.append(mos("nmos", "M49", "hold", "hold_n", "VSS", "VSS", 0.6, 0.13, "takes the kicks, edge is not timed"))
+d.append(mos("pmos", "M48", "HOLD", "hold_n", "VDD", "VDD", 1.5, 0.13, "release edge into 7.4 um of dummy gates"))
+d.append(mos("nmos", "M49", "HOLD", "hold_n", "VSS", "VSS", 0.6, 0.13, "takes the kicks, edge is not timed"))
 write(folder / "bosun_sense_amp.sch", ports, d, title=MARK)

@@ -245,9 +245,10 @@ the column's precharge switch, so the charge both switches push into their nodes
 is common mode as well.
 
 That charge would lift the bit line 130 to 175 mV above VPC, and the cell would then be read
-near 0.72 VDD in margin mode rather than 0.6 VDD. Each sense amplifier therefore carries
-dummies that take the charge back: a 3 um pMOS on BL (half the switch) and a 4.4 um pMOS and a
-0.6 um nMOS on the reference sample. They turn on as PRE_N rises, so the cell is read with BL
+near 0.72 VDD in margin mode rather than 0.6 VDD. Dummies therefore take the charge back: a
+3 um pMOS on BL (half the switch) beside the switch in `bosun_precharge_switch`, and a 4.4 um
+pMOS and a 0.6 um nMOS on the reference sample in the sense amplifier, whose latch drives every
+dummy gate. They turn on as PRE_N rises, so the cell is read with BL
 at VPC, and a latch set by SAE and cleared by precharge turns them off again as the StrongARM
 fires. The StrongARM therefore sees both inputs lifted by their kicks, as it would without the
 dummies; at the compensated levels its nMOS pair could not decide within the margin-mode SAE
@@ -284,12 +285,12 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | Block | Form | Contents |
 |---|---|---|
 | `bosun_cell` | xschem | 6T with split word lines: the left access device on RWL reads onto BL, the right one on WWL joins it for writes |
-| `bosun_precharge_switch` | xschem | one pMOS from VPC to BL |
+| `bosun_precharge_switch` | xschem | one pMOS from VPC to BL, and its half-width kick dummy on BL, gated by HOLD from the sense amplifier |
 | `bosun_write_driver` | xschem | tri-state inverters on BL and BLB, enabled by their half's WEN |
 | `bosun_column` | SPICE | 16 cells, the precharge switch, the write driver and estimated bit-line wiring |
 | `bosun_wl_driver` | xschem | per row, a NAND2 and inverter for each of RWL, WWL_L and WWL_H |
 | `bosun_sae_driver` | xschem | gates CLK with the two sense enables and drives the 16 sense amplifiers |
-| `bosun_sense_amp` | xschem | reference sample gate and capacitor, kick-compensating dummies on BL and the sample with their latch, StrongARM with nMOS inputs, SR latch and DOUT driver |
+| `bosun_sense_amp` | xschem | reference sample gate and capacitor, kick-compensating dummies on the sample and the latch that drives HOLD for them and for the bit line's dummy, StrongARM with nMOS inputs, SR latch and DOUT driver |
 | `bosun_ladder` | xschem | 20 rppd units with mode-selected taps and 2 pF of cap_cmim on VREF |
 | `bosun_bias` | xschem | constant-gm reference with a start-up device |
 | `bosun_ota` | xschem | nMOS pair with a load of gain 15, and a pMOS common-source stage onto the hold capacitor that copies the load's diode at the sink current |

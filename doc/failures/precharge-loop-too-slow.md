@@ -46,7 +46,7 @@ other generator rows were run at the five corners on the same copy: phase margin
 degrees, start-up 0.106 us at most, VPC offset sigma 1.34 to 1.47 mV, and VPC and VREF within
 5.0 mV of their taps when BUSY falls after a MODE change (ss and ff).
 
-With the compensation as finally built (the dummies in the sense amplifier, released at SAE)
+With the compensation as finally built (every dummy gate driven by the sense amplifier's latch, released at SAE)
 and 6 units, the settle bench gave 14.9 mV at ss and 12.0 mV at ff in margin mode, and the power
 bench 0.862 mW at tt, above the 0.855 mW we hold to before the column is drawn. With 5 units
 the settle bench gave 16.7 mV at ss in margin mode and 11.4 mV at fs in fast mode, so 5 units

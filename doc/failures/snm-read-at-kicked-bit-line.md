@@ -24,17 +24,19 @@ at ff (175 mV), which left 11.6 mV of the 20.65 mV gain at tt. In fast mode the 
 
 ## Fix
 
-Both nodes get a dummy that takes the charge back while the word line is up, and every dummy
-sits in the sense amplifier, so the precharge switch is again a single 6 um pMOS and the column
-has no new pin.
+Both nodes get a dummy that takes the charge back while the word line is up. The bit line's
+dummy sits in `bosun_precharge_switch` beside the switch it compensates (MDUM), so that in the
+drawn column it shares the switch's bit-line contact and layout surroundings. The sample's
+dummies and the latch that drives every dummy gate sit in the sense amplifier, which hands
+`HOLD` to the precharge switch of its column.
 
 | Device | Size | Gate | Role |
 |---|---|---|---|
-| M35 | pMOS 3 um / 0.13 um, source and drain on BL | `hold` | half of the precharge switch |
-| M32 | pMOS 4.4 um / 0.13 um on `ref_sample` | `hold` | dummy of the 6.8 um sample switch M4 |
+| MDUM (precharge switch) | pMOS 3 um / 0.13 um, source and drain on BL | `HOLD` | half of the precharge switch MPC |
+| M32 | pMOS 4.4 um / 0.13 um on `ref_sample` | `HOLD` | dummy of the 6.8 um sample switch M4 |
 | M33 | nMOS 0.6 um / 0.13 um on `ref_sample` | `hold_n` | dummy of the 0.6 um sample switch M3 |
 | C1 and M34 | 5.4 fF cap_cmim and a 6 um nMOS held off | | sample capacitance, part junction |
-| M36 to M49 | 0.3 um to 0.6 um, M48 1.5 um | | latch and gates that drive `hold` |
+| M36 to M49 | 0.3 um to 0.6 um, M48 1.5 um | | latch and gates that drive `HOLD` |
 
 The dummies are on from the rise of PRE_N until SAE rises, and off from then until the end of
 the next precharge. A NOR latch holds that state, with `sensed` set by SAE and cleared by the
@@ -45,19 +47,19 @@ amplifier's local `pre`:
 | `sensed_n` | NOR(SAE, `sensed`) |
 | `sensed` | NOR(`pre`, `sensed_n`) |
 | `hold_n` | NOR(`pre`, `sensed`), drives M33 |
-| `hold` | NOT(`hold_n`), drives M32 and M35 |
+| `HOLD` | NOT(`hold_n`), drives M32 and MDUM |
 
-During precharge `hold` is high and the pMOS dummies are off. When PRE_N rises, `hold` falls,
+During precharge `HOLD` is high and the pMOS dummies are off. When PRE_N rises, `HOLD` falls,
 and the dummies form their channels as the switches open, so BL and the sample stay at their
-taps while the word line is up. When SAE rises the latch sets and `hold` rises (about 0.2 ns
+taps while the word line is up. When SAE rises the latch sets and `HOLD` rises (about 0.2 ns
 after SAE at tt, in the deck described under Power), which hands both kicks back to the StrongARM's inputs at the same time. The
 amplifier therefore decides at the kicked levels it was designed for (see "StrongARM too slow
-at the compensated margin-mode levels"). `hold` stays high after SAE falls and through the next
-precharge, so the dummy gates toggle once a cycle. In a write cycle there is no SAE, and `hold`
+at the compensated margin-mode levels"). `HOLD` stays high after SAE falls and through the next
+precharge, so the dummy gates toggle once a cycle. In a write cycle there is no SAE, and `HOLD`
 rises when the next precharge starts.
 
-We first switched the dummies from PRE directly, with the BL dummy in the precharge switch
-behind its own inverter. That read the cell at VPC as well, but it also left the StrongARM's
+We first switched the dummies from PRE directly, with the BL dummy's gate driven by its own
+inverter of PRE_N in the precharge switch. That read the cell at VPC as well, but it also left the StrongARM's
 inputs about 120 mV lower in margin mode, and at ss, -40 C the amplifier could not decide in
 the 1.25 ns margin-mode SAE pulse.
 
@@ -74,7 +76,7 @@ because the kick bench stays within 9.5 mV of zero everywhere.
 
 All figures come from the schematic. `kick_mv` and `ref_kick_mv` are read 1 ns after PRE_N
 rises with SAE low, so they are the compensated levels that the cell sees. The StrongARM sees
-BL and the sample lifted by their full kicks again once `hold` rises. The gains are taken
+BL and the sample lifted by their full kicks again once `HOLD` rises. The gains are taken
 against a VDD precharge on the same devices. No mismatch
 (`signoff sim signoff/bosun_sram.toml snm --corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0
 -j 1`):

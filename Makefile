@@ -16,9 +16,9 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns layout model test signoff check clean
+.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns layout model test signoff check clean
 
-all: xschem sequencer generated
+all: xschem sequencer generated gds
 
 # leaf schematics
 xschem: $(NETLISTS)
@@ -82,8 +82,18 @@ patterns: all
 	$(PYTHON) tools/write_patterns.py --out patterns
 	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv
 
-layout:
-	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2
+# column layout: GDS, Magic's extraction and DRC, area, and the picture for the documents
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosun_column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -E "area:|DRC errors|^wrote|^note" build/layout/magic.log
+	@test -s build/layout/bosun_column.gds || { echo "no column GDS; see build/layout/magic.log"; exit 1; }
+
+layout: gds
+	$${PYTHON_EXE:-python3} layout/plot_column.py build/layout/bosun_column.gds doc/column_layout.png
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2

@@ -180,6 +180,20 @@ proc place {cell x y {transform ""}} {
     }
 }
 
+# a port label of a foot cell, read from its saved .mag (internal units of 5 nm)
+proc foot_label {cell name} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $name} {
+            lassign [lrange $line 1 5] layer x1 y1 x2 y2
+            return [list $layer [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    error "no label $name in $cell"
+}
+
 proc cell_height {cell} {
     load $cell -silent
     select top cell
@@ -199,6 +213,10 @@ if {$have_foot} {
     draw_precharge_switch $pitch $bl_x
     set driver_height [cell_height bosun_write_driver]
     set precharge_height [cell_height bosun_precharge_switch]
+    foreach cell {bosun_write_driver bosun_precharge_switch} {
+        load $cell -silent
+        save $cell
+    }
     set foot_height [expr {$driver_height + $precharge_height}]
 }
 
@@ -209,53 +227,78 @@ if {$have_foot} {
 }
 
 # array
-# Odd rows are mirrored about their lower edge, so each pair of rows shares one VDD
-# rail, well and well tie, and each pair boundary shares a VSS rail and substrate tie.
+# Rows alternate in orientation, so each pair of rows shares one VDD rail, well and
+# well tie, and each pair boundary shares a VSS rail and substrate tie. Row 0 is
+# mirrored, so that the array meets the precharge switch, whose well reaches its top
+# edge, with a VDD edge. The gap keeps the array's rail and strap clear of the
+# switch's PRE_N contact at its top edge; BL and BLB cross it on Metal2.
 # Every cell ties its own well and substrate, so no N+ area is more than one cell
 # height (2.7 um) from a substrate tie, well inside the 20 um of LU.b.
-for {set row 0} {$row < 16} {incr row} {
-    set y [expr {$foot_height + $row * $cell_height}]
-    if {$row % 2 == 0} {
-        place bosun_cell 0 $y
-    } else {
-        place bosun_cell 0 [expr {$y + $cell_height}] v
+set gap [expr {$have_foot ? 0.1 : 0}]
+set array_bottom [expr {$foot_height + $gap}]
+if {$gap > 0} {
+    foreach x [list $bl_x $blb_x] {
+        rect m2 [expr {$x - 0.1}] $foot_height [expr {$x + 0.1}] $array_bottom
     }
+}
+for {set row 0} {$row < 16} {incr row} {
+    set y [expr {$array_bottom + $row * $cell_height}]
+    if {$row % 2 == 0} {
+        place bosun_cell 0 [expr {$y + $cell_height}] v
+    } else {
+        place bosun_cell 0 $y
+    }
+}
+
+# word-line height in row r, counted from the row's VSS edge
+proc line_y {row offset} {
+    global array_bottom cell_height
+    set base [expr {$array_bottom + $row * $cell_height}]
+    return [expr {$row % 2 == 0 ? $base + $cell_height - $offset : $base + $offset}]
 }
 
 # ports of the column, in the schematic's order
 set index 1
 for {set row 0} {$row < 16} {incr row} {
-    set base [expr {$foot_height + $row * $cell_height}]
-    set y [expr {$row % 2 == 0 ? $base + 0.445 : $base + $cell_height - 0.445}]
+    set y [line_y $row 0.445]
     top_pin RWL$row m3 $index 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
     incr index
 }
 for {set row 0} {$row < 16} {incr row} {
-    set base [expr {$foot_height + $row * $cell_height}]
-    set y [expr {$row % 2 == 0 ? $base + 0.855 : $base + $cell_height - 0.855}]
+    set y [line_y $row 0.855]
     top_pin WWL$row m3 $index 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
     incr index
 }
-set array_top [expr {$foot_height + 16 * $cell_height}]
+set array_top [expr {$array_bottom + 16 * $cell_height}]
 if {$have_foot} {
     foreach name {PRE_N HOLD WEN WD VPC} {
         set cell [expr {$name in {WEN WD} ? "bosun_write_driver" : "bosun_precharge_switch"}]
         set offset [expr {$cell eq "bosun_write_driver" ? 0 : $driver_height}]
-        load $cell -silent
-        findlabel $name
-        set layer [setlabel layer]
-        set values [box values]
-        load bosun_column -silent
-        top_pin $name $layer $index [expr {[lindex $values 0]}] [expr {[lindex $values 1] + $offset}] \
-            [expr {[lindex $values 2]}] [expr {[lindex $values 3] + $offset}]
+        set shape [foot_label $cell $name]
+        lassign $shape layer x1 y1 x2 y2
+        top_pin $name $layer $index $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]
         incr index
     }
 }
 top_pin BL m2 $index [expr {$bl_x - 0.1}] 0 [expr {$bl_x + 0.1}] 0.2
 incr index
-top_pin VDD m1 $index [expr {$pitch / 2 - 0.1}] [expr {$foot_height + $cell_height - 0.2}] [expr {$pitch / 2 + 0.1}] [expr {$foot_height + $cell_height}]
-incr index
-top_pin VSS m1 $index [expr {$pitch / 2 - 0.1}] $foot_height [expr {$pitch / 2 + 0.1}] [expr {$foot_height + 0.16}]
+# Supplies: one VDD piece for the array, whose rails the Metal2 strap joins, and one
+# for the foot; a VSS piece for each VSS rail of the array and one for the foot. The
+# macro's Metal4 straps join the pieces (joined in the column's sign-off).
+set middle [expr {$pitch / 2}]
+set pieces [list VDD $array_bottom [expr {$array_bottom + 0.2}]]
+for {set row 1} {$row < 16} {incr row 2} {
+    set y [expr {$array_bottom + $row * $cell_height}]
+    lappend pieces VSS $y [expr {$y + 0.16}]
+}
+if {$have_foot} {
+    lappend pieces VDD [expr {$driver_height - 0.2}] [expr {$driver_height + 0.2}] VSS 0 0.2
+}
+set supply_index(VDD) $index
+set supply_index(VSS) [expr {$index + 1}]
+foreach {name y1 y2} $pieces {
+    top_pin $name m1 $supply_index($name) [expr {$middle - 0.1}] $y1 [expr {$middle + 0.1}] $y2
+}
 box values 0 0 0 0
 save bosun_column
 

@@ -13,7 +13,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1400)
-    parser.add_argument("--height", type=int, default=220)
+    parser.add_argument("--height", type=int, default=120)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):

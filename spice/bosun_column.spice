@@ -27,12 +27,4 @@ xcell15 RWL15 WWL15 BL BLB VDD VSS bosun_cell
 xprecharge PRE_N HOLD VPC BL VDD bosun_precharge_switch
 xwrite WEN WD BL BLB VDD VSS bosun_write_driver
 
-* estimated wire load, until the column is drawn
-* We assume a cell of 2.6 um (column pitch) by 1.8 um. BL runs on Metal2 over the 28.8 um
-* of the array and about 9 um more past the periphery to the sense amplifier, and BLB
-* stops at the write driver about 3 um past the array. Metal2 between minimum-space
-* neighbours is taken as 0.2 fF/um. With the device junctions BL comes to 18.2 fF at tt,
-* and the sense amplifier adds about 3 fF outside the column.
-cwire_bl BL VSS 7.6f
-cwire_blb BLB VSS 6.4f
 .ends bosun_column

@@ -9,7 +9,8 @@ Each column's StrongARM sense amplifier compares the bit line with a ladder tap 
 sampled onto its own capacitor. Writes go in 8-bit half-rows and reads return 16-bit words.
 
 Every analog block is a first cut in sg13_lv devices, simulated as schematics with junction
-areas and estimated wire loads. The column is not drawn yet.
+areas and estimated wire loads, except the column (sixteen cells, the precharge switch and the
+write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 ```
         CLK RST_N REQ WE ADDR[3:0] HALF DIN[7:0] MODE
@@ -38,8 +39,8 @@ areas and estimated wire loads. The column is not drawn yet.
 
 ## Results
 
-Every figure below comes from ngspice on schematics with estimated wire loads (the column is
-not drawn yet), with fixed mismatch seeds where samples are drawn. Unless a figure names
+Every figure below comes from ngspice on schematics with estimated wire loads (the run came
+before the column was drawn), with fixed mismatch seeds where samples are drawn. Unless a figure names
 another run, it comes from one CI sign-off run (`.ci/run` on a clean clone with an empty HOME,
 `signoff run signoff/bosun_sram.toml`, every corner, commit 91461f1), which ended SIGNOFF OPEN: everything that failed is on the pending list.
 
@@ -214,7 +215,8 @@ and prints the pending list.
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
 | `make patterns` | the march deck on two random request patterns from fixed seeds (`shuffle1`, `shuffle2`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
-| `make layout`, `make model` | not built yet; they stop with a message |
+| `make layout` | draws the column in Magic and writes the GDS of the column and its blocks, Magic's capacitance-only extraction of the column and its DRC counts into `build/layout/`, prints the column's area and renders `doc/column_layout.png` (`make` builds the GDS alone) |
+| `make model` | not built yet; it stops with a message |
 | `make check` | pytest, then `signoff run` on every configuration |
 
 ## Design
@@ -287,7 +289,7 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | `bosun_cell` | xschem | 6T with split word lines: the left access device on RWL reads onto BL, the right one on WWL joins it for writes |
 | `bosun_precharge_switch` | xschem | one pMOS from VPC to BL, and its half-width kick dummy on BL, gated by HOLD from the sense amplifier |
 | `bosun_write_driver` | xschem | tri-state inverters on BL and BLB, enabled by their half's WEN |
-| `bosun_column` | SPICE | 16 cells, the precharge switch, the write driver and estimated bit-line wiring |
+| `bosun_column` | SPICE, drawn | 16 cells, the precharge switch and the write driver; drawn in Magic, and simulated as its extraction |
 | `bosun_wl_driver` | xschem | per row, a NAND2 and inverter for each of RWL, WWL_L and WWL_H |
 | `bosun_sae_driver` | xschem | gates CLK with the two sense enables and drives the 16 sense amplifiers |
 | `bosun_sense_amp` | xschem | reference sample gate and capacitor, kick-compensating dummies on the sample and the latch that drives HOLD for them and for the bit line's dummy, StrongARM with nMOS inputs, SR latch and DOUT driver |
@@ -302,6 +304,65 @@ The sequencer is synthesised by Yosys (`read_slang`) onto sg13g2_stdcell and wri
 netlist of kit cells. Only the two-bit phase counter is clocked on every 400 MHz edge; the
 other registers sit behind five sg13g2_lgcp_1 clock gates that open only for the edges where
 they change, so an idle cycle clocks nothing but the counter.
+
+### Column layout
+
+The column is drawn by `layout/bosun_column.tcl`, which draws the cell, takes the precharge
+switch and write driver from the procedures in `layout/bosun_foot.tcl`, stacks them and writes
+each block's GDS into `build/layout/`. The picture below is made by `make layout`
+(`layout/plot_column.py`), with the foot on the left.
+
+![column layout](doc/column_layout.png)
+
+The cell is 2.7 um square. Its six nMOS sit on one N+ strip across the pitch: BL contact, RWL
+access gate, Q, pull-down, a VSS contact shared by both pull-downs, and the mirror image out to
+BLB. The two pull-ups (0.15/0.25 um) sit on a P+ strip in the well above, and the two inverter
+gates cross over between the strips with a poly contact each. The strip sets the pitch, since
+every contact needs 0.11 um to its gate and the narrow access channels need 0.07 um more where
+the diffusion steps down to them. BL and BLB run on Metal2 0.27 um in from each edge, right
+over the end contacts, so their vias stack on the diffusion contacts. The access gates are
+contacted below the strip and reach their Metal3 word lines through short Metal2 bars, RWL at
+0.445 um and WWL at 0.855 um above the cell's VSS edge. A Metal2 strap down the middle of the
+cell joins the VDD rails of the whole array.
+
+Rows alternate in orientation, so each pair of rows shares one VDD rail, well and well tie, and
+each boundary between pairs shares a VSS rail and substrate tie. Every cell has its own ties (a
+P+ tie under the pull-downs' VSS contact and an N+ tie under the VDD rail), so each block passes
+DRC and LVS alone and no N+ area lies more than one cell height from a substrate tie, against
+the 20 um of LU.b. Row 0 is mirrored, so the array meets the precharge switch, whose well runs
+to its top edge, with its VDD edge. The array starts 0.1 um above the switch to keep its rail
+and strap clear of the switch's PRE_N contact, and BL and BLB cross that gap on Metal2.
+
+| Block | Width x height (um) | Bottom edge above the column's (um) |
+|---|---|---|
+| `bosun_write_driver` | 2.7 x 19.15 | 0 |
+| `bosun_precharge_switch` | 2.7 x 7.9 | 19.15 |
+| `bosun_cell`, 16 rows | 2.7 x 2.7 each | 27.15 to 67.65 |
+| `bosun_column` | 2.7 x 70.35 (190 um2) | |
+
+The VSS rails, and the VDD rails of the array and of the foot, are labelled as separate pieces,
+which the macro's Metal4 straps join (`joined` in `signoff/column.toml`). Metal4 and above are
+left to the macro and to the cap_cmim over the array.
+
+`signoff run signoff/column.toml -j 1` signs the column off (SIGNOFF PASS on the drawn column
+of this branch): no error from KLayout's deck or from Magic in any of the four cells, LVS matches
+in each (110 devices and 40 ports for the column), and write_time on the extracted column is:
+
+| Corner | -40 C | 105 C |
+|---|---|---|
+| tt, 1.2 V | 0.133 ns | 0.141 ns |
+| ss, 1.08 V | 0.229 ns | 0.228 ns |
+| ff, 1.32 V | 0.088 ns | 0.100 ns |
+
+Sign-off simulates the extraction in every bench that includes `spice/bosun_column.spice`,
+which has lost its estimated wire capacitors. The `bl_cap` bench (`signoff sim
+signoff/column.toml bl_cap --corner tt,ss,ff -j 1`) drives BL of the extracted column through
+1 kOhm at 10 MHz with every device on it off, and finds 30.6 fF at tt (31.2 fF at ss, 30.0 fF
+at ff). Magic's wiring on BL is 13.8 fF, against the 7.6 fF estimated: the column is 70 um
+tall rather than the 38 um assumed, 43 um of it array and 27 um foot. The devices give about
+17 fF (15.2 fF on the schematic, whose kick dummy came after the 18.2 fF estimate). With the
+sense amplifier's 3 fF, BL is about 34 fF against the architecture's 25 fF budget (listed in
+`signoff/pending`; the stretch row `bl_cap` holds the column to 22 fF).
 
 ### Benches
 
@@ -376,4 +437,5 @@ cycles (`idle_power_mw`). The `snm` bench also measures where BL and the referen
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `patterns/` | the random request patterns and their march decks (written by `tools/write_patterns.py`) and the configuration of `make patterns`, outside CI |
 | `results/` | recorded sweeps: SNM against precharge (`tools/sweep_snm.py`), the crossings (`tools/crossings.py`) and the random patterns (`tools/run_patterns.py`) |
-| `doc/` | design review table and the design failures met on the way |
+| `layout/` | the column's Magic script, the foot's drawing procedures it sources, and the script that renders the column's picture |
+| `doc/` | design review table, the column's picture and the design failures met on the way |

@@ -56,12 +56,13 @@ proc draw_cell {} {
     set pb [expr {$y2 + 0.22}]
 
     # n strip: BL | RWL | Q | pull-down | VSS | pull-down | QB | WWL | BLB
+    # Sizes are the schematic's: access 0.2/0.13 (0.2 um band), pull-downs 0.4/0.13.
     rect ndiff 0.12 $nb 2.58 [expr {$nb + 0.2}]
     rect ndiff 0.12 $nb 0.42 [expr {$nb + 0.3}]
     rect ndiff 2.28 $nb 2.58 [expr {$nb + 0.3}]
     rect ndiff 0.69 $nb 2.01 [expr {$nb + 0.4}]
 
-    # p strip: Q | pull-up | VDD | pull-up | QB
+    # p strip: Q | pull-up | VDD | pull-up | QB, pull-ups 0.15/0.25 as in the schematic
     # The well runs 0.24 um past the VDD edge to enclose the tie, into the same well of
     # the mirrored neighbour.
     rect nwell 0 [expr {$pb - 0.31}] $P [expr {$H + 0.24}]

@@ -1,4 +1,4 @@
-"""Render the column's GDS to a small PNG with the kit's layer colours."""
+"""Render the column's GDS with the kit's layer colours; make layout writes doc/column_layout.png with it."""
 
 import argparse
 import os

@@ -361,8 +361,10 @@ signoff/column.toml bl_cap --corner tt,ss,ff -j 1`) drives BL of the extracted c
 at ff). Magic's wiring on BL is 13.8 fF, against the 7.6 fF estimated: the column is 70 um
 tall rather than the 38 um assumed, 43 um of it array and 27 um foot. The devices give about
 17 fF (15.2 fF on the schematic, whose kick dummy came after the 18.2 fF estimate). With the
-sense amplifier's 3 fF, BL is about 34 fF against the architecture's 25 fF budget (listed in
-`signoff/pending`; the stretch row `bl_cap` holds the column to 22 fF).
+sense amplifier's 3 fF, BL is about 34 fF against the architecture's 25 fF budget. The settle
+bench at ss in margin mode (`signoff sim signoff/bosun_sram.toml settle --corner ss --at
+margin=1 -j 1`) then ends precharge with BL 22.0 mV from its tap, against bl_settle's 20 mV
+(16.7 mV on the schematic). Both are listed in `signoff/pending`.
 
 ### Benches
 

@@ -314,7 +314,7 @@ each block's GDS into `build/layout/`. The picture below is made by `make layout
 
 ![column layout](doc/column_layout.png)
 
-The cell is 2.7 um square. Its six nMOS sit on one N+ strip across the pitch: BL contact, RWL
+The cell is 2.7 um square. Its four nMOS sit on one N+ strip across the pitch: BL contact, RWL
 access gate, Q, pull-down, a VSS contact shared by both pull-downs, and the mirror image out to
 BLB. The two pull-ups (0.15/0.25 um) sit on a P+ strip in the well above, and the two inverter
 gates cross over between the strips with a poly contact each. The strip sets the pitch, since

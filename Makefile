@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns layout model test signoff check clean
+.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns layout layout-rules model test signoff check clean
 
 all: xschem sequencer generated
 
@@ -81,6 +81,12 @@ crossings: all
 patterns: all
 	$(PYTHON) tools/write_patterns.py --out patterns
 	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv
+
+# two kit rules measured by our own script: LU.b and the wide-line spacing
+layout-rules:
+	@test -n "$(GDS)" || { echo "make layout-rules: give the layout as GDS=file.gds"; exit 2; }
+	@test -n "$(PYTHON_EXE)" || { echo "make layout-rules: PYTHON_EXE must name the Python with the klayout module"; exit 2; }
+	$(PYTHON_EXE) tools/layout_rules.py $(GDS) $(if $(TOP),--top $(TOP))
 
 layout:
 	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2

@@ -216,7 +216,7 @@ Review of the first cut
      - moderate (style)
      - Drawn schematics, the column's leaves with the layout and the rest with the
        datasheet.
-     - Not built yet (pending).
+     - The cell and the write driver are drawn, the others are pending.
 
 Review after the corners work
 -----------------------------

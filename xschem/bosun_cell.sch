@@ -4,13 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=RWL}
-C {devices/ipin.sym} -600 -260 0 0 {name=p2 lab=WWL}
-C {devices/iopin.sym} -600 -220 0 0 {name=p3 lab=BL}
-C {devices/iopin.sym} -600 -180 0 0 {name=p4 lab=BLB}
-C {devices/iopin.sym} -600 -140 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -600 -100 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=MPUL
+C {devices/ipin.sym} -500 -60 0 0 {name=p1 lab=RWL}
+C {devices/ipin.sym} 500 -60 2 0 {name=p2 lab=WWL}
+C {devices/iopin.sym} -420 -260 3 0 {name=p3 lab=BL}
+C {devices/iopin.sym} 420 -260 3 0 {name=p4 lab=BLB}
+C {devices/iopin.sym} 0 -260 3 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 0 260 1 0 {name=p6 lab=VSS}
+N -160 -200 160 -200 {lab=VDD}
+N -160 200 160 200 {lab=VSS}
+N 0 -260 0 -200 {lab=VDD}
+N 0 260 0 200 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -80 0 1 {name=MPUL
 l=0.25u
 w=0.15u
 ng=1
@@ -23,12 +27,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -180 -180 2 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -220 -150 0 0 {name=l8 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} -180 -120 2 0 {name=l9 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} -180 -150 2 0 {name=l10 sig_type=std_logic lab=VDD}
-T {narrow pull-up, L 0.25 um cuts its leakage by 2.4x at ff 105 C} -120 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MPDL
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 80 0 1 {name=MPDL
 l=0.13u
 w=0.4u
 ng=1
@@ -41,12 +40,23 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -180 -30 2 0 {name=l11 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} -220 0 0 0 {name=l12 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} -180 30 2 0 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -180 0 2 0 {name=l14 sig_type=std_logic lab=VSS}
-T {pull-down 2x the access width for read SNM and its sigma} -120 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MPUR
+N -100 -110 -100 -200 {lab=VDD}
+N -100 -80 -130 -80 {lab=VDD}
+N -130 -80 -130 -200 {lab=VDD}
+N -100 110 -100 200 {lab=VSS}
+N -100 80 -130 80 {lab=VSS}
+N -130 80 -130 200 {lab=VSS}
+N -100 -50 -100 50 {lab=Q}
+N -60 -80 -60 80 {lab=QB}
+N -210 0 -100 0 {lab=Q}
+N -270 0 -420 0 {lab=BL}
+N -240 -40 -240 -60 {lab=RWL}
+N -240 -60 -500 -60 {lab=RWL}
+N -240 0 -240 30 {lab=VSS}
+C {devices/lab_pin.sym} -240 30 3 0 {name=l1 sig_type=std_logic lab=VSS}
+N -420 -260 -420 140 {lab=BL}
+C {devices/lab_pin.sym} -100 -50 2 0 {name=l2 sig_type=std_logic lab=Q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -80 0 0 {name=MPUR
 l=0.25u
 w=0.15u
 ng=1
@@ -59,12 +69,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 -180 2 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -150 0 0 {name=l16 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 820 -120 2 0 {name=l17 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 820 -150 2 0 {name=l18 sig_type=std_logic lab=VDD}
-T {matches MPUL} 880 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MPDR
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 80 0 0 {name=MPDR
 l=0.13u
 w=0.4u
 ng=1
@@ -77,12 +82,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 -30 2 0 {name=l19 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l20 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 820 30 2 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 0 2 0 {name=l22 sig_type=std_logic lab=VSS}
-T {matches MPDL} 880 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MAXL
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -20 3 1 {name=MAXL
 l=0.13u
 w=0.2u
 ng=1
@@ -95,12 +95,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -180 170 2 0 {name=l23 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} -220 200 0 0 {name=l24 sig_type=std_logic lab=RWL}
-C {devices/lab_pin.sym} -180 230 2 0 {name=l25 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} -180 200 2 0 {name=l26 sig_type=std_logic lab=VSS}
-T {read access, 0.2 um leaks and disturbs less than 0.15 um (narrow-width Vt)} -120 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MAXR
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -20 1 0 {name=MAXR
 l=0.13u
 w=0.2u
 ng=1
@@ -113,8 +108,35 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 170 2 0 {name=l27 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=WWL}
-C {devices/lab_pin.sym} 820 230 2 0 {name=l29 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 820 200 2 0 {name=l30 sig_type=std_logic lab=VSS}
-T {matches MAXL, minimum L because longer nMOS channels leak more here} 880 170 0 0 0.3 0.3 {}
+N 100 -110 100 -200 {lab=VDD}
+N 100 -80 130 -80 {lab=VDD}
+N 130 -80 130 -200 {lab=VDD}
+N 100 110 100 200 {lab=VSS}
+N 100 80 130 80 {lab=VSS}
+N 130 80 130 200 {lab=VSS}
+N 100 -50 100 50 {lab=QB}
+N 60 -80 60 80 {lab=Q}
+N 210 0 100 0 {lab=QB}
+N 270 0 420 0 {lab=BLB}
+N 240 -40 240 -60 {lab=WWL}
+N 240 -60 500 -60 {lab=WWL}
+N 240 0 240 30 {lab=VSS}
+C {devices/lab_pin.sym} 240 30 3 0 {name=l3 sig_type=std_logic lab=VSS}
+N 420 -260 420 140 {lab=BLB}
+C {devices/lab_pin.sym} 100 -50 0 0 {name=l4 sig_type=std_logic lab=QB}
+N -100 -20 60 -20 {lab=Q}
+N 100 20 -60 20 {lab=QB}
+T {storage latch} -60 140 0 0 0.3 0.3 {}
+T {read port} -280 -120 0 0 0.3 0.3 {}
+T {write port} 190 -120 0 0 0.3 0.3 {}
+T {narrow pull-up, L 0.25 um cuts
+its leakage by 2.4x at ff 105 C} -320 -150 0 0 0.2 0.2 {}
+T {pull-down 2x the access width
+for read SNM and its sigma} -320 110 0 0 0.2 0.2 {}
+T {read access, 0.2 um leaks and
+disturbs less than 0.15 um
+(narrow-width Vt)} -410 30 0 0 0.2 0.2 {}
+T {matches MPUL} 140 -150 0 0 0.2 0.2 {}
+T {matches MPDL} 140 110 0 0 0.2 0.2 {}
+T {matches MAXL, minimum L because
+longer nMOS channels leak more here} 300 30 0 0 0.2 0.2 {}

@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -800 -300 0 0 {name=p1 lab=WEN}
-C {devices/ipin.sym} -800 -260 0 0 {name=p2 lab=WD}
-C {devices/iopin.sym} -800 -220 0 0 {name=p3 lab=BL}
-C {devices/iopin.sym} -800 -180 0 0 {name=p4 lab=BLB}
-C {devices/iopin.sym} -800 -140 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -800 -100 0 0 {name=p6 lab=VSS}
-T {enable and data inverters} -400 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPEN
+C {devices/ipin.sym} -660 0 0 0 {name=p1 lab=WEN}
+C {devices/ipin.sym} -320 0 0 0 {name=p2 lab=WD}
+C {devices/iopin.sym} 240 0 0 0 {name=p3 lab=BL}
+C {devices/iopin.sym} 640 0 0 0 {name=p4 lab=BLB}
+C {devices/iopin.sym} -700 -260 2 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -700 260 2 0 {name=p6 lab=VSS}
+N -700 -260 640 -260 {lab=VDD}
+N -700 260 640 260 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -80 0 0 {name=MPEN
 l=0.13u
 w=1.2u
 ng=1
@@ -24,12 +25,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 -330 2 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -420 -300 0 0 {name=l8 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} -380 -270 2 0 {name=l9 sig_type=std_logic lab=WEN_N}
-C {devices/lab_pin.sym} -380 -300 2 0 {name=l10 sig_type=std_logic lab=VDD}
-T {2x nMOS width for a balanced edge} -320 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -150 0 0 {name=MNEN
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 80 0 0 {name=MNEN
 l=0.13u
 w=0.6u
 ng=1
@@ -42,12 +38,18 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 -180 2 0 {name=l11 sig_type=std_logic lab=WEN_N}
-C {devices/lab_pin.sym} -420 -150 0 0 {name=l12 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} -380 -120 2 0 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -380 -150 2 0 {name=l14 sig_type=std_logic lab=VSS}
-T {turns on the two pMOS enables, the slowest path to the rails} -320 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPWD
+N -540 -110 -540 -260 {lab=VDD}
+N -540 -80 -510 -80 {lab=VDD}
+N -510 -80 -510 -260 {lab=VDD}
+N -540 110 -540 260 {lab=VSS}
+N -540 80 -510 80 {lab=VSS}
+N -510 80 -510 260 {lab=VSS}
+N -540 -50 -540 50 {lab=WEN_N}
+N -580 -80 -580 80 {lab=WEN}
+N -660 0 -580 0 {lab=WEN}
+N -540 0 -460 0 {lab=WEN_N}
+C {devices/lab_pin.sym} -460 0 2 0 {name=l1 sig_type=std_logic lab=WEN_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -80 0 0 {name=MPWD
 l=0.13u
 w=0.6u
 ng=1
@@ -60,12 +62,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 -330 2 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l16 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 820 -270 2 0 {name=l17 sig_type=std_logic lab=WD_N}
-C {devices/lab_pin.sym} 820 -300 2 0 {name=l18 sig_type=std_logic lab=VDD}
-T {WD settles before WEN, so it can stay small} 880 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=MNWD
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 80 0 0 {name=MNWD
 l=0.13u
 w=0.3u
 ng=1
@@ -78,13 +75,17 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 -180 2 0 {name=l19 sig_type=std_logic lab=WD_N}
-C {devices/lab_pin.sym} 780 -150 0 0 {name=l20 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 820 -120 2 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -150 2 0 {name=l22 sig_type=std_logic lab=VSS}
-T {half the pMOS width} 880 -180 0 0 0.3 0.3 {}
-T {tri-state inverter onto BL, BL = WD} -400 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 150 0 0 {name=MPBL1
+N -200 -110 -200 -260 {lab=VDD}
+N -200 -80 -170 -80 {lab=VDD}
+N -170 -80 -170 -260 {lab=VDD}
+N -200 110 -200 260 {lab=VSS}
+N -200 80 -170 80 {lab=VSS}
+N -170 80 -170 260 {lab=VSS}
+N -200 -50 -200 50 {lab=WD_N}
+N -240 -80 -240 80 {lab=WD}
+N -320 0 -240 0 {lab=WD}
+N -200 0 60 0 {lab=WD_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -180 0 0 {name=MPBL1
 l=0.13u
 w=3.0u
 ng=1
@@ -97,12 +98,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 120 2 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -420 150 0 0 {name=l24 sig_type=std_logic lab=WD_N}
-C {devices/lab_pin.sym} -380 180 2 0 {name=l25 sig_type=std_logic lab=PBL}
-C {devices/lab_pin.sym} -380 150 2 0 {name=l26 sig_type=std_logic lab=VDD}
-T {pulls BL from 0.6 VDD to VDD in 0.3 ns through two devices} -320 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MPBL2
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MPBL2
 l=0.13u
 w=3.0u
 ng=1
@@ -115,12 +111,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 270 2 0 {name=l27 sig_type=std_logic lab=PBL}
-C {devices/lab_pin.sym} -420 300 0 0 {name=l28 sig_type=std_logic lab=WEN_N}
-C {devices/lab_pin.sym} -380 330 2 0 {name=l29 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} -380 300 2 0 {name=l30 sig_type=std_logic lab=VDD}
-T {enable next to the output} -320 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 450 0 0 {name=MNBL2
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MNBL2
 l=0.13u
 w=1.5u
 ng=1
@@ -133,12 +124,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 420 2 0 {name=l31 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} -420 450 0 0 {name=l32 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} -380 480 2 0 {name=l33 sig_type=std_logic lab=NBL}
-C {devices/lab_pin.sym} -380 450 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {enable next to the output} -320 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=MNBL1
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MNBL1
 l=0.13u
 w=1.5u
 ng=1
@@ -151,13 +137,31 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} -380 570 2 0 {name=l35 sig_type=std_logic lab=NBL}
-C {devices/lab_pin.sym} -420 600 0 0 {name=l36 sig_type=std_logic lab=WD_N}
-C {devices/lab_pin.sym} -380 630 2 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -380 600 2 0 {name=l38 sig_type=std_logic lab=VSS}
-T {pulls BL from 0.75 VDD to 0 in 0.3 ns against a cell holding 1} -320 570 0 0 0.3 0.3 {}
-T {tri-state inverter onto BLB, BLB = !WD} 800 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MPBLB1
+N 120 -210 120 -260 {lab=VDD}
+N 120 -180 150 -180 {lab=VDD}
+N 120 -80 150 -80 {lab=VDD}
+N 150 -80 150 -260 {lab=VDD}
+N 120 210 120 260 {lab=VSS}
+N 120 180 150 180 {lab=VSS}
+N 120 80 150 80 {lab=VSS}
+N 150 80 150 260 {lab=VSS}
+N 120 -150 120 -130 {lab=PBL}
+N 120 -130 120 -110 {lab=PBL}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=l2 sig_type=std_logic lab=PBL}
+N 120 110 120 130 {lab=NBL}
+N 120 130 120 150 {lab=NBL}
+C {devices/lab_pin.sym} 120 130 0 0 {name=l3 sig_type=std_logic lab=NBL}
+N 120 -50 120 50 {lab=BL}
+N 120 0 240 0 {lab=BL}
+N 80 -180 60 -180 {lab=WD_N}
+N 60 -180 60 180 {lab=WD_N}
+N 60 180 80 180 {lab=WD_N}
+C {devices/lab_pin.sym} 60 -180 0 0 {name=l4 sig_type=std_logic lab=WD_N}
+N 80 -80 40 -80 {lab=WEN_N}
+C {devices/lab_pin.sym} 40 -80 0 0 {name=l5 sig_type=std_logic lab=WEN_N}
+N 80 80 40 80 {lab=WEN}
+C {devices/lab_pin.sym} 40 80 0 0 {name=l6 sig_type=std_logic lab=WEN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -180 0 0 {name=MPBLB1
 l=0.13u
 w=3.0u
 ng=1
@@ -170,12 +174,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 120 2 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l40 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 820 180 2 0 {name=l41 sig_type=std_logic lab=PBLB}
-C {devices/lab_pin.sym} 820 150 2 0 {name=l42 sig_type=std_logic lab=VDD}
-T {same as the BL stack} 880 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPBLB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=MPBLB2
 l=0.13u
 w=3.0u
 ng=1
@@ -188,12 +187,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 270 2 0 {name=l43 sig_type=std_logic lab=PBLB}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l44 sig_type=std_logic lab=WEN_N}
-C {devices/lab_pin.sym} 820 330 2 0 {name=l45 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 820 300 2 0 {name=l46 sig_type=std_logic lab=VDD}
-T {same as the BL stack} 880 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MNBLB2
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=MNBLB2
 l=0.13u
 w=1.5u
 ng=1
@@ -206,12 +200,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 420 2 0 {name=l47 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 780 450 0 0 {name=l48 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} 820 480 2 0 {name=l49 sig_type=std_logic lab=NBLB}
-C {devices/lab_pin.sym} 820 450 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {same as the BL stack} 880 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNBLB1
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MNBLB1
 l=0.13u
 w=1.5u
 ng=1
@@ -224,8 +213,48 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {devices/lab_pin.sym} 820 570 2 0 {name=l51 sig_type=std_logic lab=NBLB}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l52 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 820 630 2 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 600 2 0 {name=l54 sig_type=std_logic lab=VSS}
-T {same as the BL stack} 880 570 0 0 0.3 0.3 {}
+N 520 -210 520 -260 {lab=VDD}
+N 520 -180 550 -180 {lab=VDD}
+N 520 -80 550 -80 {lab=VDD}
+N 550 -80 550 -260 {lab=VDD}
+N 520 210 520 260 {lab=VSS}
+N 520 180 550 180 {lab=VSS}
+N 520 80 550 80 {lab=VSS}
+N 550 80 550 260 {lab=VSS}
+N 520 -150 520 -130 {lab=PBLB}
+N 520 -130 520 -110 {lab=PBLB}
+C {devices/lab_pin.sym} 520 -130 0 0 {name=l7 sig_type=std_logic lab=PBLB}
+N 520 110 520 130 {lab=NBLB}
+N 520 130 520 150 {lab=NBLB}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l8 sig_type=std_logic lab=NBLB}
+N 520 -50 520 50 {lab=BLB}
+N 520 0 640 0 {lab=BLB}
+N 480 -180 460 -180 {lab=WD}
+N 460 -180 460 180 {lab=WD}
+N 460 180 480 180 {lab=WD}
+C {devices/lab_pin.sym} 460 -180 0 0 {name=l9 sig_type=std_logic lab=WD}
+N 480 -80 440 -80 {lab=WEN_N}
+C {devices/lab_pin.sym} 440 -80 0 0 {name=l10 sig_type=std_logic lab=WEN_N}
+N 480 80 440 80 {lab=WEN}
+C {devices/lab_pin.sym} 440 80 0 0 {name=l11 sig_type=std_logic lab=WEN}
+T {enable and data inverters} -520 -310 0 0 0.3 0.3 {}
+T {tri-state inverter onto BL, BL = WD} -20 -310 0 0 0.3 0.3 {}
+T {tri-state inverter onto BLB, BLB = !WD} 420 -310 0 0 0.3 0.3 {}
+T {2x nMOS width for
+a balanced edge} -460 -100 0 0 0.2 0.2 {}
+T {turns on the two pMOS enables,
+the slowest path to the rails} -460 60 0 0 0.2 0.2 {}
+T {WD settles before WEN,
+so it can stay small} -120 -100 0 0 0.2 0.2 {}
+T {half the pMOS width} -120 60 0 0 0.2 0.2 {}
+T {pulls BL from 0.6 VDD to VDD
+in 0.3 ns through two devices} 200 -200 0 0 0.2 0.2 {}
+T {enable next to the output} 200 -100 0 0 0.2 0.2 {}
+T {enable next to the output} 200 60 0 0 0.2 0.2 {}
+T {pulls BL from 0.75 VDD to 0
+in 0.3 ns against a cell
+holding 1} 200 160 0 0 0.2 0.2 {}
+T {same as the BL stack} 600 -200 0 0 0.2 0.2 {}
+T {same as the BL stack} 600 -100 0 0 0.2 0.2 {}
+T {same as the BL stack} 600 60 0 0 0.2 0.2 {}
+T {same as the BL stack} 600 160 0 0 0.2 0.2 {}

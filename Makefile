@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns layout model test signoff check clean
+.PHONY: all xschem sequencer generated sim snm offset sweep-snm crossings patterns foot layout model test signoff check clean
 
 all: xschem sequencer generated
 
@@ -81,6 +81,15 @@ crossings: all
 patterns: all
 	$(PYTHON) tools/write_patterns.py --out patterns
 	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv
+
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+foot: xschem
+	$(MAGIC) layout/test_foot.tcl < /dev/null > build/foot.log 2>&1 || (tail -20 build/foot.log; exit 1)
+	@grep -E "^FOOT|^  bosun" build/foot.log
+	@grep -q "FOOT DRC CLEAN" build/foot.log
+	for pitch in 2.6 2.2 3.2; do signoff run build/foot.toml -D pitch=$$pitch --only drc,lvs || exit 1; done
+	signoff run build/foot_pair.toml --only drc,lvs
 
 layout:
 	@echo "make layout: the column layout is not built yet (listed in signoff/pending)"; exit 2

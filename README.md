@@ -214,6 +214,7 @@ and prints the pending list.
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
 | `make patterns` | the march deck on two random request patterns from fixed seeds (`shuffle1`, `shuffle2`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
+| `make foot` | draws the precharge switch and write driver in Magic at three pitches and as two abutted columns, and checks their DRC and LVS (`doc/column_foot.md`) |
 | `make layout`, `make model` | not built yet; they stop with a message |
 | `make check` | pytest, then `signoff run` on every configuration |
 
@@ -363,6 +364,7 @@ cycles (`idle_power_mw`). The `snm` bench also measures where BL and the referen
 
 | Path | Contents |
 |---|---|
+| `layout/` | Magic Tcl procedures that draw the column foot, and their test driver |
 | `xschem/` | leaf cells, several of them written by `tools/schematics/`: bosun_cell, bosun_precharge_switch, bosun_write_driver, bosun_wl_driver, bosun_sae_driver, bosun_sense_amp, bosun_ladder, bosun_bias, bosun_ota |
 | `spice/` | SPICE levels above the leaves: bosun_column, bosun_pregen, bosun_core, bosun_sram |
 | `rtl/bosun_sequencer.sv` | the sequencer |

@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns layout model test signoff check clean
+.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules model test signoff check clean
 
 all: xschem sequencer generated gds
 
@@ -82,18 +82,33 @@ patterns: all
 	$(PYTHON) tools/write_patterns.py --out patterns
 	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv
 
-# column layout: GDS, Magic's extraction and DRC, area, and the picture for the documents
-MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+# two kit rules measured by our own script: LU.b and the wide-line spacing
+layout-rules:
+	@test -n "$(GDS)" || { echo "make layout-rules: give the layout as GDS=file.gds"; exit 2; }
+	@test -n "$(PYTHON_EXE)" || { echo "make layout-rules: PYTHON_EXE must name the Python with the klayout module"; exit 2; }
+	$(PYTHON_EXE) tools/layout_rules.py $(GDS) $(if $(TOP),--top $(TOP))
 
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+foot: xschem
+	$(MAGIC) layout/test_foot.tcl < /dev/null > build/foot.log 2>&1 || (tail -20 build/foot.log; exit 1)
+	@grep -E "^FOOT|^  bosun" build/foot.log
+	@grep -q "FOOT DRC CLEAN" build/foot.log
+	for pitch in 2.6 2.2 3.2; do signoff run build/foot.toml -D pitch=$$pitch --only drc,lvs || exit 1; done
+	signoff run build/foot_pair.toml --only drc,lvs
+
+# column layout: GDS, Magic's extraction and DRC, area, and the picture for the documents
 gds:
 	@mkdir -p build/layout
 	@rm -f build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosun_column.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(MAGIC) layout/bosun_column.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -E "area:|DRC errors|^wrote|^note" build/layout/magic.log
 	@test -s build/layout/bosun_column.gds || { echo "no column GDS; see build/layout/magic.log"; exit 1; }
 
 layout: gds
-	$${PYTHON_EXE:-python3} layout/plot_column.py build/layout/bosun_column.gds doc/column_layout.png
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE must name the Python with the klayout module"; exit 2; }
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/bosun_column.gds --top bosun_column
+	$(PYTHON_EXE) layout/plot_column.py build/layout/bosun_column.gds doc/column_layout.png
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2

@@ -54,7 +54,8 @@ First review
        the phase margin is 43 degrees.
      - serious
      - 10 pF hold capacitor, 1.5 ns loop, 40 dB DC gain, 200 uA; precharge windows of
-       5 ns (fast) and 3.75 ns (margin).
+       5 ns (fast) and 3.75 ns (margin). The drawn column's bit lines (about 34 fF against
+       25 fF) brought the hold capacitor to 16 pF (``spice/bosun_pregen.spice``).
      - ``ota`` (phase margin with the precharge switches open and closed) and ``settle``
        at every corner.
    * - 5
@@ -68,7 +69,8 @@ First review
      - 24 pF of cap_cmim needs about 16,000 um2, four times the array and periphery.
      - moderate
      - 10 pF hold and 2 pF VREF decoupling, about 8,000 um2, over the array, periphery
-       and sequencer.
+       and sequencer. Since the column was drawn the hold capacitor is 16 pF, so with the
+       1 pF tap filter the macro carries 19 pF, about 12,700 um2.
      - Floorplan estimate in the datasheet, which is not written yet (pending).
    * - 7
      - The march alone costs about 40 CPU minutes per run, and CI more than 80 minutes

@@ -137,16 +137,23 @@ def write_bench(name, cycles, folder):
 
 
 def write_array_state(folder, name, rows_at_one=()):
-    """.ic lines that start every cell of the array at 0 (storage node Q low), except the rows given."""
+    """.ic lines that start every cell of the array at 0 (storage node Q low), except the rows given.
+
+    The column is simulated as its extraction, a flat netlist whose nets keep the schematic's
+    names joined by underscores (xcell0_q), so the storage nodes are named that way here. The
+    decks that instantiate the column themselves name them as in the schematic (xcell0.q),
+    which sign-off maps onto the extraction; names through the macro's own levels
+    (xdut.xcore.xcol0.xcell0.q) were left as they were, and ngspice stopped on them.
+    """
     state = f"row {', '.join(map(str, rows_at_one))} at 1 and the rest at 0" if rows_at_one else "every cell at 0"
     lines = [f"* {state}, written by tools/write_stimulus.py; do not edit"]
     for column in range(16):
         for row in range(16):
             cell = f"xdut.xcore.xcol{column}.xcell{row}"
             if row in rows_at_one:
-                lines.append(f".ic v({cell}.q) = {{vdd}} v({cell}.qb) = 0")
+                lines.append(f".ic v({cell}_q)={{vdd}} v({cell}_qb)=0")
             else:
-                lines.append(f".ic v({cell}.q) = 0 v({cell}.qb) = {{vdd}}")
+                lines.append(f".ic v({cell}_q)=0 v({cell}_qb)={{vdd}}")
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 

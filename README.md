@@ -26,7 +26,7 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
           | | word-   |--------->| 16 columns x 16    |VPC| precharge   |
           | | line    | WWL_L[r] | cells, precharge   |<--| generator   |
           | | drivers |--------->| switch and write   |   | ladder, OTA |
-          | |         | WWL_H[r] | driver per column  |   | 10 pF hold  |
+          | |         | WWL_H[r] | driver per column  |   | 16 pF hold  |
           | +---------+--------->+--------------------+   +-------------+
           |                          | BL (x16)                  | VREF
           v                          v                           v
@@ -298,7 +298,7 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | `bosun_ladder` | xschem | 20 rppd units with mode-selected taps and 2 pF of cap_cmim on VREF |
 | `bosun_bias` | xschem | constant-gm reference with a start-up device |
 | `bosun_ota` | xschem | nMOS pair with a load of gain 15, and a pMOS common-source stage onto the hold capacitor that copies the load's diode at the sink current |
-| `bosun_pregen` | SPICE | ladder, bias, OTA and the 10 pF cap_cmim hold capacitor on VPC |
+| `bosun_pregen` | SPICE | ladder, bias, OTA and the 16 pF cap_cmim hold capacitor on VPC |
 | `bosun_core`, `bosun_sram` | SPICE | core: columns, drivers, sense amplifiers and precharge generator; macro: core, sequencer netlist and control buffers |
 | `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated enables, precharge, row-select, data, mode and BUSY registers |
 
@@ -366,7 +366,11 @@ tall rather than the 38 um assumed, 43 um of it array and 27 um foot. The device
 sense amplifier's 3 fF, BL is about 34 fF against the architecture's 25 fF budget. The settle
 bench at ss in margin mode (`signoff sim signoff/bosun_sram.toml settle --corner ss --at
 margin=1 -j 1`) then ends precharge with BL 22.0 mV from its tap, against bl_settle's 20 mV
-(16.7 mV on the schematic). Both are listed in `signoff/pending`.
+(16.7 mV on the schematic). The hold capacitor on VPC is now 16 pF rather than 10 pF, which
+takes that back (`doc/failures/bl-capacitance-over-budget.md`); the bit line's capacitance
+stays over its budget and is listed in `signoff/pending`. The whole-macro benches start the
+array from `.ic` lines on the extraction's own names for the storage nodes
+(`doc/failures/extracted-names-in-ic.md`).
 
 ### Benches
 

@@ -135,12 +135,14 @@ VDD. The reference sample sits 19 to 52 mV below VREF until SAE, which does not 
 the latch releases both dummies as SAE rises and the StrongARM then compares BL and the sample
 with their kicks, as before.
 
-The crossings run (`make crossings`, `results/crossings.csv`) was not repeated for this
-change. Its kick bench alone was rerun at the five crossings on commit c896852, whose sense
-amplifier is the committed one: the mean offset is 9.47 mV at most (fast transistors,
--40 C, 1.32 V, fast passives, margin mode), and 5.18 mV at the crossing that gave 15.7 mV
-before (`signoff sim crossings/crossings.toml kick --corner
-ss_cold_bcs,ff_hot_low_wcs,ff_hot_low_bcs,ss_hot_high_wcs,ff_cold_high_bcs --at margin=0,1`).
+The crossings run (`make crossings`, `results/crossings.csv`) was repeated on commit bc158de,
+whose circuits are the ones above with the schematic column and its estimated wire loads
+(`tools/crossings.py -j 2`). Every row was met at every crossing except the two stretch rows,
+as at the corners: the mean offset is 9.47 mV at most (fast transistors, -40 C, 1.32 V, fast
+passives, margin mode) and 5.18 mV at the crossing that gave 15.7 mV before, so the sample
+capacitor stays as it is; bl_settle is 13.7 mV at most (ss, -40 C, 1.08 V, fast passives,
+margin mode); snm_gain falls to 19.3 mV there, and array_leakage reaches 794 nA at ff, 105 C,
+1.08 V.
 
 `make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
 sign-off points. On commit 91461f1 four of its twenty runs were made, beside the sign-off run

@@ -348,9 +348,14 @@ The VSS rails, and the VDD rails of the array and of the foot, are labelled as s
 which the macro's Metal4 straps join (`joined` in `signoff/column.toml`). Metal4 and above are
 left to the macro and to the cap_cmim over the array.
 
-`signoff run signoff/column.toml -j 1` signs the column off (SIGNOFF PASS on the drawn column
-of this branch): no error from KLayout's deck or from Magic in any of the four cells, LVS matches
-in each (110 devices and 40 ports for the column), and write_time on the extracted column is:
+`signoff run signoff/column.toml` signs the column off, and CI runs it: no error from KLayout's
+deck or from Magic in any of the four cells, LVS matches in each (110 devices and 40 ports for
+the column), and write_time on the extracted column is as below (the table comes from CI's run
+of the commit named under Results). It also plants one layout fault: `tests/faults/bl_via_missing.patch`
+draws the cell's via from BL down to its contact for BLB only, a contact left out of a bit
+line, and the cell's LVS fails on it (port BL lacks the access device's drain). `make layout`
+runs `tools/layout_rules.py` on the column's GDS (LU.b and the wide-line spacing, no
+violation) before it renders the picture.
 
 | Corner | -40 C | 105 C |
 |---|---|---|

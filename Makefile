@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules model test signoff check clean
+.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules column-rules model test signoff check clean
 
 all: xschem sequencer generated gds
 
@@ -105,10 +105,13 @@ gds:
 	@grep -E "area:|DRC errors|^wrote|^note" build/layout/magic.log
 	@test -s build/layout/bosun_column.gds || { echo "no column GDS; see build/layout/magic.log"; exit 1; }
 
-layout: gds
-	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE must name the Python with the klayout module"; exit 2; }
-	$(PYTHON_EXE) tools/layout_rules.py build/layout/bosun_column.gds --top bosun_column
+layout: column-rules
 	$(PYTHON_EXE) layout/plot_column.py build/layout/bosun_column.gds doc/column_layout.png
+
+# the kit rules measured by our own script, on the drawn column (make check runs it too)
+column-rules: gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python with the klayout module"; exit 2; }
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/bosun_column.gds --top bosun_column
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2
@@ -120,7 +123,7 @@ signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test column-rules signoff
 
 clean:
 	rm -rf build

@@ -145,13 +145,11 @@ margin mode); snm_gain falls to 19.3 mV there, and array_leakage reaches 794 nA 
 1.08 V.
 
 `make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
-sign-off points. On commit 91461f1 four of its twenty runs were made, beside the sign-off run
-above (`signoff sim patterns/patterns.toml march_shuffle1 --corner tt --at margin=0,1` and
-`march_shuffle2 --corner sf --at margin=0,1`): each finished and read all 24 words right, in
-16 to 17 CPU minutes (`results/patterns.csv`). They are the points where the deck before the
-vntol change and the second clock breakpoint had stopped (shuffle1 at tt in both modes,
-shuffle2 at sf in margin mode). The other sixteen runs were not made for lack of time, so
-the item stays in `signoff/pending`.
+sign-off points. On commit bc158de all twenty runs finished and read all 24 words right, in
+14.8 to 19.2 CPU minutes each with four runs sharing the machine (`tools/run_patterns.py -j 4`,
+`results/patterns.csv`). They include the points where the deck before the vntol change and
+the second clock breakpoint had stopped (shuffle1 at tt in both modes, shuffle2 at sf in margin
+mode and at fs in fast mode).
 
 ### CI time
 

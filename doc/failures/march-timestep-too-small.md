@@ -144,6 +144,9 @@ read, whether it finished or where it stopped, and its CPU minutes. A stop or a 
 there is a listed miss. The runs of the deck before this change are kept in
 `results/patterns_219c9ae.csv`.
 
+On commit bc158de, with vntol 1e-3 and the second grid breakpoint below, all twenty runs
+finished and read all 24 words right (`tools/run_patterns.py -j 4`, `results/patterns.csv`).
+
 ## The sign-off march, and the second grid breakpoint
 
 With the clock-gated sequencer, the kick compensation and the OTA at 5 bias units, the

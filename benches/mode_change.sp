@@ -38,11 +38,12 @@ xpregen MODE VPC VREF VDD VSS bosun_pregen
 
 * column load: precharge switch, bit line and sense amplifier
 * No word line fires while BUSY is high, so the 16 cells are left out and their drains
-* stay in the 18 fF (the column's own estimate of BL with its junctions). The sense
+* stay in the 22 fF (BL of the extracted column at tt from the bl_cap bench, 30.6 fF, less
+* the 9 fF of the switch drawn here). The sense
 * amplifier brings its reference sample gate and capacitor onto VREF.
 .subckt column_load PRE_N SAE VPC VREF VDD VSS
 xswitch PRE_N HOLD VPC BL VDD bosun_precharge_switch
-cbl BL VSS 18f
+cbl BL VSS 22f
 xsense BL VREF PRE_N SAE DOUT HOLD VDD VSS bosun_sense_amp
 cdout DOUT VSS 10f
 .ends column_load

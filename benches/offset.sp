@@ -30,8 +30,9 @@ Cdecouple VREF 0 2p
 Vprecharge VPC 0 PWL(0 {vref_share*vdd + delta_first} 8.5n {vref_share*vdd + delta_first}
 + 8.55n {vref_share*vdd + delta})
 Xprecharge PRE_N HOLD VPC BL VDD bosun_precharge_switch
-* estimated column load: Metal2 wire, 16 cells and the write driver (14 fF of the column's 23 fF)
-Cbitline BL 0 14f
+* column load: BL of the extracted column less its precharge switch, 22 fF (the bl_cap bench
+* gives 30.6 fF at tt with the switch, which holds about 9 fF of it)
+Cbitline BL 0 22f
 
 * controls: cycles open at 2.5 ns and 12.5 ns, and the second read is the one judged.
 * Its SAE stays high for 3.5 ns so that inputs within 0.1 mV of the offset still resolve.

@@ -32,7 +32,9 @@ lbreak_mc VPC_MC SENSE_MC 100k
 cinject_mc SENSE_MC AC_MC 1
 vac_mc AC_MC 0 dc 0 ac 1
 
-* 16 columns per generator; 25 fF stands for a column's BL with its sense amplifier
+* 16 columns per generator; 25 fF stands for a column's BL beside its precharge switch, with
+* its sense amplifier: the bl_cap bench gives 30.6 fF at tt on the extracted column, of which
+* the switch drawn here holds about 9 fF, and the amplifier adds about 3 fF
 .subckt column_load PRE_N VPC VDD
 * the bit line's dummy is off while precharge is on
 xswitch PRE_N VDD VPC BL VDD bosun_precharge_switch

@@ -11,7 +11,8 @@ rmode mode_src MODE 1k
 xpregen MODE VPC VREF VDD 0 bosun_pregen
 
 * precharge on, every column loads VPC
-* (25 fF stands for a column's BL with its sense amplifier)
+* (25 fF stands for a column's BL beside its precharge switch, with its sense amplifier: 30.6 fF
+* on the extracted column at tt from the bl_cap bench, less 9 fF in the switch, plus 3 fF)
 vpre pre_src 0 0
 rpre pre_src PRE_N 1k
 .subckt column_load PRE_N VPC VDD

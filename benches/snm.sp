@@ -49,8 +49,9 @@ vforce_qb xbackward.qb sweep 0
 vcolumn_precharge column_vpc_source 0 {tap*vdd}
 rcolumn_precharge column_vpc_source column_vpc 100
 xcolumn_switch column_pre_n column_hold column_vpc column_bl vdd bosun_precharge_switch
-* estimated column load: Metal2 wire, 16 cells and the write driver (14 fF of the column's 23 fF)
-ccolumn_bit_line column_bl 0 14f
+* column load: BL of the extracted column less its precharge switch, 22 fF (the bl_cap bench
+* gives 30.6 fF at tt with the switch, which holds about 9 fF of it)
+ccolumn_bit_line column_bl 0 22f
 
 * sense amplifier with its reference 0.1 VDD below VPC, SAE held low
 vcolumn_tap column_tap 0 {(tap - 0.1)*vdd}

@@ -123,14 +123,14 @@ C {devices/lab_pin.sym} 540 20 2 0 {name=l24 lab=VSS}
 T {dummy of M3, narrows the offset gap between the modes} 460 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 20 0 0 {name=C1
 model=cap_cmim
-w=1.9u
-l=1.9u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 940 -10 2 0 {name=l25 lab=ref_sample}
 C {devices/lab_pin.sym} 940 50 2 0 {name=l26 lab=VSS}
-T {5.4 fF, centres the mean offset with M34 and M32} 880 65 0 0 0.2 0.2 {}
+T {12.6 fF, sized with the drawn bit line} 880 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 20 0 0 {name=M34
 l=0.13u
 w=6u

@@ -74,12 +74,15 @@ LPW = 2.0
 LPL = 0.4
 TW = 1.0
 TL = 0.13
-CW = 1.9
+CW = 2.9
 # sample capacitance, part cmim and part n+ junction and overlap
 # A cap_cmim alone moved the mean offset by 16 mV between the passive extremes, because BL's
 # own load is junctions and wire. M34 gives the sample a share of junction capacitance, so the
-# sample's kick follows BL's over the corners.
-d.append(cmim("C1", "ref_sample", "VSS", CW, CW, "5.4 fF, centres the mean offset with M34 and M32"))
+# sample's kick follows BL's over the corners. The drawn column's bit line (about 34 fF with
+# the amplifier, against 21 fF on the schematic) took the StrongARM's kickback on BL down, and
+# the kick bench's mean offset to -23.7 mV at tt in fast mode with 5.4 fF; 12.6 fF gave 0.3 mV
+# there and 7.5 mV at most over tt, ss and ff in both modes, 18.4 fF 19.4 mV.
+d.append(cmim("C1", "ref_sample", "VSS", CW, CW, "12.6 fF, sized with the drawn bit line"))
 d.append(mos("nmos", "M34", "ref_sample", "VSS", "ref_sample", "VSS", 6.0, 0.13, "off, about 11 fF of junction and overlap, halves the passive spread"))
 # StrongARM input pair and tail
 d.append(mos("nmos", "M5", "drain_bl", "BL", "tail", "VSS", W_IN, L_IN, "2.4 um2 per side for offset sigma"))

@@ -137,8 +137,9 @@ the latch releases both dummies as SAE rises and the StrongARM then compares BL 
 with their kicks, as before.
 
 The crossings run (`make crossings`, `results/crossings.csv`) was repeated on commit bc158de,
-whose circuits are the ones above with the schematic column and its estimated wire loads
-(`tools/crossings.py -j 2`). Every row was met at every crossing except the two stretch rows,
+before the column was drawn: schematic column with estimated wire loads, 10 pF hold capacitor
+and 5.4 fF reference sample capacitor (`tools/crossings.py -j 2`). It has not been repeated on
+the drawn column. Every row was met at every crossing except the two stretch rows,
 as at the corners: the mean offset is 9.47 mV at most (fast transistors, -40 C, 1.32 V, fast
 passives, margin mode) and 5.18 mV at the crossing that gave 15.7 mV before, so the sample
 capacitor stays as it is; bl_settle is 13.7 mV at most (ss, -40 C, 1.08 V, fast passives,
@@ -146,7 +147,7 @@ margin mode); snm_gain falls to 19.3 mV there, and array_leakage reaches 794 nA 
 1.08 V.
 
 `make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
-sign-off points. On commit bc158de all twenty runs finished and read all 24 words right, in
+sign-off points. On commit bc158de (before the column was drawn) all twenty runs finished and read all 24 words right, in
 14.8 to 19.2 CPU minutes each with four runs sharing the machine (`tools/run_patterns.py -j 4`,
 `results/patterns.csv`). They include the points where the deck before the vntol change and
 the second clock breakpoint had stopped (shuffle1 at tt in both modes, shuffle2 at sf in margin
@@ -373,7 +374,11 @@ bench at ss in margin mode (`signoff sim signoff/bosun_sram.toml settle --corner
 margin=1 -j 1`) then ends precharge with BL 22.0 mV from its tap, against bl_settle's 20 mV
 (16.7 mV on the schematic). The hold capacitor on VPC is now 16 pF rather than 10 pF, which
 takes that back (`doc/failures/bl-capacitance-over-budget.md`); the bit line's capacitance
-stays over its budget and is listed in `signoff/pending`. The whole-macro benches start the
+stays over its budget and is listed in `signoff/pending`. The heavier bit line also took the
+StrongARM's kickback on BL down against the reference sample's, and the kick bench's mean
+offset to -23.7 mV at tt in fast mode; the sample's cap_cmim is now 12.6 fF instead of 5.4 fF
+(`doc/failures/offset-with-drawn-bit-line.md`), and the benches that stand one capacitor for the
+column take its value from the bl_cap bench. The whole-macro benches start the
 array from `.ic` lines on the extraction's own names for the storage nodes
 (`doc/failures/extracted-names-in-ic.md`).
 

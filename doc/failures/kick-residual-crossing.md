@@ -60,3 +60,6 @@ ss_cold_bcs,ff_hot_low_wcs,ff_hot_low_bcs,ss_hot_high_wcs,ff_cold_high_bcs --at 
 The worst magnitude is 9.47 mV, in margin mode at ff, -40 C, 1.32 V with fast passives, and the
 crossing itself (ff_hot_low_wcs, fast mode) gives 5.18 mV. The values run from -9.47 to
 +5.18 mV, so the centre sits 2.1 mV below zero, less than 0.1 um of M32.
+
+Since the column was drawn, C1 is 2.9 um square (12.6 fF), sized with the extracted bit line
+(`doc/failures/offset-with-drawn-bit-line.md`).

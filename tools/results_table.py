@@ -2,7 +2,7 @@
 """The README's results table, from a sign-off run's report and the project's configuration.
 
 Prints one Markdown row for each [[spec]] row of signoff/bosun_sram.toml and the files it
-includes: the row, its limit, the figure and where it was worst as signoff reported them,
+includes (the specification's rows first, then the project's own): the row with a few words on what it measures, its limit, the figure and where it was worst as signoff reported them,
 the netlist it was judged on, and its status. A row whose bench includes the column (directly
 or through the macro) was judged on the extracted column, since the configuration gives the
 column its layout; every other row on schematics. A row that the report does not list, or
@@ -17,19 +17,52 @@ import tomllib
 from pathlib import Path
 
 ITEM = re.compile(r"^(?P<value>-?[0-9.eE+-]+) (?P<unit>\S+) \((?P<bound>at (?:most|least) [0-9.eE+-]+)\)"
-                  r"(?: at (?P<where>[^;]+))?")
+                  r"(?: at (?P<where>[^;,]+))?")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed) on the \w+: (?P<text>.*)$")
+NOT_BUILT = re.compile(r"^there is no \[\[bench\]\] named \w+ yet$")
+WHAT = {
+    "function_typical": "march errors, both modes",
+    "function_corners": "march errors at every corner",
+    "access_fast": "CLK edge to DOUT, fast mode",
+    "snm_margin": "margin-mode read SNM, mean minus 3 sigma",
+    "offset_sigma": "sense-amplifier offset sigma",
+    "bl_settle": "bit line to tap at the end of precharge",
+    "write_time": "WWL to cell flip",
+    "power_fast": "fast mode, 100 MHz, alternating reads and writes",
+    "ota_stability": "precharge loop phase margin",
+    "pregen_startup": "VDD at 90% to VPC within 20 mV",
+    "idle_power": "no request, either mode",
+    "offset_mean": "mean sense-amplifier offset",
+    "ota_offset_sigma": "VPC offset sigma",
+    "read_margin_one": "BL above its reference sample at SAE, read of 1",
+    "read_margin_zero": "BL below its reference sample at SAE, reads of 0",
+    "halves_typical": "distinct bytes in the two halves of a row",
+    "march_sequencer_late": "co-simulated sequencer no earlier than the transistors",
+    "snm_float_margin": "margin-mode read SNM with BL at its level after the precharge switch opens",
+    "mode_change_vpc": "VPC to its new tap when BUSY falls",
+    "mode_change_vref": "VREF to its new tap when BUSY falls",
+    "snm_gain": "margin-mode SNM over VDD precharge",
+    "array_leakage": "256 cells in hold",
+    "flow_setup": "setup slack of the routed sequencer",
+    "flow_hold": "hold slack of the routed sequencer",
+    "flow_route": "route violations of the routed sequencer",
+    "logic_bench": "failures of the sequencer's self-checking bench",
+    "logic_reset": "unknown outputs after reset, gate level",
+    "model_agreement": "model against transistors, fast-mode access",
+}
 MODES = {"margin=0": "fast mode", "margin=0.0": "fast mode", "margin=1": "margin mode", "margin=1.0": "margin mode"}
 
 
 def configuration(path):
     """The [[spec]] and [[bench]] entries of a configuration and every file it includes."""
     data = tomllib.loads(path.read_text())
-    specs, benches = list(data.get("spec", [])), list(data.get("bench", []))
+    specs, benches = [], []
     for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
         more_specs, more_benches = configuration(Path(included))
-        specs += more_specs
+        specs += [{key: value for key, value in spec.items() if key != "own_row"} for spec in more_specs]
         benches += more_benches
-    return specs, benches
+    own = [dict(spec, own_row=True) for spec in data.get("spec", [])]
+    return specs + own, benches + list(data.get("bench", []))
 
 
 def includes_column(deck, seen=None):
@@ -70,6 +103,11 @@ def main():
 
     report = json.loads(Path(args.report).read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    for note in report["checks"]["spec"].get("notes", []):
+        stretch = STRETCH.match(note)
+        if stretch:
+            items[stretch["name"]] = {"status": {"met": "pass", "missed": "fail"}[stretch["status"]],
+                                      "text": stretch["text"]}
     specs, benches = configuration(Path(args.config))
     decks = {bench["name"]: Path(bench["deck"]) for bench in benches if "deck" in bench}
 
@@ -85,13 +123,17 @@ def main():
         limit = (f"{spec['max']:g} {spec['unit']} or less" if "max" in spec
                  else f"{spec['min']:g} {spec['unit']} or more")
         found = ITEM.match(item["text"])
-        if item["status"] in ("pass", "fail") and not found:
+        if NOT_BUILT.match(item["text"]):
+            figure, where, netlist, status = "no bench yet", "", "", "pending"
+        elif not found:
             sys.exit(f"results_table: cannot read the item {name}: {item['text']}")
-        figure = f"{found['value']} {found['unit']}" if found else item["text"]
-        where = where_words(found["where"]) if found else ""
-        status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
-        label = name + (" (stretch)" if spec.get("stretch") else "")
-        print(f"| {label}: {spec.get('about', '').split(',')[0]} | {limit} | {figure} | {where} | {netlist} | {status} |")
+        else:
+            figure = f"{found['value']} {found['unit']}"
+            where = where_words(found["where"])
+            status = {"pass": "met", "fail": "missed"}[item["status"]]
+        label = name + (" (stretch)" if spec.get("stretch") else "") + (" (project row)" if spec.get("own_row") else "")
+        label += f": {WHAT[name]}" if name in WHAT else ""
+        print(f"| {label} | {limit} | {figure} | {where} | {netlist} | {status} |")
 
 
 if __name__ == "__main__":

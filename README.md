@@ -39,72 +39,86 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 ## Results
 
-Every figure below comes from ngspice on schematics with estimated wire loads (the run came
-before the column was drawn), with fixed mismatch seeds where samples are drawn. Unless a figure names
-another run, it comes from one CI sign-off run (`.ci/run` on a clean clone with an empty HOME,
-`signoff run signoff/bosun_sram.toml`, every corner, commit 91461f1), which ended SIGNOFF OPEN: everything that failed is on the pending list.
+Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
+clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit 4db8e42),
+which ended SIGNOFF OPEN: everything that failed is on the pending list. Every figure comes
+from ngspice, with fixed mismatch seeds where samples are drawn. A row whose bench simulates
+the column ran on its extraction by Magic (capacitance only, no wire resistance), with the
+other blocks as schematics; the other rows ran on schematics with junction areas and estimated
+wire loads (Netlist). The table is printed by `tools/results_table.py` from the run's
+`report.json`.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| function_typical: march errors, both modes | 0 bits | 0 bits | tt, fast mode | met |
-| function_corners: march errors at every corner | 0 bits | 0 bits | tt, fast mode | met |
-| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.7663 ns | ss, 105 C | met |
-| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 153.1869 mV | fs | met |
-| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 5.903064 mV | ff, fast mode | met |
-| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 16.733 mV | ss, margin mode | met |
-| write_time: WWL to cell flip | 1.5 ns or less | 0.1767967 ns | ss, -40 C | met |
-| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8377598 mW | tt | met |
-| ota_stability: precharge loop phase margin | 60 degrees or more | 67.58 deg | ff | met |
-| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.107 us | ss | met |
-| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3200514 mW | tt, fast mode | met |
-| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 6.934 mV | ff, margin mode | met |
-| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | met |
-| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 108.4092 mV | fs, 105 C | met |
-| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 178.8115 mV | ss, -40 C | met |
-| halves_typical (project row): distinct bytes in the two halves of a row | 0 bits | 0 bits | tt | met |
-| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | met |
-| snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 153.5455 mV | fs | met |
-| mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 8.15 mV | ff | met |
-| mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.87 mV | ss | met |
-| snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | met |
-| array_leakage (stretch): 256 cells in hold | 120 nA or less | 909 nA | ff, 105 C | missed |
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| function_corners: march errors at every corner | 0 bits or less | 0 bits | tt, fast mode | extracted column | met |
+| function_typical: march errors, both modes | 0 bits or less | 0 bits | tt, fast mode | extracted column | met |
+| flow_setup: setup slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
+| flow_hold: hold slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
+| flow_route: route violations of the routed sequencer | 0 markers or less | no bench yet |  |  | pending |
+| logic_bench: failures of the sequencer's self-checking bench | 0 checks or less | no bench yet |  |  | pending |
+| logic_reset: unknown outputs after reset, gate level | 0 outputs or less | no bench yet |  |  | pending |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8474275 mW | tt | extracted column | met |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.741 ns | ss, 105 C | extracted column | met |
+| write_time: WWL to cell flip | 1.5 ns or less | 0.228204 ns | ss, -40 C | extracted column | met |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 17.697 mV | ss, margin mode | extracted column | met |
+| offset_sigma: sense-amplifier offset sigma | 8 mV or less | 6.464958 mV | ff, fast mode | schematic | met |
+| snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 154.0067 mV | fs | schematic | met |
+| model_agreement: model against transistors, fast-mode access | 15 % or less | no bench yet |  |  | pending |
+| snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | schematic | met |
+| array_leakage (stretch): 256 cells in hold | 120 nA or less | 904.1341 nA | ff | extracted column | missed |
+| ota_stability: precharge loop phase margin | 60 deg or more | 74.98 deg | ff | schematic | met |
+| pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.122 us | ss | schematic | met |
+| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3204188 mW | tt, fast mode | extracted column | met |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 9.082 mV | sf, margin mode | extracted column | met |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | schematic | met |
+| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 111.69 mV | ss, 105 C | extracted column | met |
+| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 65.2148 mV | ss, -40 C | extracted column | met |
+| halves_typical (project row): distinct bytes in the two halves of a row | 0 bits or less | 0 bits | tt | extracted column | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | schematic | met |
+| snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 154.1875 mV | fs | schematic | met |
+| mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 6.46 mV | ff | schematic | met |
+| mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.86 mV | ss | schematic | met |
 
-Every run of every row gave a value. In the run of commit d9f314a before it, the march at sf in
-margin mode and the access runs at ff and fs, 105 C had stopped with "timestep too small"; the
-access bench now integrates with gear and the march's CLK grid has a second breakpoint where
-the macro's clock buffers switch (`doc/failures/access-timestep-too-small.md`,
-`doc/failures/march-timestep-too-small.md`).
+Every run of every built row gave a value, and none stopped with "timestep too small"
+(`doc/failures/access-timestep-too-small.md`, `doc/failures/march-timestep-too-small.md`).
+On the drawn column the read margin for zeros fell from 178.8 mV to 65.2 mV at ss, -40 C,
+since BL carries about 34 fF instead of 21 fF; the hold capacitor and the reference sample
+were resized for it (Column layout, below).
 
-Power comes from the macro's VDD at tt in fast mode. Before this work it was 0.897 mW. Clocking
-the sequencer only where its registers change and holding precharge on while idle saved
-65 uW (`doc/failures/power-over-limit.md`), the kick compensation costs 56.5 uW (sixteen
-latches and their dummies, `doc/failures/snm-read-at-kicked-bit-line.md`), and the precharge
-OTA, faster since its second stage tracks its load, runs at 5 bias units instead of 7, about
-48 uW less (`doc/failures/precharge-loop-too-slow.md`). That leaves 0.838 mW, 6.9%
-below the limit, and 0.320 mW while idle. The sequencer still draws about 315 uW against its
-250 uW budget line, and CLK to SAE is 0.47 ns at ss against its 0.45 ns line; neither line is
-a row, and access_fast has 0.7 ns to spare.
+Power comes from the macro's VDD at tt in fast mode. Before the kick and power work it was
+0.897 mW. Clocking the sequencer only where its registers change and holding precharge on while
+idle saved 65 uW (`doc/failures/power-over-limit.md`), the kick compensation costs 56.5 uW
+(sixteen latches and their dummies, `doc/failures/snm-read-at-kicked-bit-line.md`), and the
+precharge OTA, faster since its second stage tracks its load, runs at 5 bias units instead of
+7, about 48 uW less (`doc/failures/precharge-loop-too-slow.md`). On the schematic column that
+left 0.838 mW (commit 91461f1); the drawn column's bit lines add about 9 uW, so power_fast is
+0.847 mW, 5.8% below the limit, and 0.320 mW while idle. The sequencer still draws about
+315 uW against its 250 uW budget line, and CLK to SAE is 0.47 ns at ss against its 0.45 ns
+line; neither line is a row, and access_fast has 0.76 ns to spare.
 
 The settle bench also prints how far VPC and the reference samples end precharge from their
 ladder taps after 16 mixed reads and half-row writes that follow the eight all-zeros reads:
 
 | Corner | Mode | bl_error_mv | vpc_level_mv | ref_level_mv |
 |---|---|---|---|---|
-| tt | margin | 1.7 | 5.3 | 0.9 |
-| tt | fast | 2.1 | 5.4 | 0.9 |
-| ss | margin | 16.7 | 16.4 | 8.7 |
-| ss | fast | 11.9 | 13.5 | 1.9 |
-| ff | margin | 10.5 | 4.5 | 0.6 |
-| ff | fast | 8.6 | 3.5 | 0.7 |
-| sf | margin | 5.3 | 7.5 | 2.7 |
-| sf | fast | 4.4 | 6.8 | 1.0 |
-| fs | margin | 4.1 | 7.0 | 1.0 |
-| fs | fast | 11.4 | 13.2 | 1.2 |
+| tt | margin | 5.6 | 9.1 | 0.9 |
+| tt | fast | 6.9 | 10.0 | 0.9 |
+| ss | margin | 17.7 | 17.0 | 8.2 |
+| ss | fast | 15.5 | 16.8 | 1.8 |
+| ff | margin | 5.1 | 3.0 | 0.5 |
+| ff | fast | 3.6 | 2.5 | 0.7 |
+| sf | margin | 8.3 | 10.6 | 2.7 |
+| sf | fast | 8.7 | 11.0 | 1.0 |
+| fs | margin | 7.0 | 9.8 | 1.0 |
+| fs | fast | 15.1 | 15.9 | 1.1 |
 
-The reference samples stay within 8.7 mV of their taps. VPC ends up to 16.4 mV
-from its tap, which is the same restore error as bl_settle's, since the last cycles before the
-samples read zeros; it misses the 10 mV we aimed at, at ss in both modes and at fs in fast
-mode, and is listed in `signoff/pending`.
+The reference samples stay within 8.2 mV of their taps. VPC ends up to 17.0 mV from its tap,
+which is the same restore error as bl_settle's, since the last cycles before the samples read
+zeros; it misses the 10 mV we aimed at, at ss and sf in both modes and at fs in fast mode,
+and is listed in `signoff/pending`. Against the schematic run of commit 91461f1 the
+16 pF hold capacitor took the drawn column's heavier bit lines back at ss in margin mode
+(16.7 mV then, 17.7 mV now) and costs a slower loop in fast mode and at tt (ss fast 11.9 to
+15.5 mV, tt 2.1 to 6.9 mV).
 
 ### Kick compensation
 
@@ -113,26 +127,27 @@ The `snm` bench opens the precharge switch of one column with its sense amplifie
 reference sample less VREF, and `snm_float_gain_mv` the margin-mode SNM at that BL level less
 the SNM with a VDD precharge (`snm_gain_mv` holds BL at VPC instead). Without the dummies
 `kick_mv` was 130 to 175 mV. No mismatch, from `signoff sim signoff/bosun_sram.toml snm
---corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0` on commit c896852, whose sense amplifier and column are the ones committed (its
-OTA had 7 bias units, not 5):
+--corner tt,ss,ff,sf,fs --samples 0 --at margin=1,0` on the circuits of commit 4db8e42. The
+bench stands 22 fF for the rest of the drawn column's bit line, and the reference sample has
+its 12.6 fF capacitor:
 
 | Corner | Mode | kick_mv | ref_kick_mv | snm_gain_mv | snm_float_gain_mv |
 |---|---|---|---|---|---|
-| tt | margin | -2.92 | -25.83 | 20.65 | 20.89 |
-| ss | margin | 0.27 | -19.16 | 19.29 | 19.15 |
-| ff | margin | -11.02 | -39.89 | 30.68 | 31.82 |
-| sf | margin | -0.94 | -20.55 | 14.37 | 14.42 |
-| fs | margin | -2.48 | -23.43 | 22.83 | 23.16 |
-| tt | fast | -17.97 | -33.08 | 10.57 | 11.37 |
-| ss | fast | -5.75 | -20.68 | 7.43 | 7.62 |
-| ff | fast | -33.8 | -52.44 | 15.53 | 17.62 |
-| sf | fast | -12.36 | -26.99 | 7.84 | 8.26 |
-| fs | fast | -15.09 | -27.46 | 11.05 | 11.83 |
+| tt | margin | -1.42 | -21.41 | 20.65 | 20.77 |
+| ss | margin | 0.26 | -15.96 | 19.29 | 19.16 |
+| ff | margin | -6.15 | -32.50 | 30.68 | 31.31 |
+| sf | margin | -0.31 | -17.39 | 14.37 | 14.39 |
+| fs | margin | -1.30 | -19.26 | 22.83 | 23.00 |
+| tt | fast | -10.84 | -26.80 | 10.57 | 11.05 |
+| ss | fast | -3.14 | -17.21 | 7.43 | 7.53 |
+| ff | fast | -21.13 | -42.23 | 15.53 | 16.82 |
+| sf | fast | -7.24 | -22.16 | 7.84 | 8.09 |
+| fs | fast | -9.27 | -22.33 | 11.05 | 11.53 |
 
-The cell is read with BL within 11 mV of VPC in margin mode and within 34 mV in fast mode, so
-the lowered precharge keeps its SNM gain at the floating level (20.9 mV at tt in margin mode
+The cell is read with BL within 6.2 mV of VPC in margin mode and within 21.2 mV in fast mode,
+so the lowered precharge keeps its SNM gain at the floating level (20.8 mV at tt in margin mode
 against the stretch row's 20 mV). In fast mode the gains compare the fast-mode precharge with
-VDD. The reference sample sits 19 to 52 mV below VREF until SAE, which does not matter, because
+VDD. The reference sample sits 16 to 43 mV below VREF until SAE, which does not matter, because
 the latch releases both dummies as SAE rises and the StrongARM then compares BL and the sample
 with their kicks, as before.
 
@@ -142,7 +157,7 @@ and 5.4 fF reference sample capacitor (`tools/crossings.py -j 2`). It has not be
 the drawn column. Every row was met at every crossing except the two stretch rows,
 as at the corners: the mean offset is 9.47 mV at most (fast transistors, -40 C, 1.32 V, fast
 passives, margin mode) and 5.18 mV at the crossing that gave 15.7 mV before, so the sample
-capacitor stays as it is; bl_settle is 13.7 mV at most (ss, -40 C, 1.08 V, fast passives,
+capacitor needed no change for that crossing (it has since grown with the drawn bit line); bl_settle is 13.7 mV at most (ss, -40 C, 1.08 V, fast passives,
 margin mode); snm_gain falls to 19.3 mV there, and array_leakage reaches 794 nA at ff, 105 C,
 1.08 V.
 
@@ -155,37 +170,42 @@ mode and at fs in fast mode).
 
 ### CI time
 
-The clean-clone CI run of commit 91461f1 took 54 minutes on 8 cores, against the
-60 minutes it must stay within and the specification's aim of 30. For its last nine minutes,
-four runs of `make patterns` shared the machine with it, so the run alone would have been a
-little shorter; the run of commit d9f314a, alone, took 45 minutes. The table gives each bench's
-runs and minutes from that run's folders (deck and log times, `tools/bench_minutes.py`). Each
+The clean-clone CI run of commit 4db8e42 took 59 minutes on 8 cores, against the 60 minutes
+it must stay within and the specification's aim of 30, with nothing else running on the
+machine. The table gives each bench's runs and minutes from that run's folders (deck and log
+times, `tools/bench_minutes.py`), beside those of the schematic run of commit 91461f1. Each
 ngspice run is one thread and the pool has one worker a core, so these wall minutes stand for
-CPU minutes on a fully loaded machine.
+CPU minutes on a fully loaded machine. Column says whether the bench simulates the column,
+which is now its extraction.
 
-| Bench | Runs | Minutes, all runs | Minutes, longest run |
-|---|---|---|---|
-| access | 10 | 43.6 | 4.9 |
-| halves | 1 | 2.0 | 2.0 |
-| idle | 2 | 12.7 | 6.6 |
-| kick | 10 | 7.2 | 0.8 |
-| leakage | 1 | 0.2 | 0.2 |
-| march | 10 | 205.2 | 21.4 |
-| mode_change | 5 | 34.0 | 7.3 |
-| offset | 300 | 39.4 | 0.2 |
-| ota | 5 | 0.1 | 0.0 |
-| ota_offset | 300 | 1.3 | 0.0 |
-| power | 1 | 14.8 | 14.8 |
-| seq_delay | 5 | 12.4 | 2.7 |
-| settle | 10 | 35.8 | 3.8 |
-| snm | 151 | 6.8 | 0.1 |
-| startup | 5 | 0.5 | 0.1 |
-| write | 10 | 0.7 | 0.1 |
-| all | 826 | 416.8 | |
+| Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, 91461f1 |
+|---|---|---|---|---|---|
+| access | 10 | 49.2 | 5.5 | extracted | 43.6 |
+| halves | 1 | 2.0 | 2.0 | extracted | 2.0 |
+| idle | 2 | 12.6 | 6.4 | extracted | 12.7 |
+| kick | 10 | 9.5 | 1.0 | extracted | 7.2 |
+| leakage | 1 | 0.2 | 0.2 | extracted | 0.2 |
+| march | 10 | 214.6 | 21.9 | extracted | 205.2 |
+| mode_change | 5 | 27.2 | 5.7 | not simulated | 34.0 |
+| offset | 300 | 51.3 | 0.3 | not simulated | 39.4 |
+| ota | 5 | 0.1 | 0.0 | not simulated | 0.1 |
+| ota_offset | 300 | 2.3 | 0.0 | not simulated | 1.3 |
+| power | 1 | 16.0 | 16.0 | extracted | 14.8 |
+| seq_delay | 5 | 10.6 | 2.2 | not simulated | 12.4 |
+| settle | 10 | 41.6 | 4.4 | extracted | 35.8 |
+| snm | 151 | 9.4 | 0.1 | not simulated | 6.8 |
+| startup | 5 | 0.9 | 0.2 | not simulated | 0.5 |
+| write | 10 | 0.9 | 0.1 | extracted | 0.7 |
+| all | 826 | 448.4 |  |  | 416.8 |
 
-The march is still the largest share, but it took 205.2 CPU minutes against 235.7 in the
-run of commit efd4081. We have not split that saving between the changes since then; the 1 mV
-vntol alone saved about 4% of the Newton iterations on a random pattern.
+The benches that simulate the extracted column took 346.6 CPU minutes against 322.2 on the
+schematic column (+7.6%); a side-by-side run of the march at tt in fast mode on both
+netlists, side by side on a loaded machine, took 26.8 against 25.7 minutes (+4.3%). The
+benches without the column moved by -20% to +77% between the two runs with circuits that
+changed only in their lumped loads and the sample capacitor, so a part of every change here is
+the machine's. Sign-off starts its runs in the order of the rows that name their benches, so the
+project rows in `signoff/bosun_sram.toml` list the longest benches first: in the run of commit
+4db8e42 mode_change's five runs started last and ended the run alone.
 
 ## Set-up
 
@@ -371,7 +391,7 @@ tall rather than the 38 um assumed, 43 um of it array and 27 um foot. The device
 17 fF (15.2 fF on the schematic, whose kick dummy came after the 18.2 fF estimate). With the
 sense amplifier's 3 fF, BL is about 34 fF against the architecture's 25 fF budget. The settle
 bench at ss in margin mode (`signoff sim signoff/bosun_sram.toml settle --corner ss --at
-margin=1 -j 1`) then ends precharge with BL 22.0 mV from its tap, against bl_settle's 20 mV
+margin=1 -j 1`) with the 10 pF hold capacitor then ended precharge with BL 22.0 mV from its tap, against bl_settle's 20 mV
 (16.7 mV on the schematic). The hold capacitor on VPC is now 16 pF rather than 10 pF, which
 takes that back (`doc/failures/bl-capacitance-over-budget.md`); the bit line's capacitance
 stays over its budget and is listed in `signoff/pending`. The heavier bit line also took the

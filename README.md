@@ -41,7 +41,9 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
 clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit 4db8e42),
-which ended SIGNOFF OPEN: everything that failed is on the pending list. Every figure comes
+which ended SIGNOFF OPEN: everything that failed is on the pending list. The CI run of commit
+a0ea882, whose circuits and benches are the same, gave every figure below and every settle
+level again, to the last digit printed. Every figure comes
 from ngspice, with fixed mismatch seeds where samples are drawn. A row whose bench simulates
 the column ran on its extraction by Magic (capacitance only, no wire resistance), with the
 other blocks as schematics; the other rows ran on schematics with junction areas and estimated
@@ -68,16 +70,16 @@ wire loads (Netlist). The table is printed by `tools/results_table.py` from the 
 | array_leakage (stretch): 256 cells in hold | 120 nA or less | 904.1341 nA | ff | extracted column | missed |
 | ota_stability: precharge loop phase margin | 60 deg or more | 74.98 deg | ff | schematic | met |
 | pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.122 us | ss | schematic | met |
-| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3204188 mW | tt, fast mode | extracted column | met |
-| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 9.082 mV | sf, margin mode | extracted column | met |
-| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | schematic | met |
-| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 111.69 mV | ss, 105 C | extracted column | met |
-| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 65.2148 mV | ss, -40 C | extracted column | met |
-| halves_typical (project row): distinct bytes in the two halves of a row | 0 bits or less | 0 bits | tt | extracted column | met |
-| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | schematic | met |
-| snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 154.1875 mV | fs | schematic | met |
 | mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 6.46 mV | ff | schematic | met |
 | mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.86 mV | ss | schematic | met |
+| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3204188 mW | tt, fast mode | extracted column | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | schematic | met |
+| halves_typical (project row): distinct bytes in the two halves of a row | 0 bits or less | 0 bits | tt | extracted column | met |
+| offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 9.082 mV | sf, margin mode | extracted column | met |
+| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 111.69 mV | ss, 105 C | extracted column | met |
+| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 65.2148 mV | ss, -40 C | extracted column | met |
+| ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | schematic | met |
+| snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 154.1875 mV | fs | schematic | met |
 
 Every run of every built row gave a value, and none stopped with "timestep too small"
 (`doc/failures/access-timestep-too-small.md`, `doc/failures/march-timestep-too-small.md`).
@@ -170,7 +172,7 @@ mode and at fs in fast mode).
 
 ### CI time
 
-The clean-clone CI run of commit 4db8e42 took 59 minutes on 8 cores, against the 60 minutes
+The clean-clone CI run of commit a0ea882 took 59 minutes on 8 cores, against the 60 minutes
 it must stay within and the specification's aim of 30, with nothing else running on the
 machine. The table gives each bench's runs and minutes from that run's folders (deck and log
 times, `tools/bench_minutes.py`), beside those of the schematic run of commit 91461f1. Each
@@ -180,32 +182,34 @@ which is now its extraction.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, 91461f1 |
 |---|---|---|---|---|---|
-| access | 10 | 49.2 | 5.5 | extracted | 43.6 |
-| halves | 1 | 2.0 | 2.0 | extracted | 2.0 |
-| idle | 2 | 12.6 | 6.4 | extracted | 12.7 |
-| kick | 10 | 9.5 | 1.0 | extracted | 7.2 |
-| leakage | 1 | 0.2 | 0.2 | extracted | 0.2 |
-| march | 10 | 214.6 | 21.9 | extracted | 205.2 |
-| mode_change | 5 | 27.2 | 5.7 | not simulated | 34.0 |
-| offset | 300 | 51.3 | 0.3 | not simulated | 39.4 |
+| access | 10 | 49.7 | 5.7 | extracted | 43.6 |
+| halves | 1 | 1.8 | 1.8 | extracted | 2.0 |
+| idle | 2 | 11.3 | 5.7 | extracted | 12.7 |
+| kick | 10 | 9.4 | 1.1 | extracted | 7.2 |
+| leakage | 1 | 0.3 | 0.3 | extracted | 0.2 |
+| march | 10 | 230.5 | 23.7 | extracted | 205.2 |
+| mode_change | 5 | 26.4 | 5.4 | not simulated | 34.0 |
+| offset | 300 | 50.6 | 0.2 | not simulated | 39.4 |
 | ota | 5 | 0.1 | 0.0 | not simulated | 0.1 |
 | ota_offset | 300 | 2.3 | 0.0 | not simulated | 1.3 |
-| power | 1 | 16.0 | 16.0 | extracted | 14.8 |
-| seq_delay | 5 | 10.6 | 2.2 | not simulated | 12.4 |
-| settle | 10 | 41.6 | 4.4 | extracted | 35.8 |
-| snm | 151 | 9.4 | 0.1 | not simulated | 6.8 |
-| startup | 5 | 0.9 | 0.2 | not simulated | 0.5 |
+| power | 1 | 16.3 | 16.3 | extracted | 14.8 |
+| seq_delay | 5 | 9.8 | 2.0 | not simulated | 12.4 |
+| settle | 10 | 41.4 | 4.6 | extracted | 35.8 |
+| snm | 151 | 8.8 | 0.1 | not simulated | 6.8 |
+| startup | 5 | 1.1 | 0.2 | not simulated | 0.5 |
 | write | 10 | 0.9 | 0.1 | extracted | 0.7 |
-| all | 826 | 448.4 |  |  | 416.8 |
+| all | 826 | 460.7 |  |  | 416.8 |
 
-The benches that simulate the extracted column took 346.6 CPU minutes against 322.2 on the
-schematic column (+7.6%); a side-by-side run of the march at tt in fast mode on both
-netlists, side by side on a loaded machine, took 26.8 against 25.7 minutes (+4.3%). The
-benches without the column moved by -20% to +77% between the two runs with circuits that
+The benches that simulate the extracted column took 361.6 CPU minutes against 322.2 on the
+schematic column (+12.2%); the march at tt in fast mode, run on both netlists side by side
+on a loaded machine, took 26.8 against 25.7 minutes (+4.3%). The
+benches without the column moved by -22% to +77% between the two runs with circuits that
 changed only in their lumped loads and the sample capacitor, so a part of every change here is
-the machine's. Sign-off starts its runs in the order of the rows that name their benches, so the
-project rows in `signoff/bosun_sram.toml` list the longest benches first: in the run of commit
-4db8e42 mode_change's five runs started last and ended the run alone.
+the machine's. Sign-off starts its runs in the order of the rows that name their benches, the specification's
+rows first. In the CI run of commit 4db8e42 (59 minutes as well) mode_change's five runs started
+last and ended the run alone, so the project rows in `signoff/bosun_sram.toml` now list the
+longest benches first; in this run the march took 230.5 CPU minutes against 214.6 there, which
+used up that gain.
 
 ## Set-up
 
@@ -236,11 +240,11 @@ and prints the pending list.
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
 | `make patterns` | the march deck on two random request patterns from fixed seeds (`shuffle1`, `shuffle2`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
-| `make layout` | draws the column in Magic and writes the GDS of the column and its blocks, Magic's capacitance-only extraction of the column and its DRC counts into `build/layout/`, prints the column's area and renders `doc/column_layout.png` (`make` builds the GDS alone) |
+| `make layout` | draws the column in Magic and writes the GDS of the column and its blocks, Magic's capacitance-only extraction of the column and its DRC counts into `build/layout/`, prints the column's area, checks the two kit rules on it (`make column-rules`) and renders `doc/column_layout.png` (`make` builds the GDS alone) |
 | `make layout-rules GDS=file.gds [TOP=cell]` | the tie distance (LU.b) and wide-line spacing rules of the kit on one GDS, by `tools/layout_rules.py` under `$PYTHON_EXE`; stops on any violation and on an empty or unreadable layout |
 | `make foot` | draws the precharge switch and write driver in Magic at three pitches and as two abutted columns, and checks their DRC and LVS (`doc/column_foot.md`) |
 | `make model` | not built yet; it stops with a message |
-| `make check` | pytest, then `signoff run` on every configuration |
+| `make check` | pytest, the two kit rules on the drawn column (`make column-rules`), then `signoff run` on every configuration |
 
 ## Design
 

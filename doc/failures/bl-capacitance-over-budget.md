@@ -34,9 +34,8 @@ margin=1 -j 1`, and `margin=0`), BL from its tap at the end of precharge:
 16 pF, kept, lies between the modes. Its figures at every corner are the sign-off run's, in the
 README. The `ota` bench gave 76 to 80 degrees of phase margin at 18 pF (the capacitor is the
 loop's dominant pole) and the `startup` bench 0.13 us at most. One more OTA bias unit was the
-other way; it costs about 24 uW at tt, where the power bench on the extracted column gave
-0.846 mW against 0.838 mW on the schematic (`signoff sim signoff/bosun_sram.toml power
---corner tt -j 1`), and the capacitor costs none.
+other way; it costs about 24 uW at tt, where power_fast on the extracted column is 0.847 mW
+(CI run of commit 4db8e42) against 0.838 mW on the schematic, and the capacitor costs none.
 
 The capacitance is worth taking out of the layout next: a shorter foot (each um of BL on
 Metal2 is about 0.19 fF here), then a shorter cell. The write driver is 19.15 um tall, and its

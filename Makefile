@@ -110,8 +110,7 @@ layout: column-rules
 
 # the kit rules measured by our own script, on the drawn column (make check runs it too)
 column-rules: gds
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python with the klayout module"; exit 2; }
-	$(PYTHON_EXE) tools/layout_rules.py build/layout/bosun_column.gds --top bosun_column
+	@$(MAKE) --no-print-directory layout-rules GDS=build/layout/bosun_column.gds TOP=bosun_column
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2

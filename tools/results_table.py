@@ -59,10 +59,9 @@ def configuration(path):
     specs, benches = [], []
     for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
         more_specs, more_benches = configuration(Path(included))
-        specs += [{key: value for key, value in spec.items() if key != "own_row"} for spec in more_specs]
+        specs += more_specs
         benches += more_benches
-    own = [dict(spec, own_row=True) for spec in data.get("spec", [])]
-    return specs + own, benches + list(data.get("bench", []))
+    return specs + list(data.get("spec", [])), benches + list(data.get("bench", []))
 
 
 def includes_column(deck, seen=None):
@@ -109,6 +108,7 @@ def main():
             items[stretch["name"]] = {"status": {"met": "pass", "missed": "fail"}[stretch["status"]],
                                       "text": stretch["text"]}
     specs, benches = configuration(Path(args.config))
+    own_rows = {spec["name"] for spec in tomllib.loads(Path(args.config).read_text()).get("spec", [])}
     decks = {bench["name"]: Path(bench["deck"]) for bench in benches if "deck" in bench}
 
     print("| Row | Limit | Figure | Worst at | Netlist | Status |")
@@ -131,7 +131,7 @@ def main():
             figure = f"{found['value']} {found['unit']}"
             where = where_words(found["where"])
             status = {"pass": "met", "fail": "missed"}[item["status"]]
-        label = name + (" (stretch)" if spec.get("stretch") else "") + (" (project row)" if spec.get("own_row") else "")
+        label = name + (" (stretch)" if spec.get("stretch") else "") + (" (project row)" if name in own_rows else "")
         label += f": {WHAT[name]}" if name in WHAT else ""
         print(f"| {label} | {limit} | {figure} | {where} | {netlist} | {status} |")
 

@@ -90,34 +90,10 @@ module bosun_core_model (
     localparam int N_PARAMS = 16;
 
     // ---- parameter file ----
-    task automatic set_param(input string name, input real value, output bit known, output int index);
-        known = 1;
-        case (name)
-            "vdd_v":        begin vdd_v        = value; index = 0;  end
-            "pc_fast":      begin pc_fast      = value; index = 1;  end
-            "pc_margin":    begin pc_margin    = value; index = 2;  end
-            "ref_below":    begin ref_below    = value; index = 3;  end
-            "t_seq_ns":     begin t_seq_ns     = value; index = 4;  end
-            "t_wl_ns":      begin t_wl_ns      = value; index = 5;  end
-            "t_clk_sae_ns": begin t_clk_sae_ns = value; index = 6;  end
-            "i_read_ua":    begin i_read_ua    = value; index = 7;  end
-            "c_bl_ff":      begin c_bl_ff      = value; index = 8;  end
-            "vos_mv":       begin vos_mv       = value; index = 9;  end
-            "dv_fit_mv":    begin dv_fit_mv    = value; index = 10; end
-            "t_sa_one_ns":  begin t_sa_one_ns  = value; index = 11; end
-            "t_sa_zero_ns": begin t_sa_zero_ns = value; index = 12; end
-            "tau_one_ns":   begin tau_one_ns   = value; index = 13; end
-            "tau_zero_ns":  begin tau_zero_ns  = value; index = 14; end
-            "t_write_ns":   begin t_write_ns   = value; index = 15; end
-            default:        begin known = 0;            index = -1; end
-        endcase
-    endtask
-
     task automatic load_params(input string path);
         int fd, count, index, line_no;
         string line, name;
         real value;
-        bit known;
         bit [N_PARAMS-1:0] seen;
         seen = '0;
         line_no = 0;
@@ -133,10 +109,25 @@ module bosun_core_model (
             if (name == "") continue;
             if (count != 2)
                 $fatal(1, "bosun_sram_model: %s line %0d is not 'name value': %s", path, line_no, line);
-            set_param(name, value, known, index);
-            if (!known)
-                $fatal(1, "bosun_sram_model: %s line %0d names no parameter of the model: %s",
-                       path, line_no, name);
+            // Icarus matches strings with ==, not in a case statement
+            if (name == "vdd_v")               begin vdd_v        = value; index = 0; end
+            else if (name == "pc_fast")        begin pc_fast      = value; index = 1; end
+            else if (name == "pc_margin")      begin pc_margin    = value; index = 2; end
+            else if (name == "ref_below")      begin ref_below    = value; index = 3; end
+            else if (name == "t_seq_ns")       begin t_seq_ns     = value; index = 4; end
+            else if (name == "t_wl_ns")        begin t_wl_ns      = value; index = 5; end
+            else if (name == "t_clk_sae_ns")   begin t_clk_sae_ns = value; index = 6; end
+            else if (name == "i_read_ua")      begin i_read_ua    = value; index = 7; end
+            else if (name == "c_bl_ff")        begin c_bl_ff      = value; index = 8; end
+            else if (name == "vos_mv")         begin vos_mv       = value; index = 9; end
+            else if (name == "dv_fit_mv")      begin dv_fit_mv    = value; index = 10; end
+            else if (name == "t_sa_one_ns")    begin t_sa_one_ns  = value; index = 11; end
+            else if (name == "t_sa_zero_ns")   begin t_sa_zero_ns = value; index = 12; end
+            else if (name == "tau_one_ns")     begin tau_one_ns   = value; index = 13; end
+            else if (name == "tau_zero_ns")    begin tau_zero_ns  = value; index = 14; end
+            else if (name == "t_write_ns")     begin t_write_ns   = value; index = 15; end
+            else $fatal(1, "bosun_sram_model: %s line %0d names no parameter of the model: %s",
+                        path, line_no, name);
             seen[index] = 1;
         end
         $fclose(fd);

@@ -1,0 +1,81 @@
+// Fast-mode access of the model: the access bench's reads (benches/access.sp) on the same clock.
+
+`timescale 1ns / 1ps
+
+module bosun_access_tb;
+
+    logic        clk = 0, rst_n = 0, req = 0, we = 0, half = 0, mode = 0;
+    logic [3:0]  addr = 4'd1;
+    logic [7:0]  din = 8'h00;
+    logic [15:0] dout;
+    logic        cycle, busy;
+
+    bosun_sram_model dut (
+        .CLK(clk), .RST_N(rst_n), .REQ(req), .WE(we), .ADDR(addr), .HALF(half), .DIN(din),
+        .MODE(mode), .DOUT(dout), .CYCLE(cycle), .BUSY(busy)
+    );
+
+    // 400 MHz with 50% duty, crossing VDD/2 as the access bench's 50 ps edges do
+    initial begin
+        #0.025;
+        forever begin
+            clk = 1;
+            #1.25 clk = 0;
+            #1.25;
+        end
+    end
+
+    // row 0 holds ones and every other row zeros, as the access bench's initial conditions
+    initial begin
+        #1;
+        for (int r = 0; r < 16; r++) dut.core.mem[r] = (r == 0) ? 16'hffff : 16'h0000;
+    end
+
+    // Stimulus of benches/access_stimulus.txt: REQ from 7 ns, RST_N released at 11 ns, reads of
+    // rows 1, 0 and 1 opening at 12.5, 22.5 and 32.5 ns.
+    initial begin
+        #7.0  req = 1;
+        #4.0  rst_n = 1;
+        #7.5  addr = 4'd0;
+        #10.0 addr = 4'd1;
+        #10.0 req = 0;
+    end
+
+    // CLK edge to each DOUT bit's first change, for the reads of 1 and of 0
+    real opened, rise_worst, fall_worst;
+    int  rises, falls;
+    initial begin
+        rise_worst = 0; fall_worst = 0; rises = 0; falls = 0; opened = -1;
+    end
+
+    always @(posedge clk)
+        if ($realtime > 22.0 && $realtime < 23.0 || $realtime > 32.0 && $realtime < 33.0)
+            opened = $realtime;
+
+    for (genvar b = 0; b < 16; b++) begin : bits
+        always @(dout[b])
+            if (opened > 0 && $realtime < opened + 10.0) begin
+                if (dout[b] === 1'b1) begin
+                    rises++;
+                    if ($realtime - opened > rise_worst) rise_worst = $realtime - opened;
+                end else if (dout[b] === 1'b0) begin
+                    falls++;
+                    if ($realtime - opened > fall_worst) fall_worst = $realtime - opened;
+                end
+            end
+    end
+
+    initial begin
+        #42.5;
+        if (dout !== 16'h0000 || rises != 16 || falls != 16) begin
+            $display("model access: DOUT %h after the last read, %0d rising and %0d falling bits",
+                     dout, rises, falls);
+            $fatal(1, "model access: the reads did not return ffff and then 0000");
+        end
+        $display("access_rise_ns = %.4f", rise_worst);
+        $display("access_fall_ns = %.4f", fall_worst);
+        $display("access_ns = %.4f", (rise_worst > fall_worst) ? rise_worst : fall_worst);
+        $finish;
+    end
+
+endmodule

@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules column-rules model test signoff check clean
+.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules column-rules model logic test signoff check clean
 
 all: xschem sequencer generated gds
 
@@ -111,6 +111,10 @@ layout: column-rules
 # the kit rules measured by our own script, on the drawn column (make check runs it too)
 column-rules: gds
 	@$(MAKE) --no-print-directory layout-rules GDS=build/layout/bosun_column.gds TOP=bosun_column
+
+# the sequencer's self-checking bench around the model, and the netlist's reset test
+logic: sequencer
+	$(PYTHON) tools/logic_bench.py --out build/logic
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2

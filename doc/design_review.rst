@@ -47,8 +47,8 @@ First review
      - Row selects are registered one-hot and cleared at the edge that opens phase 2;
        the word-line enables come straight from flops.
      - ``march`` (row 7 then row 8 in every read sweep), printing
-       ``unselected_wl_peak_mv``. The logic bench that asserts one-hot row selects is not
-       built yet (pending).
+       ``unselected_wl_peak_mv``. The ``logic`` bench holds the row selects one-hot or
+       zero at every moment and cleared at the edge that opens phase 2.
    * - 4
      - A 60 dB, 60 degree OTA with a 1.5 ns loop needs about 320 uA at 20 pF; at 150 uA
        the phase margin is 43 degrees.
@@ -122,8 +122,11 @@ Second review
        old mode's timing and levels, and the mode register follows one cycle later.
        While RST_N is low the mode registers follow MODE, so the first cycle after reset
        is never busy.
-     - Sequencer RTL. The logic bench that tests it, the first cycle after reset
-       included, is not built yet (pending).
+     - Sequencer RTL, tested by the ``logic`` bench (row ``logic_bench``): requests taken
+       at the edge of a MODE change run with the old mode's sense timing and read the
+       right word, BUSY then ignores 128 cycles of requests, and the same holds in the
+       first cycle after reset. Seed 1 takes 87 requests at a MODE change, 19 of them in
+       the first cycle after reset.
    * - R3
      - In a checkerboard both bytes of a word are equal, so swapped or tied half-rows,
        or swapped data bits, still give 0 errors in the march.

@@ -57,8 +57,8 @@ wire loads (Netlist). The table is printed by `tools/results_table.py` from the 
 | flow_setup: setup slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
 | flow_hold: hold slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
 | flow_route: route violations of the routed sequencer | 0 markers or less | no bench yet |  |  | pending |
-| logic_bench: failures of the sequencer's self-checking bench | 0 checks or less | no bench yet |  |  | pending |
-| logic_reset: unknown outputs after reset, gate level | 0 outputs or less | no bench yet |  |  | pending |
+| logic_bench: failures of the sequencer's self-checking bench | 0 checks or less | 0 checks (`signoff sim` of commit a5bda2b) | tt | RTL in the model, gate netlist | met |
+| logic_reset: unknown outputs after reset, gate level | 0 outputs or less | 0 outputs (`signoff sim` of commit a5bda2b) | tt | gate netlist | met |
 | power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8474275 mW | tt | extracted column | met |
 | access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.741 ns | ss, 105 C | extracted column | met |
 | write_time: WWL to cell flip | 1.5 ns or less | 0.228204 ns | ss, -40 C | extracted column | met |
@@ -243,6 +243,7 @@ and prints the pending list.
 | `make layout` | draws the column in Magic and writes the GDS of the column and its blocks, Magic's capacitance-only extraction of the column and its DRC counts into `build/layout/`, prints the column's area, checks the two kit rules on it (`make column-rules`) and renders `doc/column_layout.png` (`make` builds the GDS alone) |
 | `make layout-rules GDS=file.gds [TOP=cell]` | the tie distance (LU.b) and wide-line spacing rules of the kit on one GDS, by `tools/layout_rules.py` under `$PYTHON_EXE`; stops on any violation and on an empty or unreadable layout |
 | `make foot` | draws the precharge switch and write driver in Magic at three pitches and as two abutted columns, and checks their DRC and LVS (`doc/column_foot.md`) |
+| `make logic` | the sequencer's logic bench around the model and the reset test of its netlist, in `build/logic/` |
 | `make model` | not built yet; it stops with a message |
 | `make check` | pytest, the two kit rules on the drawn column (`make column-rules`), then `signoff run` on every configuration |
 
@@ -462,6 +463,72 @@ cycles (`idle_power_mw`). The `snm` bench also measures where BL and the referen
 1 ns after the precharge switch opens, with the compensating dummies of one sense amplifier
 (`kick_mv`, `ref_kick_mv`), and repeats the butterflies at that BL level (`snm_float_mv`).
 
+### Logic bench and reset test
+
+The `logic` bench (`tools/logic_bench.py`, or `make logic`) runs two Icarus testbenches and
+prints `failures` and `checks` summed over both, and `unknown_outputs` from the reset test. It
+compiles the RTL and the model from source on every run and takes the gate netlist from
+`make sequencer`, stopping with a message when that netlist is missing. A compile or
+simulation that stops, or a log that lacks one of its counts or gives one twice, ends the bench
+with an error instead of a figure.
+
+`sim/bosun_logic_tb.sv` drives the macro model with its default parameters for 50,000 random
+cycles from seed 1 (`+seed=N`, `+cycles=N`). It keeps its own reference of the phases, BUSY,
+the mode registers, the array and DOUT. Three cycles in four carry a request, about half of them
+writes of a random half-row. The model reads a half never written as unknown, so a read of such
+a row writes that half instead. Inputs are set at the start of phase 3 and scrambled in
+phase 1, where they must not matter. MODE changes about once in 400 cycles outside BUSY, and
+now and then during BUSY, which restarts it. RST_N falls about once in 1,500 cycles at a random
+time, stays low for 0.3 to 25 ns and rises at a random time at least 50 ps from a clock edge.
+While it is low, the inputs ask for a request in the first cycle after reset, with MODE changed
+at that edge half of the time.
+
+| Check | When |
+|---|---|
+| row selects, RWL_EN, WWL_EN_L/H, SAE_FAST, SAE_MARGIN, PRE_N, write data, mode_q, BUSY and CYCLE against the timing table and the reference | middle of every half clock |
+| RWL, WWL_L, WWL_H and SAE at the core, after their drivers' delays | end of every half clock |
+| row selects one-hot or zero; word lines only on the row taken, write word lines only on its half-row; SAE only for a read, 0.45 ns after CLK falls in phase 0 (fast) or rises into phase 1 (margin); DOUT moving only within 1 ns of SAE | every change |
+| the word read, DOUT held between reads, the array against the reference | start of phase 3 |
+| row selects and enables low and PRE_N low while RST_N is low | every change in reset |
+| the model's misuse count (`errors`) at 0 | every change and the end |
+
+We expect reset to keep the array. A write whose 10 ns cycle had not ended when RST_N fell may
+have been cut, so the bench forgets that half-row until it is written again, and every other
+half-row must keep its word. After a cut read DOUT is not checked until the next read. The run
+also fails when it took no read and no write at the edge of a MODE change, no request in the
+first cycle after reset with MODE changed, ignored no request during BUSY, read in one mode
+only, or had no write cut by reset. With seed 1 it took 87 requests at a MODE change (48 of
+them reads) and 44 in the first cycle after reset (19 with MODE changed), ignored 10,670
+requests during BUSY, and its 46 resets cut 16 writes and 10 reads.
+
+`sim/bosun_reset_tb.sv` runs the synthesised netlist (`build/sequencer/bosun_sequencer_sim.v`
+with `sim/sg13g2_lgcp_1.v`). Icarus starts every flop unknown, and the Liberty functions become
+Verilog operators that pass an X on. For the first nanosecond RST_N is high and CLK stopped,
+and all 33 output bits must then be unknown, which shows both. RST_N is then held low for
+eight clocks with every input at a known value, released 0.25 ns before or 0.35 ns after a
+falling edge, and followed by 600 cycles of requests with two MODE changes. Every output bit
+that is X or Z at any change or half clock after RST_N rises counts once in `unknown_outputs`.
+A row select, enable or PRE_N that is not low in reset once a clock edge has come is a failure.
+The test runs four times: REQ low in reset, a margin-mode read held in reset, and a write and a
+margin-mode read with MODE changed as RST_N rises. In a copy of the netlist edited by hand, the
+mode sample flop (which has no reset) with its input held at X left 24 output bits unknown
+(busy, mode_q, the enables, PRE_N and all row selects), and the precharge release flop with
+its input held at X left 22.
+
+The netlist's BUSY decodes the eight counter flops, and in Icarus it drops for zero time at
+the edges where the count goes from 128 to 127 and from 8 to 7. Inside the sequencer BUSY is
+only looked at on the falling edge in phase 3 and through the mode gate's latch while CLK is
+low, so such a pulse does not reach a register, but a user should sample BUSY rather than
+use its edges.
+
+The `signoff sim signoff/bosun_sram.toml logic` run of commit a5bda2b gave 0 failures in
+6,308,950 checks (6,281,737 in the logic bench and 28,213 in the four reset runs) and 0 unknown
+outputs in 14 s. The planted fault `row_select_not_cleared` drops the row clock gate's phase-1
+term, so the row selects stay on until the next request while the word lines still follow
+their enables. On a copy of that commit with the patch applied and the netlist rebuilt, the
+bench gave 290,293 failures, all of them row-select checks, and 0 unknown outputs. The fault's
+own sign-off run (`signoff run`) was not made here.
+
 ## Files
 
 | Path | Contents |
@@ -471,7 +538,8 @@ cycles (`idle_power_mw`). The `snm` bench also measures where BL and the referen
 | `spice/` | SPICE levels above the leaves: bosun_column, bosun_pregen, bosun_core, bosun_sram |
 | `rtl/bosun_sequencer.sv` | the sequencer |
 | `synth/` | Yosys script and the writer of the SPICE netlist |
-| `sim/` | the sequencer's d_cosim top (generated by `sim/write_cosim.py`) and a view of the kit's clock gate for Icarus |
+| `sim/` | the sequencer's d_cosim top (generated by `sim/write_cosim.py`), a view of the kit's clock gate for Icarus, the logic testbench around the model and the reset testbench of the netlist |
+| `tools/logic_bench.py` | the `logic` bench: compiles and runs both testbenches and sums their counts |
 | `benches/` | ngspice decks, the whole-macro harness, and the request sequences and starting array states written by `tools/write_stimulus.py` (the settle deck is written by `tools/write_settle.py`) |
 | `tools/schematics/` | writers of the sense-path and precharge-generator schematics in `xschem/` (each such schematic says so); `make` rebuilds them and sign-off compares |
 | `tools/layout_rules.py` | the kit's LU.b tie distance and wide-line spacing measured on a GDS, run with the klayout module of `$PYTHON_EXE` |

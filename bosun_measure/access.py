@@ -106,6 +106,20 @@ def crossings(time, signal, level, start, stop):
     return found
 
 
+def wrong_bits(time, douts, reads, vdd):
+    """Bits of DOUT that differ from each read's word FINAL_SAMPLE_S after its edge, summed."""
+    if vdd <= 0:
+        raise AccessError(f"supply {vdd} V")
+    count = 0
+    for number, (edge, word) in enumerate(reads):
+        if edge + FINAL_SAMPLE_S > time[-1]:
+            raise AccessError(f"read {number} at {edge:.4e} s: the waveform ends at {time[-1]:.4e} s")
+        for bit in range(BITS):
+            value = np.interp(edge + FINAL_SAMPLE_S, time, douts[bit]) > vdd / 2
+            count += value != bool((word >> bit) & 1)
+    return count
+
+
 def measure(time, douts, reads, vdd):
     if vdd <= 0:
         raise AccessError(f"supply {vdd} V")

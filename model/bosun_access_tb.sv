@@ -65,16 +65,25 @@ module bosun_access_tb;
             end
     end
 
+    // each read's word 9.5 ns after its edge, as the access bench checks it
+    int wrong = 0;
+    task automatic check_word(input logic [15:0] word);
+        for (int b = 0; b < 16; b++) if (dout[b] !== word[b]) wrong++;
+    endtask
+
     initial begin
-        #42.5;
-        if (dout !== 16'h0000 || rises != 16 || falls != 16) begin
-            $display("model access: DOUT %h after the last read, %0d rising and %0d falling bits",
-                     dout, rises, falls);
-            $fatal(1, "model access: the reads did not return ffff and then 0000");
+        #22.025 check_word(16'h0000);
+        #10.0   check_word(16'hffff);
+        #10.0   check_word(16'h0000);
+        #0.475;
+        $display("read_errors = %0d", wrong);
+        if (wrong == 0) begin
+            if (rises != 16 || falls != 16)
+                $fatal(1, "model access: %0d rising and %0d falling bits, 16 each expected", rises, falls);
+            $display("access_rise_ns = %.4f", rise_worst);
+            $display("access_fall_ns = %.4f", fall_worst);
+            $display("access_ns = %.4f", (rise_worst > fall_worst) ? rise_worst : fall_worst);
         end
-        $display("access_rise_ns = %.4f", rise_worst);
-        $display("access_fall_ns = %.4f", fall_worst);
-        $display("access_ns = %.4f", (rise_worst > fall_worst) ? rise_worst : fall_worst);
         $finish;
     end
 

@@ -172,8 +172,10 @@ def model_access(folder, params_file):
     with open(log) as handle:
         text = handle.read()
     figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m}
-    if result.returncode != 0 or "FATAL" in text or "access_ns" not in figures:
+    if result.returncode != 0 or "FATAL" in text or "read_errors" not in figures:
         raise BenchError(f"the model's access run failed; see {log}")
+    if figures["read_errors"] == 0 and "access_ns" not in figures:
+        raise BenchError(f"the model read every word right but gave no access time; see {log}")
     return figures
 
 
@@ -217,7 +219,10 @@ def transistor_access(runner, vdd):
     time, columns = access_measure.read_columns(data)
     douts = access_measure.pick(data, columns, [f"dout{bit}" for bit in range(access_measure.BITS)])
     reads = access_measure.read_reads(os.path.join(ROOT, "benches/access_reads.txt"))
-    return access_measure.measure(time, douts, reads, vdd)
+    figures = {"read_errors": access_measure.wrong_bits(time, douts, reads, vdd)}
+    if figures["read_errors"] == 0:
+        figures.update(access_measure.measure(time, douts, reads, vdd))
+    return figures
 
 
 def main(argv=None):
@@ -238,10 +243,16 @@ def main(argv=None):
             return 0
         model = model_access(folder, params_file)
         transistors = transistor_access(runner, vdd)
-        error = model_fit.error_pct(model["access_ns"], transistors["access_ns"])
-        print(f"access_ns = {model['access_ns']:.4f}")
-        print(f"transistor_access_ns = {transistors['access_ns']:.4f}")
-        print(f"access_error_pct = {error:.3f}")
+
+        # Wrong reads are figures, not failures of the bench: the access times are then
+        # left out, and the rows on them have no value.
+        print(f"read_errors = {model['read_errors']:.0f}")
+        print(f"transistor_read_errors = {transistors['read_errors']:.0f}")
+        if model["read_errors"] == 0 and transistors["read_errors"] == 0:
+            error = model_fit.error_pct(model["access_ns"], transistors["access_ns"])
+            print(f"access_ns = {model['access_ns']:.4f}")
+            print(f"transistor_access_ns = {transistors['access_ns']:.4f}")
+            print(f"access_error_pct = {error:.3f}")
     except (BenchError, access_measure.AccessError, model_fit.FitError, OSError, ValueError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         return 1

@@ -219,3 +219,26 @@ def test_read_margin_columns_required(tmp_path):
     result, _ = run(tmp_path, "--margins")
     assert result.returncode != 0
     assert "missing columns" in result.stderr
+
+
+# wrong bits, counted rather than raised, for the model bench
+
+def wrong_bit_case(tmp_path, bits):
+    time, douts = waveforms(2e-9, 2e-9)
+    for bit in bits:
+        douts[bit] = np.where(time > 36e-9, VDD - douts[bit], douts[bit])
+    write_case(tmp_path, time, douts)
+    reads = access.read_reads(os.path.join(tmp_path, "access_reads.txt"))
+    return access.wrong_bits(time, douts, reads, VDD)
+
+
+@pytest.mark.parametrize("bits", [[], [0], [3, 15], list(range(16))])
+def test_wrong_bits_are_counted(tmp_path, bits):
+    assert wrong_bit_case(tmp_path, bits) == len(bits)
+
+
+def test_wrong_bits_need_the_whole_read(tmp_path):
+    time, douts = waveforms(2e-9, 2e-9)
+    reads = [(5e-9, 0x0000), (40e-9, 0xA5A5)]
+    with pytest.raises(access.AccessError):
+        access.wrong_bits(time, douts, reads, VDD)

@@ -75,21 +75,14 @@ xsa15 vpc vref pre_n sae dout15 hold15 vdd vss bosun_sense_amp
 cdout15 dout15 0 10f
 
 .ic v(bl) = {(tap - 0.1) * vdd + dv_first}
-.csparam half = {vdd / 2}
 .options klu method = gear maxord = 2
 
 .control
-save v(clk) v(sae) v(dout0)
+save v(dout0)
 tran 50p 19n
-meas tran clk_fall when v(clk) = $&half fall = 1 td = 15.6n
-meas tran sae_rise when v(sae) = $&half rise = 1 td = 15.6n
 meas tran dout_final find v(dout0) at = 18.9n
-let t_clk_sae_ns = (sae_rise - clk_fall) * 1e9
 let dout_final_v = dout_final
-print t_clk_sae_ns dout_final_v
-meas tran dout_cross when v(dout0) = $&half cross = 1 td = $&sae_rise
-let t_sa_ns = (dout_cross - sae_rise) * 1e9
-print t_sa_ns
+print dout_final_v
 .endc
 
 .end

@@ -155,7 +155,7 @@ cwwl_h15 wwl_h15 vss 4.5f
 
 .control
 save v(clk) v(rwl_en) v(row_sel0) v(rwl0)
-tran 50p 7n
+tran 50p 8n
 meas tran clk_rise when v(clk) = $&half rise = 1 td = 4.8n
 meas tran rwl_en_rise when v(rwl_en) = $&half rise = 1 td = $&clk_rise
 meas tran row_sel_rise when v(row_sel0) = $&half rise = 1 td = $&clk_rise

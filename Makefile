@@ -116,8 +116,19 @@ column-rules: gds
 logic: sequencer
 	$(PYTHON) tools/logic_bench.py --out build/logic
 
-model:
-	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 2
+# the real-number model's parameters, fitted from block runs at one corner, and its access
+# time against the access deck on the transistors; the model reads the file with +bosun_params=
+MODEL_PARAMS = build/model/$(CORNER)_$(VDD)V_$(TEMP)C.params
+
+model: all
+	@rm -rf build/model_sim
+	signoff sim $(CONFIG) model --out build/model_sim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@mkdir -p build/model
+	@found=$$(ls build/model_sim/spec/model/*/bosun_sram_model.params 2>/dev/null | head -1); \
+	  test -n "$$found" || { echo "make model: the bench wrote no parameter file; see build/model_sim/spec/model"; exit 1; }; \
+	  cp "$$found" $(MODEL_PARAMS)
+	@cat $(MODEL_PARAMS)
+	@echo "wrote $(MODEL_PARAMS)"
 
 test:
 	$(PYTHON) -m pytest -q tests

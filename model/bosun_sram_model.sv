@@ -1,20 +1,9 @@
-// bosun-sram real-number model: the macro's ports, the sequencer's own RTL, and the analog
-// core as equations.
-//
-// A read: the selected row's read word line (RWL) rises t_seq_ns + t_wl_ns after the CLK edge
-// that opens the cycle. Each bit line (BL) starts at the precharge level of the mode and, where
-// the cell holds 0, falls at the cell's read current over the bit line's capacitance. Each
-// sense amplifier compares BL with its reference sample, which holds VREF (0.1 VDD below the
-// precharge level) from the end of precharge. Sense enable (SAE) rises t_clk_sae_ns after the
-// CLK edge that the mode senses on; the amplifier decides on the sign of BL - sample - offset
-// and takes its regeneration time, which grows as the log of the input falls, and DOUT follows
-// through the SR latch and the DOUT driver. A write lands in the addressed half-row only,
-// t_write_ns after its write word line rises.
-//
-// Every delay and level is a parameter below. Their values start at the architecture's budgets
-// (Timing and Blocks sections); a parameter file, written by `make model` from block runs at one
-// corner, replaces them when the simulation is given +bosun_params=FILE. A file must set every
-// parameter, and a line that is not "name value" stops the simulation.
+// bosun-sram real-number model: the macro's ports around the sequencer's own RTL and an analog
+// core written as its equations. A read discharges each bit line from the mode's precharge
+// level at the cell current over the bit-line capacitance, and each sense amplifier decides at
+// SAE against its reference sample and takes its regeneration time; writes land in the
+// addressed half-row. Delays and levels start at the architecture's budgets, and a file fitted
+// by `make model` at one corner replaces them (+bosun_params=FILE).
 
 `timescale 1ns / 1ps
 

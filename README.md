@@ -244,7 +244,7 @@ and prints the pending list.
 | `make layout-rules GDS=file.gds [TOP=cell]` | the tie distance (LU.b) and wide-line spacing rules of the kit on one GDS, by `tools/layout_rules.py` under `$PYTHON_EXE`; stops on any violation and on an empty or unreadable layout |
 | `make foot` | draws the precharge switch and write driver in Magic at three pitches and as two abutted columns, and checks their DRC and LVS (`doc/column_foot.md`) |
 | `make logic` | the sequencer's logic bench around the model and the reset test of its netlist, in `build/logic/` |
-| `make model` | not built yet; it stops with a message |
+| `make model CORNER=ss VDD=1.08 TEMP=-40` | the model bench at one corner (default tt, 1.2 V, 27 C): the block runs, the fitted parameters in `build/model/CORNER_VDDV_TEMPC.params`, and the model's access time against the transistors' |
 | `make check` | pytest, the two kit rules on the drawn column (`make column-rules`), then `signoff run` on every configuration |
 
 ## Design
@@ -529,6 +529,81 @@ their enables. On a copy of that commit with the patch applied and the netlist r
 bench gave 290,293 failures, all of them row-select checks, and 0 unknown outputs. The fault's
 own sign-off run (`signoff run`) was not made here.
 
+### Real-number model
+
+`model/bosun_sram_model.sv` has the macro's ports. It runs the sequencer's own RTL and puts an
+analog core, written as equations, behind it:
+
+| Step | Equation | Parameters (block) |
+|---|---|---|
+| word line | RWL of the selected row rises t_seq + t_wl after the CLK edge | `t_seq_ns` (sequencer and its RWL_EN buffer), `t_wl_ns` (`bosun_wl_driver` with its row) |
+| precharge | BL = pc x VDD while PRE_N is low, the reference sample = BL - ref_below x VDD, both held from PRE_N's rise | `pc_fast`, `pc_margin`, `ref_below` (ladder taps), `vdd_v` |
+| bit line | BL falls at i_read / c_bl from RWL's rise where the open row holds 0 | `i_read_ua` (`bosun_cell`), `c_bl_ff` (`bosun_column` with its amplifier) |
+| sense enable | SAE rises t_clk_sae after CLK falls in phase 0 (fast mode) or rises into phase 1 (margin mode) | `t_clk_sae_ns` (`bosun_sae_driver` with 16 amplifiers) |
+| decision | DOUT = sign(BL - sample - vos), taking t_sa + tau x ln(dv_fit / dv) after SAE, for a read of 1 and of 0 | `vos_mv`, `t_sa_one_ns`, `t_sa_zero_ns`, `tau_one_ns`, `tau_zero_ns`, `dv_fit_mv` (`bosun_sense_amp` on the drawn column) |
+| write | the addressed half-row takes the write data t_write after its WWL rises | `t_write_ns` (column with its write driver) |
+
+The SR latch holds DOUT until a decision differs from it. A cell never written reads as
+unknown, and the model counts two word lines at once or an unknown one in `errors`. Its
+parameters start at the architecture's budgets, which is how the logic bench runs it, and a
+parameter file (`+bosun_params=FILE`) replaces every one of them. A file that leaves one out,
+names one the model lacks or has a line that is not `name value` stops the simulation.
+
+The `model` bench (`model/model_bench.py`) is a command bench that fits the model at its corner
+and compares it with the transistors in the same run. It lists the column, the word-line
+driver, the SAE driver, the sense amplifier and the precharge generator's blocks in `cell`, so
+it gets the extracted column, and runs seven short decks from `model/blocks/`:
+
+| Deck | Measures |
+|---|---|
+| `bitline_ac` | BL capacitance of the drawn column with its sense amplifier, precharge off, at 10 MHz |
+| `bitline_read` | read current of a cell holding 0 with BL held at the fast-mode tap, and the charge that one column's RWL takes |
+| `write` | WWL at 50% to the flip of a cell written 1 over 0 |
+| `wordline` | CLK pin to RWL_EN and the row select, and on to RWL at 50%, through the sequencer's transistor netlist, the macro's buffers and the 16 row drivers, with row 0 loaded by 16 times one column's RWL charge and its wire |
+| `sense_offset` (4 runs) | the amplifier on the drawn column deciding at one input, bisected within +-20 mV to 2.5 mV |
+| `sense_timing` (2 runs) | CLK pin to SAE, and SAE to DOUT in a read of 1 and then of 0, at 60 and 180 mV beyond the offset, with 16 amplifiers on SAE |
+
+It writes the parameters to `bosun_sram_model.params` in its folder, runs the model in Icarus on
+the access bench's reads (`model/bosun_access_tb.sv`: rows 1, 0 and 1, ones only in row 0, CLK
+at 50% duty as in the access deck) and runs the access bench's own deck (`benches/access.sp`)
+on the whole macro, with the transistor sequencer and the extracted column, at the bench's
+corner and temperature. It prints the model's `access_ns`, the transistors'
+`transistor_access_ns` and `access_error_pct` for `model_agreement`, and the wrong bits of
+each (`read_errors`, `transistor_read_errors`). Wrong reads are figures rather than a failure
+of the bench, and then the access times are left out. The project row `model_reads` holds the
+model's reads at ss, where the model leaves a read of 0 the least time between RWL and SAE.
+
+In `signoff sim` runs of the bench at each corner (model code of commit 5c9049b, the figures of
+the runs that followed it unchanged), the model was within 4.2% (ss) to 8.0% (ff) of the
+transistors' access time, and always faster:
+
+| Corner | Model, ns | Transistors, ns | Error | RWL to SAE in the model, ns |
+|---|---|---|---|---|
+| tt | 2.066 | 2.206 | 6.3% | 0.68 |
+| ss | 2.623 | 2.739 | 4.2% | 0.32 |
+| ff | 1.824 | 1.984 | 8.0% | 0.86 |
+| sf | 2.326 | 2.457 | 5.3% | 0.55 |
+| fs | 2.322 | 2.477 | 6.3% | 0.52 |
+
+The model takes the whole read current from RWL's 50% point, while the cell's current in fact
+rises with RWL and falls as BL drops, so it reaches the sense amplifier with more input than
+the transistors do and decides sooner. The last column is the time that the bit line gets in a
+read of 0 at 50% duty: at ss the sequencer's CLK-to-RWL_EN delay is 1.18 ns, so the word line
+rises only 0.32 ns before SAE, and at 45% duty (0.125 ns earlier SAE) the read of 0 has
+little room left, which the access bench on the routed sequencer at 45% duty must show.
+
+### Planted faults
+
+| Fault | Patch | Caught by | Figure with the fault |
+|---|---|---|---|
+| `word_line_pull_up_narrow` | `bosun_wl_driver`'s RWL pull-up 0.3 um wide, not 3 um | `model_reads` at ss | t_wl_ns 0.226 to 0.749, 32 wrong bits in the model and 32 in the transistors (`signoff sim` of the model bench at ss on a patched copy of commit 462febb) |
+| `reference_capacitor_missing` | the sense amplifier's reference sample capacitor left out | `offset_mean` | 48.1 mV in fast mode and 19.2 mV in margin mode at tt against 15 mV (`signoff sim` of the kick bench on a patched copy of commit aa2f0a2) |
+| `row_select_not_cleared` | the row clock gate's phase-1 term dropped, so the row selects are not cleared in phase 2 | `logic_bench` | 290,293 failures (see above) |
+| `bl_via_missing` (column configuration) | the cell's BL via drawn for BLB only | column LVS | LVS mismatch |
+
+Each patch says in its first lines that it is a deliberate test bug, and sign-off applies it to
+a copy of the project and rebuilds what it touches.
+
 ## Files
 
 | Path | Contents |
@@ -537,6 +612,7 @@ own sign-off run (`signoff run`) was not made here.
 | `xschem/` | leaf cells, several of them written by `tools/schematics/`: bosun_cell, bosun_precharge_switch, bosun_write_driver, bosun_wl_driver, bosun_sae_driver, bosun_sense_amp, bosun_ladder, bosun_bias, bosun_ota |
 | `spice/` | SPICE levels above the leaves: bosun_column, bosun_pregen, bosun_core, bosun_sram |
 | `rtl/bosun_sequencer.sv` | the sequencer |
+| `model/` | the real-number model, its access testbench, the model bench and its block decks |
 | `synth/` | Yosys script and the writer of the SPICE netlist |
 | `sim/` | the sequencer's d_cosim top (generated by `sim/write_cosim.py`), a view of the kit's clock gate for Icarus, the logic testbench around the model and the reset testbench of the netlist |
 | `tools/logic_bench.py` | the `logic` bench: compiles and runs both testbenches and sums their counts |
@@ -544,7 +620,7 @@ own sign-off run (`signoff run`) was not made here.
 | `tools/schematics/` | writers of the sense-path and precharge-generator schematics in `xschem/` (each such schematic says so); `make` rebuilds them and sign-off compares |
 | `tools/layout_rules.py` | the kit's LU.b tie distance and wide-line spacing measured on a GDS, run with the klayout module of `$PYTHON_EXE` |
 | `bosun_measure/` | measurements called from the benches' post scripts |
-| `tests/` | pytest cases of the measurements |
+| `tests/` | pytest cases of the measurements and the model fit, and the planted faults' patches (`tests/faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `patterns/` | the random request patterns and their march decks (written by `tools/write_patterns.py`) and the configuration of `make patterns`, outside CI |

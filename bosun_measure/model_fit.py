@@ -15,7 +15,7 @@ SOURCES = {
     "pc_margin": "ladder tap, margin mode (design value)",
     "ref_below": "VREF tap below the precharge tap (design value)",
     "t_seq_ns": "wordline run: CLK pin to the later of RWL_EN and ROW_SEL0 at 50%",
-    "t_wl_ns": "wordline run: that enable to RWL0 at 50%, 16 columns on the row",
+    "t_wl_ns": "wordline run: that enable to RWL0 at 50%, row loaded as by its 16 columns",
     "t_clk_sae_ns": "sense runs: CLK pin falling to SAE at 50%, 16 amplifiers",
     "i_read_ua": "bitline_read run: cell holding 0, BL held at the fast-mode tap",
     "c_bl_ff": "bitline_ac run: drawn column and its amplifier at 10 MHz",

@@ -2,7 +2,8 @@
 """Minutes that each bench of a signoff run took, from the times its run folders were written.
 
 A run's time is taken from its deck (run.sp, written just before ngspice starts) to its log
-(run.log, last written when ngspice ends), so it is wall time on a loaded machine.
+(run.log, last written when ngspice ends), or for a command bench from its command line
+(command.log.cmd) to its log (command.log), so it is wall time on a loaded machine.
 """
 
 import argparse
@@ -20,11 +21,12 @@ def main():
     table = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         times = []
-        for deck in bench.rglob("run.sp"):
-            log = deck.with_name("run.log")
-            if not log.is_file():
-                sys.exit(f"bench_minutes: {deck} has no run.log")
-            times.append(max(0.0, log.stat().st_mtime - deck.stat().st_mtime))
+        for start_name, end_name in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+            for start in bench.rglob(start_name):
+                log = start.with_name(end_name)
+                if not log.is_file():
+                    sys.exit(f"bench_minutes: {start} has no {end_name}")
+                times.append(max(0.0, log.stat().st_mtime - start.stat().st_mtime))
         if times:
             table.append((bench.name, len(times), sum(times) / 60, max(times) / 60))
     if not table:

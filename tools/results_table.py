@@ -4,8 +4,9 @@
 Prints one Markdown row for each [[spec]] row of signoff/bosun_sram.toml and the files it
 includes (the specification's rows first, then the project's own): the row with a few words on what it measures, its limit, the figure and where it was worst as signoff reported them,
 the netlist it was judged on, and its status. A row whose bench includes the column (directly
-or through the macro) was judged on the extracted column, since the configuration gives the
-column its layout; every other row on schematics. A row that the report does not list, or
+or through the macro), or whose command bench lists it in `cell`, was judged on the extracted
+column, since the configuration gives the column its layout; a command bench with no corners
+(the logic bench) on the RTL and the gate netlist; every other row on schematics. A row that the report does not list, or
 lists in words this script cannot read, stops the script.
 """
 
@@ -49,6 +50,7 @@ WHAT = {
     "logic_bench": "failures of the sequencer's self-checking bench",
     "logic_reset": "unknown outputs after reset, gate level",
     "model_agreement": "model against transistors, fast-mode access",
+    "model_reads": "the fitted model's reads of the access bench's words",
 }
 MODES = {"margin=0": "fast mode", "margin=0.0": "fast mode", "margin=1": "margin mode", "margin=1.0": "margin mode"}
 
@@ -110,6 +112,7 @@ def main():
     specs, benches = configuration(Path(args.config))
     own_rows = {spec["name"] for spec in tomllib.loads(Path(args.config).read_text()).get("spec", [])}
     decks = {bench["name"]: Path(bench["deck"]) for bench in benches if "deck" in bench}
+    commands = {bench["name"]: bench for bench in benches if "command" in bench}
 
     print("| Row | Limit | Figure | Worst at | Netlist | Status |")
     print("|---|---|---|---|---|---|")
@@ -119,7 +122,13 @@ def main():
         if item is None:
             sys.exit(f"results_table: the report has no item for {name}")
         bench = spec["figure"].split(".")[0]
-        netlist = "extracted column" if bench in decks and includes_column(decks[bench]) else "schematic"
+        if bench in commands:
+            cells = commands[bench].get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            netlist = ("extracted column" if "bosun_column" in cells
+                       else "RTL, gate netlist" if "no_corners" in commands[bench] else "schematic")
+        else:
+            netlist = "extracted column" if bench in decks and includes_column(decks[bench]) else "schematic"
         limit = (f"{spec['max']:g} {spec['unit']} or less" if "max" in spec
                  else f"{spec['min']:g} {spec['unit']} or more")
         found = ITEM.match(item["text"])

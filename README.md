@@ -42,8 +42,9 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
 clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit 80a698b),
 which ended SIGNOFF OPEN: everything that failed is on the pending list, and the three planted
-faults were caught. The rows that the CI runs of commits 4db8e42 and a0ea882 also had gave the
-same figures there, to the last digit printed. Every figure comes from ngspice or, for the
+faults were caught. The CI run of commit c411e1b, which changed only this file and the scripts
+that print its tables, gave every figure again, and the rows that the CI runs of commits
+4db8e42 and a0ea882 also had gave the same figures there, to the last digit printed. Every figure comes from ngspice or, for the
 logic rows, from Icarus, with fixed mismatch seeds where samples are drawn. A row whose bench
 simulates the column ran on its extraction by Magic (capacitance only, no wire resistance),
 with the other blocks as schematics; the other rows ran on schematics with junction areas and
@@ -173,8 +174,8 @@ mode and at fs in fast mode).
 
 ### CI time
 
-The clean-clone CI run of commit 80a698b took 63 minutes on 8 cores, against the 70 minutes
-it must stay within and the specification's aim of 30, with nothing else running on the
+The clean-clone CI run of commit 80a698b took 63 minutes on 8 cores (that of commit c411e1b
+62 minutes, with 436.0 CPU minutes in the rows' runs), against the 70 minutes it must stay within and the specification's aim of 30, with nothing else running on the
 machine. The table gives each bench's runs and minutes from that run's folders (deck and log
 times, or command line and log for a command bench, `tools/bench_minutes.py`), beside those of
 the CI run of commit a0ea882, before the model and logic benches. Each ngspice run is one

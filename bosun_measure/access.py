@@ -106,6 +106,12 @@ def crossings(time, signal, level, start, stop):
     return found
 
 
+def final_word(time, douts, edge, vdd):
+    """The word on DOUT FINAL_SAMPLE_S after a read's edge."""
+    return sum(1 << bit for bit in range(BITS)
+               if np.interp(edge + FINAL_SAMPLE_S, time, douts[bit]) > vdd / 2)
+
+
 def wrong_bits(time, douts, reads, vdd):
     """Bits of DOUT that differ from each read's word FINAL_SAMPLE_S after its edge, summed."""
     if vdd <= 0:
@@ -114,9 +120,7 @@ def wrong_bits(time, douts, reads, vdd):
     for number, (edge, word) in enumerate(reads):
         if edge + FINAL_SAMPLE_S > time[-1]:
             raise AccessError(f"read {number} at {edge:.4e} s: the waveform ends at {time[-1]:.4e} s")
-        for bit in range(BITS):
-            value = np.interp(edge + FINAL_SAMPLE_S, time, douts[bit]) > vdd / 2
-            count += value != bool((word >> bit) & 1)
+        count += bin(final_word(time, douts, edge, vdd) ^ word).count("1")
     return count
 
 
@@ -128,8 +132,7 @@ def measure(time, douts, reads, vdd):
     for number, (edge, word) in enumerate(reads):
         if edge + FINAL_SAMPLE_S > time[-1] or edge + WINDOW_S > time[-1]:
             raise AccessError(f"read {number} at {edge:.4e} s: the waveform ends at {time[-1]:.4e} s")
-        final = sum(1 << bit for bit in range(BITS)
-                    if np.interp(edge + FINAL_SAMPLE_S, time, douts[bit]) > level)
+        final = final_word(time, douts, edge, vdd)
         if final != word:
             raise AccessError(f"read {number} at {edge:.4e} s: DOUT is {final:04x}, expected {word:04x}")
         if number == 0:

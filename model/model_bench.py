@@ -2,11 +2,8 @@
 """bosun-sram model bench: block runs at one corner, the fitted model, and its access time
 against the transistors' in the same run."""
 
-import argparse
-import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -29,6 +26,26 @@ FAST_TAP = 0.75
 
 class BenchError(Exception):
     pass
+
+
+def figures_in(text):
+    """The 'name = number' lines of a log."""
+    return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m}
+
+
+def run_ngspice(path, folder):
+    """Run one deck in the folder; its log's text, or an error if ngspice stopped or stalled."""
+    log = os.path.splitext(path)[0] + ".log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if "timestep too small" in text:
+        raise BenchError(f"ngspice stopped with timestep too small; see {log}")
+    return text
 
 
 def environment():
@@ -78,28 +95,18 @@ class Runner:
             handle.write(text)
         return path
 
-    def run(self, block, name, params, wanted, optional=()):
-        """Run one deck with ngspice and return the figures it prints."""
+    def run(self, block, name, params, wanted):
+        """Run one block deck with ngspice and return the figures it prints."""
         path = self.deck(block, name, params)
-        log = os.path.join(self.folder, name + ".log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
-        figures = {}
-        with open(log) as handle:
-            text = handle.read()
-        for line in text.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-        if re.search(r"^\s*(Error|error):", text, re.MULTILINE) or "timestep too small" in text:
+        text = run_ngspice(path, self.folder)
+        log = os.path.splitext(path)[0] + ".log"
+        if re.search(r"^\s*(Error|error):", text, re.MULTILINE):
             raise BenchError(f"{name}: ngspice reported an error; see {log}")
+        figures = figures_in(text)
         missing = [key for key in wanted if key not in figures]
         if missing:
             raise BenchError(f"{name}: no {', '.join(missing)} in {log}")
-        return {key: figures[key] for key in list(wanted) + [k for k in optional if k in figures]}
+        return {key: figures[key] for key in wanted}
 
 
 def fit_blocks(runner, vdd):
@@ -171,7 +178,7 @@ def model_access(folder, params_file):
                                 stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
-    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m}
+    figures = figures_in(text)
     if result.returncode != 0 or "FATAL" in text or "read_errors" not in figures:
         raise BenchError(f"the model's access run failed; see {log}")
     if figures["read_errors"] == 0 and "access_ns" not in figures:
@@ -206,15 +213,7 @@ def transistor_deck(runner):
 
 
 def transistor_access(runner, vdd):
-    path = transistor_deck(runner)
-    log = os.path.join(runner.folder, "transistor_access.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=runner.folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "timestep too small" in text:
-        raise BenchError(f"the transistor access run failed; see {log}")
+    run_ngspice(transistor_deck(runner), runner.folder)
     data = os.path.join(runner.folder, "access.dat")
     time, columns = access_measure.read_columns(data)
     douts = access_measure.pick(data, columns, [f"dout{bit}" for bit in range(access_measure.BITS)])
@@ -225,11 +224,7 @@ def transistor_access(runner, vdd):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--fit-only", action="store_true",
-                        help="fit and write the parameters, without the access comparison")
-    args = parser.parse_args(argv)
+def main():
     try:
         folder, header, netlist, vdd = environment()
         runner = Runner(folder, header, netlist)
@@ -239,8 +234,6 @@ def main(argv=None):
                                os.environ.get("SIGNOFF_TEMP", "?"))
         for name in model_fit.PARAMETERS:
             print(f"{name} = {params[name]:.5g}")
-        if args.fit_only:
-            return 0
         model = model_access(folder, params_file)
         transistors = transistor_access(runner, vdd)
 

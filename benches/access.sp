@@ -1,6 +1,9 @@
 bosun-sram access: fast-mode read of 1 under 15 zeros and back
 
 .param margin = 0
+* CLK duty: fast-mode SAE comes latest and precharge ends closest to RWL at 55%, and the bit
+* line gets least time before SAE at 45%
+.param duty = 0.55
 .include benches/macro_harness.spice
 .include benches/clock_linear.spice
 .include build/sequencer/bosun_sequencer.spice
@@ -21,7 +24,7 @@ bosun-sram access: fast-mode read of 1 under 15 zeros and back
 set xtrtol = 7
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.sae)
+save v(vdd) v(clk) v(xdut.pre_n) v(xdut.xcore.rwl0) v(xdut.xcore.rwl1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.sae)
 + v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3) v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7) v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11) v(xdut.xcore.bl12) v(xdut.xcore.bl13) v(xdut.xcore.bl14) v(xdut.xcore.bl15)
 + v(xdut.xcore.xsa0.ref_sample) v(xdut.xcore.xsa1.ref_sample) v(xdut.xcore.xsa2.ref_sample) v(xdut.xcore.xsa3.ref_sample) v(xdut.xcore.xsa4.ref_sample) v(xdut.xcore.xsa5.ref_sample) v(xdut.xcore.xsa6.ref_sample) v(xdut.xcore.xsa7.ref_sample) v(xdut.xcore.xsa8.ref_sample) v(xdut.xcore.xsa9.ref_sample) v(xdut.xcore.xsa10.ref_sample) v(xdut.xcore.xsa11.ref_sample) v(xdut.xcore.xsa12.ref_sample) v(xdut.xcore.xsa13.ref_sample) v(xdut.xcore.xsa14.ref_sample) v(xdut.xcore.xsa15.ref_sample)
 tran 200p 43n
@@ -33,6 +36,29 @@ meas tran clk_fall when v(clk) = $&half fall = 1 td = 22.6n
 meas tran sae_rise when v(xdut.xcore.sae) = $&half rise = 1 td = 22.6n
 let sae_delay_ns = (sae_rise - clk_fall) * 1e9
 print sae_delay_ns
+
+* word line against SAE and against the end of precharge, in each of the three reads
+* The core has no wire resistance, so RWL and SAE are one node each along the row.
+meas tran pre_end1 when v(xdut.pre_n) = $&half rise = 1 td = 10n
+meas tran rwl_rise1 when v(xdut.xcore.rwl1) = $&half rise = 1 td = 12.5n
+meas tran sae_rise1 when v(xdut.xcore.sae) = $&half rise = 1 td = 12.6n
+meas tran pre_end2 when v(xdut.pre_n) = $&half rise = 1 td = 20n
+meas tran rwl_rise2 when v(xdut.xcore.rwl0) = $&half rise = 1 td = 22.5n
+meas tran sae_rise2 when v(xdut.xcore.sae) = $&half rise = 1 td = 22.6n
+meas tran pre_end3 when v(xdut.pre_n) = $&half rise = 1 td = 30n
+meas tran rwl_rise3 when v(xdut.xcore.rwl1) = $&half rise = 1 td = 32.5n
+meas tran sae_rise3 when v(xdut.xcore.sae) = $&half rise = 1 td = 32.6n
+let sensing = vector(3)
+let sensing[0] = sae_rise1 - rwl_rise1
+let sensing[1] = sae_rise2 - rwl_rise2
+let sensing[2] = sae_rise3 - rwl_rise3
+let rwl_to_sae_ns = vecmin(sensing) * 1e9
+let guard = vector(3)
+let guard[0] = rwl_rise1 - pre_end1
+let guard[1] = rwl_rise2 - pre_end2
+let guard[2] = rwl_rise3 - pre_end3
+let pre_to_rwl_ns = vecmin(guard) * 1e9
+print rwl_to_sae_ns pre_to_rwl_ns
 
 * bit lines and reference samples for the read margins
 let sae = v(xdut.xcore.sae)

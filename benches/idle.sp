@@ -1,6 +1,7 @@
 bosun-sram idle: reset, then no request, 100 MHz cycles with REQ low
 
 .param margin = 0
+.param duty = 0.5
 .include benches/macro_harness.spice
 .include benches/clock_linear.spice
 .include build/sequencer/bosun_sequencer.spice

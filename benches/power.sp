@@ -1,6 +1,7 @@
 bosun-sram power: fast mode, 100 MHz, alternating writes and reads
 
 .param margin = 0
+.param duty = 0.5
 .include benches/macro_harness.spice
 .include benches/clock_linear.spice
 .include build/sequencer/bosun_sequencer.spice

@@ -14,9 +14,9 @@ Xclk_in clk_pin clk vdd 0 sg13g2_buf_2
 Xclk_seq clk_seq clk_pin vdd 0 sg13g2_buf_2
 Cclk_seq clk_seq 0 8f
 
-* inputs: reset released at 6 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its
+* inputs: reset released at 3.5 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its
 * low half at 17.5 ns
-Vrst_n rst_n_src 0 PWL(0 0 6n 0 6.05n {vdd})
+Vrst_n rst_n_src 0 PWL(0 0 3.5n 0 3.55n {vdd})
 Xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_1
 Vreq req_src 0 PWL(0 0 2.5n 0 2.55n {vdd})
 Xreq_drv req req_src vbench 0 sg13g2_buf_1

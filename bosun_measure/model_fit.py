@@ -4,7 +4,7 @@ import math
 
 # every parameter of model/bosun_sram_model.sv, in its order
 PARAMETERS = (
-    "vdd_v", "pc_fast", "pc_margin", "ref_below", "t_seq_ns", "t_wl_ns", "t_clk_sae_ns",
+    "vdd_v", "pc_fast", "pc_margin", "ref_below", "t_gate_ns", "t_wl_ns", "t_clk_sae_ns",
     "i_read_ua", "c_bl_ff", "vos_mv", "dv_fit_mv", "t_sa_one_ns", "t_sa_zero_ns",
     "tau_one_ns", "tau_zero_ns", "t_write_ns",
 )
@@ -14,8 +14,8 @@ SOURCES = {
     "pc_fast": "ladder tap, fast mode (design value)",
     "pc_margin": "ladder tap, margin mode (design value)",
     "ref_below": "VREF tap below the precharge tap (design value)",
-    "t_seq_ns": "wordline run: CLK pin to the later of RWL_EN and ROW_SEL0 at 50%",
-    "t_wl_ns": "wordline run: that enable to RWL0 at 50%, row loaded as by its 16 columns",
+    "t_gate_ns": "wordline run: CLK pin to RWL_EN at the row drivers through the array-edge gate",
+    "t_wl_ns": "wordline run: RWL_EN to RWL0 at 50%, row loaded as by its 16 columns",
     "t_clk_sae_ns": "sense runs: CLK pin falling to SAE at 50%, 16 amplifiers",
     "i_read_ua": "bitline_read run: cell holding 0, BL held at the fast-mode tap",
     "c_bl_ff": "bitline_ac run: drawn column and its amplifier at 10 MHz",

@@ -15,13 +15,14 @@ module bosun_access_tb;
         .MODE(mode), .DOUT(dout), .CYCLE(cycle), .BUSY(busy)
     );
 
-    // 400 MHz with 50% duty, crossing VDD/2 as the access bench's 50 ps edges do
+    // 400 MHz with 45% duty, crossing VDD/2 as the access bench's 50 ps edges do when the model
+    // bench runs it at that duty, where the bit line gets the least time before SAE
     initial begin
         #0.025;
         forever begin
             clk = 1;
-            #1.25 clk = 0;
-            #1.25;
+            #1.125 clk = 0;
+            #1.375;
         end
     end
 
@@ -31,12 +32,12 @@ module bosun_access_tb;
         for (int r = 0; r < 16; r++) dut.core.mem[r] = (r == 0) ? 16'hffff : 16'h0000;
     end
 
-    // Stimulus of benches/access_stimulus.txt: REQ from 7 ns, RST_N released at 11 ns, reads of
+    // Stimulus of benches/access_stimulus.txt: REQ from 4 ns, RST_N released at 8 ns, reads of
     // rows 1, 0 and 1 opening at 12.5, 22.5 and 32.5 ns.
     initial begin
-        #7.0  req = 1;
+        #4.0  req = 1;
         #4.0  rst_n = 1;
-        #7.5  addr = 4'd0;
+        #10.5 addr = 4'd0;
         #10.0 addr = 4'd1;
         #10.0 req = 0;
     end

@@ -63,8 +63,8 @@ module bosun_core_model (
     real pc_fast      = 0.75;   // bosun_ladder: precharge tap in fast mode, fraction of VDD
     real pc_margin    = 0.60;   // bosun_ladder: precharge tap in margin mode
     real ref_below    = 0.10;   // bosun_ladder: VREF tap below the precharge tap, fraction of VDD
-    real t_seq_ns     = 0.35;   // bosun_sequencer and its buffer: CLK pin to RWL_EN at the drivers
-    real t_wl_ns      = 0.60;   // bosun_wl_driver: RWL_EN to the row's RWL at 50%
+    real t_gate_ns    = 0.25;   // array-edge gate and its buffer: CLK pin to RWL_EN at the drivers
+    real t_wl_ns      = 0.25;   // bosun_wl_driver: RWL_EN to the row's RWL at 50%
     real t_clk_sae_ns = 0.45;   // bosun_sae_driver: CLK pin edge to SAE at 50%, farthest amplifier
     real i_read_ua    = 10.0;   // bosun_cell: read current of a cell holding 0, BL at precharge
     real c_bl_ff      = 25.0;   // bosun_column with its amplifier: bit-line capacitance
@@ -103,7 +103,7 @@ module bosun_core_model (
             else if (name == "pc_fast")        begin pc_fast      = value; index = 1; end
             else if (name == "pc_margin")      begin pc_margin    = value; index = 2; end
             else if (name == "ref_below")      begin ref_below    = value; index = 3; end
-            else if (name == "t_seq_ns")       begin t_seq_ns     = value; index = 4; end
+            else if (name == "t_gate_ns")      begin t_gate_ns    = value; index = 4; end
             else if (name == "t_wl_ns")        begin t_wl_ns      = value; index = 5; end
             else if (name == "t_clk_sae_ns")   begin t_clk_sae_ns = value; index = 6; end
             else if (name == "i_read_ua")      begin i_read_ua    = value; index = 7; end
@@ -148,11 +148,11 @@ module bosun_core_model (
 
     initial for (int r = 0; r < 16; r++) mem[r] = 'x;
 
-    // bosun_wl_driver: each row's word lines follow its select and the enables after the
-    // sequencer's delay and the driver's own (both phase-0 flops sit on one clock)
-    always @(row_sel or rwl_en)   rwl   <= #(t_seq_ns + t_wl_ns) (rwl_en   ? row_sel : 16'h0000);
-    always @(row_sel or wwl_en_l) wwl_l <= #(t_seq_ns + t_wl_ns) (wwl_en_l ? row_sel : 16'h0000);
-    always @(row_sel or wwl_en_h) wwl_h <= #(t_seq_ns + t_wl_ns) (wwl_en_h ? row_sel : 16'h0000);
+    // array-edge gates and bosun_wl_driver: the windows pass CLK's high half to the selected
+    // row, so each word line follows the CLK pin through the gate and the driver
+    always @(clk or row_sel or rwl_en)   rwl   <= #(t_gate_ns + t_wl_ns) ((clk & rwl_en)   ? row_sel : 16'h0000);
+    always @(clk or row_sel or wwl_en_l) wwl_l <= #(t_gate_ns + t_wl_ns) ((clk & wwl_en_l) ? row_sel : 16'h0000);
+    always @(clk or row_sel or wwl_en_h) wwl_h <= #(t_gate_ns + t_wl_ns) ((clk & wwl_en_h) ? row_sel : 16'h0000);
 
     always @(rwl or wwl_l or wwl_h) begin
         if ($isunknown(rwl) || $isunknown(wwl_l) || $isunknown(wwl_h)) begin
@@ -167,7 +167,8 @@ module bosun_core_model (
     end
 
     // bosun_write_driver and bosun_cell: a write lands t_write_ns after the half-row's WWL
-    // rises, with the data the write drivers hold then; unknown selects leave the rows unknown
+    // rises, with the data the write drivers hold then. A word line that falls sooner leaves
+    // its cells unknown, and so do unknown selects.
     always @(posedge (|wwl_l) or posedge (|wwl_h)) begin : write_half
         logic [15:0] rows_l, rows_h;
         logic [7:0]  data;
@@ -176,8 +177,8 @@ module bosun_core_model (
         #(t_write_ns);
         data = wdata;
         for (int r = 0; r < 16; r++) begin
-            if (rows_l[r] !== 1'b0) mem[r][7:0]  = (rows_l[r] === 1'b1) ? data : 'x;
-            if (rows_h[r] !== 1'b0) mem[r][15:8] = (rows_h[r] === 1'b1) ? data : 'x;
+            if (rows_l[r] !== 1'b0) mem[r][7:0]  = (rows_l[r] === 1'b1 && wwl_l[r] === 1'b1) ? data : 'x;
+            if (rows_h[r] !== 1'b0) mem[r][15:8] = (rows_h[r] === 1'b1 && wwl_h[r] === 1'b1) ? data : 'x;
         end
     end
 

@@ -117,7 +117,12 @@ def fit_blocks(runner, vdd):
     figures["i_read_ua"] = read["i_read_ua"]
     figures.update(runner.run("write", "write", tap, ["t_write_ns"]))
     row = {"c_row": ROWS * read["c_rwl_ff"] * 1e-15}
-    figures.update(runner.run("wordline", "wordline", row, ["t_seq_ns", "t_wl_ns"]))
+    wordline = runner.run("wordline", "wordline", row,
+                          ["t_gate_ns", "t_wl_ns", "window_lead_ns", "select_lead_ns"])
+    if min(wordline["window_lead_ns"], wordline["select_lead_ns"]) <= 0:
+        raise BenchError("wordline: the read window or row select comes after CLK rises, so RWL "
+                         "does not follow the CLK pin and t_gate_ns would not describe it")
+    figures.update({key: wordline[key] for key in ("t_gate_ns", "t_wl_ns")})
 
     # offset: the input at which the amplifier on its column turns from 0 to 1
     steps = []
@@ -199,6 +204,9 @@ def transistor_deck(runner):
 
     harness = inline("benches/macro_harness.spice", [".include spice/bosun_column.spice"])
     text = inline("benches/access.sp", [])
+    if text.count(".param duty = 0.55\n") != 1:
+        raise BenchError("benches/access.sp no longer sets its CLK duty as expected")
+    text = text.replace(".param duty = 0.55\n", ".param duty = 0.45\n")
     title, body = text.split("\n", 1)
     body = body.replace(".include benches/macro_harness.spice\n", harness)
     body = body.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -41,11 +41,18 @@ module bosun_logic_tb;
     endfunction
 
     // reference: phase, BUSY, mode registers and precharge release
-    int  phase = 3;
+    // Reset holds the phase at 2, so the first rising edge after it starts phase 3.
+    int  phase = 2;
     int  busy_count = 0;
     bit  mode_sampled = 1'b0, mode_q = 1'b0;
     bit  released = 1'b0;
+    bit  sample_window = 1'b0;
     bit  first_after_reset = 1'b1;
+
+    // request sampled at the falling edge in phase 3, for the cycle that opens next
+    bit       pending = 1'b0, pending_we, pending_half;
+    int       pending_row;
+    logic [7:0] pending_din;
 
     // request of the current cycle, cleared by reset
     bit       taken = 1'b0, taken_we, taken_half, taken_mode;
@@ -85,14 +92,13 @@ module bosun_logic_tb;
     // edge that opens a cycle
     task automatic open_cycle();
         bit accepted, change;
-        accepted = REQ && released;
+        accepted = pending;
         change = (MODE != mode_sampled);
 
-        if (REQ && !accepted) ignored++;
         if (change) mode_changes++;
         if (accepted && change) begin
             taken_at_change++;
-            if (!WE) reads_at_change++;
+            if (!pending_we) reads_at_change++;
         end
         if (first_after_reset && accepted) begin
             first_cycle_taken++;
@@ -102,29 +108,29 @@ module bosun_logic_tb;
 
         taken      = accepted;
         taken_at   = $realtime;
-        taken_we   = WE;
-        taken_row  = ADDR;
-        taken_half = HALF;
+        taken_we   = pending_we;
+        taken_row  = pending_row;
+        taken_half = pending_half;
         taken_mode = mode_q;
+        pending    = 1'b0;
 
         if (accepted) begin
             last_valid = 1'b1;
-            last_we    = WE;
-            last_row   = ADDR;
-            last_half  = HALF;
+            last_we    = taken_we;
+            last_row   = taken_row;
+            last_half  = taken_half;
             last_mode  = mode_q;
             last_at    = $realtime;
-            if (WE) begin
+            if (taken_we) begin
                 writes++;
-                if (HALF) memory[ADDR][15:8] = DIN;
-                else      memory[ADDR][7:0]  = DIN;
-                known[ADDR][HALF] = 1'b1;
-                wdata_expected = DIN;
+                if (taken_half) memory[taken_row][15:8] = pending_din;
+                else            memory[taken_row][7:0]  = pending_din;
+                known[taken_row][taken_half] = 1'b1;
             end else begin
                 reads++;
                 if (mode_q) margin_reads++;
                 else        fast_reads++;
-                read_word = memory[ADDR];
+                read_word = memory[taken_row];
                 read_open = 1'b1;
             end
         end else begin
@@ -148,10 +154,24 @@ module bosun_logic_tb;
         end
     end
 
-    // REQ counts at the falling edge in phase 3, half a clock ahead of the edge that samples it
+    // the request and its inputs count at the falling edge in phase 3, half a clock ahead of
+    // the edge that opens its cycle
+    // A request is sampled only after a falling edge in phase 2 with RST_N high, so when RST_N
+    // rises while CLK is low the first cycle after reset takes none.
     always @(negedge CLK) begin
-        if (phase == 3)      released = REQ && (busy_count == 0);
-        else if (phase == 1) released = 1'b0;
+        if (phase == 3) begin
+            pending = RST_N && sample_window && REQ && (busy_count == 0);
+            if (RST_N && sample_window && REQ && !pending) ignored++;
+            pending_we   = WE;
+            pending_row  = ADDR;
+            pending_half = HALF;
+            pending_din  = DIN;
+            released = pending;
+            if (pending && WE) wdata_expected = DIN;
+        end else if (phase == 1) begin
+            released = 1'b0;
+        end
+        sample_window = RST_N && phase == 2;
     end
 
     // A write whose cycle had not ended when RST_N fell may have been cut, so its half-row
@@ -170,13 +190,21 @@ module bosun_logic_tb;
             read_open = 1'b0;
             dout_known = 1'b0;
         end
-        phase = 3;
+        phase = 2;
         busy_count = 0;
         taken = 1'b0;
+        pending = 1'b0;
+        released = 1'b0;
+        sample_window = 1'b0;
         wdata_expected = 8'd0;
     end
 
-    always @(posedge RST_N) first_after_reset = 1'b1;
+    bit keep_reset_inputs = 1'b0;
+
+    always @(posedge RST_N) begin
+        first_after_reset = 1'b1;
+        keep_reset_inputs = 1'b1;
+    end
 
     // sequencer outputs, in the middle of every half clock
     always @(CLK) begin
@@ -186,20 +214,35 @@ module bosun_logic_tb;
 
     task automatic check_sequencer();
         int half_index;
-        bit active, hold;
+        bit active, hold, window, window_we, window_half;
+        int window_row;
         logic [15:0] row_expected;
         half_index = 2 * phase + (CLK ? 0 : 1);
         active = taken && RST_N;
         hold = active && taken_mode && half_index <= 3;
-        row_expected = (active && half_index <= 3) ? one_hot(taken_row) : 16'h0000;
+
+        // The windows open at the falling edge in phase 3 for the request just sampled and
+        // close at the falling edge in phase 0, so they span the CLK high half between.
+        if (half_index == 7) begin
+            window = pending && RST_N;
+            window_we = pending_we;
+            window_half = pending_half;
+            window_row = pending_row;
+        end else begin
+            window = active && half_index == 0;
+            window_we = taken_we;
+            window_half = taken_half;
+            window_row = taken_row;
+        end
+        row_expected = window ? one_hot(window_row) : 16'h0000;
 
         `CHECK(dut.seq.row_sel === row_expected,
                ("row selects %h, expected %h (half clock %0d)", dut.seq.row_sel, row_expected, half_index))
-        `CHECK(dut.seq.rwl_en === (active && half_index <= 1),
+        `CHECK(dut.seq.rwl_en === window,
                ("rwl_en %b in half clock %0d", dut.seq.rwl_en, half_index))
-        `CHECK(dut.seq.wwl_en_l === (active && half_index <= 1 && taken_we && !taken_half),
+        `CHECK(dut.seq.wwl_en_l === (window && window_we && !window_half),
                ("wwl_en_l %b in half clock %0d", dut.seq.wwl_en_l, half_index))
-        `CHECK(dut.seq.wwl_en_h === (active && half_index <= 1 && taken_we && taken_half),
+        `CHECK(dut.seq.wwl_en_h === (window && window_we && window_half),
                ("wwl_en_h %b in half clock %0d", dut.seq.wwl_en_h, half_index))
         `CHECK(dut.seq.sae_fast === (active && half_index <= 1 && !taken_we && !taken_mode),
                ("sae_fast %b in half clock %0d", dut.seq.sae_fast, half_index))
@@ -227,7 +270,7 @@ module bosun_logic_tb;
         logic [15:0] row;
         if ($realtime - reset_fell_at < 1.1) return;
         half_index = 2 * phase + (CLK ? 0 : 1);
-        active = taken && RST_N && half_index <= 1;
+        active = taken && RST_N && half_index == 0;
         row = active ? one_hot(taken_row) : 16'h0000;
         sense = taken && RST_N && !taken_we &&
                 ((half_index == 1 && !taken_mode) || (half_index == 2 && taken_mode));
@@ -248,7 +291,7 @@ module bosun_logic_tb;
 
     // word lines only on the row of the last request, and write word lines on its half
     function automatic logic [15:0] lines_allowed(input bit write, input bit upper);
-        if (!last_valid || $realtime > last_at + 2.0 * HALF_PERIOD + wl_delay + 0.05) return 16'h0000;
+        if (!last_valid || $realtime > last_at + HALF_PERIOD + wl_delay + 0.05) return 16'h0000;
         if (write && !(last_we && last_half == upper)) return 16'h0000;
         return one_hot(last_row);
     endfunction
@@ -408,7 +451,7 @@ module bosun_logic_tb;
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 40000;
-        wl_delay = dut.core.t_seq_ns + dut.core.t_wl_ns;
+        wl_delay = dut.core.t_gate_ns + dut.core.t_wl_ns;
         sae_delay = dut.core.t_clk_sae_ns;
         $display("bosun_logic_tb: seed %0d, %0d cycles", seed, cycles);
         if (wl_delay > 1.1 || sae_delay > 1.1)
@@ -429,7 +472,10 @@ module bosun_logic_tb;
             if (phase == 1 && RST_N) begin
                 mode_intended = MODE;
                 scramble_inputs();
-            end else if (phase == 3) begin
+            end else if (phase == 3 && RST_N && keep_reset_inputs) begin
+                // the request set up in reset is the one sampled in phase 3 after it
+                keep_reset_inputs = 1'b0;
+            end else if (phase == 3 || !RST_N) begin
                 MODE = mode_intended;
                 check_cycle();
                 next_inputs();

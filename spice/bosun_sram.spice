@@ -27,12 +27,21 @@ Xseq clk_seq RST_N REQ WE ADDR0 ADDR1 ADDR2 ADDR3 HALF
 + seq_wdata0 seq_wdata1 seq_wdata2 seq_wdata3 seq_wdata4 seq_wdata5 seq_wdata6 seq_wdata7
 + seq_pre_n seq_sae_fast seq_sae_margin seq_mode_q seq_busy seq_cycle VDD VSS bosun_sequencer
 
+* array-edge word-line gates
+* The sequencer's windows change only while CLK is low, and these gates pass the CLK high half
+* that opens a request's cycle to the row drivers and write drivers. The word lines and the write
+* then follow the CLK pin through two cells and the row driver, like SAE, and no flop or clock
+* tree of the sequencer sits in that path. Between requests the row drivers see no clock.
+Xgate_rwl   rwl_gated   clk_pin seq_rwl_en   VDD VSS sg13g2_and2_2
+Xgate_wwl_l wwl_gated_l clk_pin seq_wwl_en_l VDD VSS sg13g2_and2_2
+Xgate_wwl_h wwl_gated_h clk_pin seq_wwl_en_h VDD VSS sg13g2_and2_2
+
 * drivers for the heavy control nets
-Xbuf_rwl_en   RWL_EN   seq_rwl_en   VDD VSS sg13g2_buf_8
-Xbuf_wwl_en_l WWL_EN_L seq_wwl_en_l VDD VSS sg13g2_buf_8
-Xbuf_wwl_en_h WWL_EN_H seq_wwl_en_h VDD VSS sg13g2_buf_8
-Xbuf_wen_l    WEN_L    seq_wwl_en_l VDD VSS sg13g2_buf_4
-Xbuf_wen_h    WEN_H    seq_wwl_en_h VDD VSS sg13g2_buf_4
+Xbuf_rwl_en   RWL_EN   rwl_gated   VDD VSS sg13g2_buf_8
+Xbuf_wwl_en_l WWL_EN_L wwl_gated_l VDD VSS sg13g2_buf_8
+Xbuf_wwl_en_h WWL_EN_H wwl_gated_h VDD VSS sg13g2_buf_8
+Xbuf_wen_l    WEN_L    wwl_gated_l VDD VSS sg13g2_buf_4
+Xbuf_wen_h    WEN_H    wwl_gated_h VDD VSS sg13g2_buf_4
 Xbuf_pre_n    PRE_N    seq_pre_n    VDD VSS sg13g2_buf_16
 Xbuf_wd0 WD0 seq_wdata0 VDD VSS sg13g2_buf_2
 Xbuf_wd1 WD1 seq_wdata1 VDD VSS sg13g2_buf_2
@@ -62,6 +71,10 @@ Crow_sel12 seq_row_sel12 VSS 5f
 Crow_sel13 seq_row_sel13 VSS 5f
 Crow_sel14 seq_row_sel14 VSS 5f
 Crow_sel15 seq_row_sel15 VSS 5f
+Crwl_window   seq_rwl_en   VSS 3f
+Cwwl_window_l seq_wwl_en_l VSS 3f
+Cwwl_window_h seq_wwl_en_h VSS 3f
+Cclk_gates    clk_pin      VSS 4f
 Csae_fast   seq_sae_fast   VSS 5f
 Csae_margin seq_sae_margin VSS 5f
 Cmode_q     seq_mode_q     VSS 5f

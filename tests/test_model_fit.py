@@ -103,7 +103,7 @@ def run_model(tmp_path, text):
 
 
 def budget_params():
-    return {"vdd_v": 1.2, "pc_fast": 0.75, "pc_margin": 0.6, "ref_below": 0.1, "t_seq_ns": 0.35,
+    return {"vdd_v": 1.2, "pc_fast": 0.75, "pc_margin": 0.6, "ref_below": 0.1, "t_gate_ns": 0.25,
             "t_wl_ns": 0.6, "t_clk_sae_ns": 0.45, "i_read_ua": 10.0, "c_bl_ff": 25.0, "vos_mv": 0.0,
             "dv_fit_mv": 100.0, "t_sa_one_ns": 0.45, "t_sa_zero_ns": 0.45, "tau_one_ns": 0.05,
             "tau_zero_ns": 0.05, "t_write_ns": 0.3}
@@ -130,9 +130,9 @@ def test_model_access_follows_its_parameters(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "t_seq_ns 0.3\n",                                   # most parameters missing
-    "t_seq_ns zero\n",                                  # not a number
-    "t_sequence_ns 0.3\n",                              # no such parameter
+    "t_gate_ns 0.3\n",                                  # most parameters missing
+    "t_gate_ns zero\n",                                 # not a number
+    "t_gating_ns 0.3\n",                              # no such parameter
 ])
 def test_model_stops_on_a_bad_parameter_file(tmp_path, text):
     result = run_model(tmp_path, text)

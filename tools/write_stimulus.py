@@ -11,8 +11,11 @@ from pathlib import Path
 
 CLOCK_NS = 2.5
 CYCLE_NS = 4 * CLOCK_NS
-RESET_RELEASE_NS = 11.0          # in the low half of a clock period, after one cycle
-FIRST_EDGE_NS = 12.5             # first rising CLK edge after reset opens cycle 0
+# Reset holds the sequencer in phase 2. Released in the CLK high half at 8 ns, it sees a falling
+# edge in phase 2 at 8.6 to 8.9 ns, samples the first request in phase 3 and opens cycle 0 at
+# the second rising edge after it.
+RESET_RELEASE_NS = 8.0
+FIRST_EDGE_NS = 12.5
 # Inputs change 4 ns before the edge that samples them, 0.25 ns clear of every CLK edge, so no
 # input ramp starts on the clock source's breakpoints.
 SETUP_NS = 4.0

@@ -1,4 +1,4 @@
-bosun-sram model block: CLK to the read word line through the sequencer and its row driver
+bosun-sram model block: CLK to the read word line through the array-edge gate and the row driver
 
 .include @HEADER@
 .include @NETLIST@
@@ -20,7 +20,7 @@ xclk_sae clk_sae clk_pin vdd vss sg13g2_buf_4
 cclk_seq clk_seq vss 8f
 cclk_sae clk_sae vss 4f
 
-* REQ high from the start, reset released at 3.5 ns, a fast-mode read of row 0 opening at 5 ns
+* REQ high from the start, reset released at 3.5 ns, a fast-mode read of row 0 opening at 7.5 ns
 vrst_n rst_n_src 0 pwl(0 0 3.5n 0 3.55n {vdd})
 xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_4
 vreq req_src 0 pwl(0 0 0.3n 0 0.35n {vdd})
@@ -56,14 +56,25 @@ xdin6_drv din6 din6_src vbench 0 sg13g2_buf_1
 vdin7 din7_src 0 0
 xdin7_drv din7 din7_src vbench 0 sg13g2_buf_1
 
-* sequencer and the macro's drivers of its heavy outputs
+* sequencer, whose read window opens before the edge, and the macro's array-edge gates
 xseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode
 + row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15
 + seq_rwl_en seq_wwl_en_l seq_wwl_en_h wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7
 + seq_pre_n sae_fast sae_margin mode_q busy cycle vdd vss bosun_sequencer
-xbuf_rwl_en rwl_en seq_rwl_en vdd vss sg13g2_buf_8
-xbuf_wwl_en_l wwl_en_l seq_wwl_en_l vdd vss sg13g2_buf_8
-xbuf_wwl_en_h wwl_en_h seq_wwl_en_h vdd vss sg13g2_buf_8
+xgate_rwl rwl_gated clk_pin seq_rwl_en vdd vss sg13g2_and2_2
+xgate_wwl_l wwl_gated_l clk_pin seq_wwl_en_l vdd vss sg13g2_and2_2
+xgate_wwl_h wwl_gated_h clk_pin seq_wwl_en_h vdd vss sg13g2_and2_2
+xbuf_rwl_en rwl_en rwl_gated vdd vss sg13g2_buf_8
+xbuf_wwl_en_l wwl_en_l wwl_gated_l vdd vss sg13g2_buf_8
+xbuf_wwl_en_h wwl_en_h wwl_gated_h vdd vss sg13g2_buf_8
+xbuf_wen_l wen_l wwl_gated_l vdd vss sg13g2_buf_4
+xbuf_wen_h wen_h wwl_gated_h vdd vss sg13g2_buf_4
+crwl_window seq_rwl_en vss 3f
+cwwl_window_l seq_wwl_en_l vss 3f
+cwwl_window_h seq_wwl_en_h vss 3f
+cclk_gates clk_pin vss 4f
+cwen_l wen_l vss 4.5f
+cwen_h wen_h vss 4.5f
 crwl_en rwl_en vss 6f
 crow_sel0 row_sel0 vss 5f
 crow_sel1 row_sel1 vss 5f
@@ -154,19 +165,19 @@ cwwl_h15 wwl_h15 vss 4.5f
 .options klu method = gear maxord = 2
 
 .control
-save v(clk) v(rwl_en) v(row_sel0) v(rwl0)
-tran 50p 8n
-meas tran clk_rise when v(clk) = $&half rise = 1 td = 4.8n
+save v(clk) v(rwl_en) v(seq_rwl_en) v(row_sel0) v(rwl0)
+tran 50p 10.5n
+meas tran clk_rise when v(clk) = $&half rise = 1 td = 7.3n
+meas tran window_rise when v(seq_rwl_en) = $&half rise = 1
+meas tran row_sel_rise when v(row_sel0) = $&half rise = 1
 meas tran rwl_en_rise when v(rwl_en) = $&half rise = 1 td = $&clk_rise
-meas tran row_sel_rise when v(row_sel0) = $&half rise = 1 td = $&clk_rise
 meas tran rwl_rise when v(rwl0) = $&half rise = 1 td = $&clk_rise
-let enable_rise = rwl_en_rise
-if row_sel_rise > rwl_en_rise
-  let enable_rise = row_sel_rise
-end
-let t_seq_ns = (enable_rise - clk_rise) * 1e9
-let t_wl_ns = (rwl_rise - enable_rise) * 1e9
-print t_seq_ns t_wl_ns
+let t_gate_ns = (rwl_en_rise - clk_rise) * 1e9
+let t_wl_ns = (rwl_rise - rwl_en_rise) * 1e9
+* the window and row select must be there before CLK rises, or RWL would follow them instead
+let window_lead_ns = (clk_rise - window_rise) * 1e9
+let select_lead_ns = (clk_rise - row_sel_rise) * 1e9
+print t_gate_ns t_wl_ns window_lead_ns select_lead_ns
 .endc
 
 .end

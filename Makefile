@@ -16,7 +16,7 @@ margin_of = $(if $(filter margin,$(1)),1,$(if $(filter fast,$(1)),0,$(error MODE
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem sequencer generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules column-rules model logic test signoff check clean
+.PHONY: all xschem sequencer flow generated gds sim snm offset sweep-snm crossings patterns foot layout layout-rules column-rules model logic test signoff check clean
 
 all: xschem sequencer generated gds
 
@@ -33,19 +33,38 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q "^\.subckt $* " $@ || { echo "$*: no .subckt $* in the netlist"; rm -f $@; exit 1; }
 
 # sequencer logic
+# The stock flow places and routes the RTL once (its bench prints the slacks and route
+# violations). The routed netlist with its wire capacitance is what the benches simulate.
+FLOW_DIR     := build/flow
+FLOW_RESULTS := $(FLOW_DIR)/results/ihp-sg13g2/bosun_sequencer/base
+FLOW_SOURCES := rtl/bosun_sequencer.sv $(wildcard flow/*) tools/flow_bench.py
+
 sequencer: build/sequencer/bosun_sequencer.spice
 
-build/sequencer/bosun_sequencer.spice: rtl/bosun_sequencer.sv synth/synth.tcl synth/write_spice.py
+flow:
 	@mkdir -p build/sequencer
-	TMPDIR=/tmp STDLIB=$(STDLIB) OUT=build/sequencer yosys -q -l build/sequencer/yosys.log -c synth/synth.tcl
-	$(PYTHON) synth/write_spice.py build/sequencer/bosun_sequencer.json $(STDLIB)/spice/sg13g2_stdcell.spice $@
+	$(PYTHON) tools/flow_bench.py --out $(FLOW_DIR) > build/sequencer/flow_figures.tmp
+	@mv build/sequencer/flow_figures.tmp build/sequencer/flow_figures.txt
+	@cat build/sequencer/flow_figures.txt
+
+build/sequencer/flow_figures.txt: $(FLOW_SOURCES)
+	@$(MAKE) --no-print-directory flow
+
+build/sequencer/bosun_sequencer.json: build/sequencer/flow_figures.txt
+	TMPDIR=/tmp yosys -q -l build/sequencer/yosys.log -p "read_liberty -lib $(STDLIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -top bosun_sequencer; write_json $@"
+
+build/sequencer/bosun_sequencer.spice: build/sequencer/bosun_sequencer.json synth/write_spice.py
+	$(PYTHON) synth/write_spice.py $< $(STDLIB)/spice/sg13g2_stdcell.spice $@ \
+	  --spef $(FLOW_RESULTS)/6_final.spef --port-order $(FLOW_RESULTS)/1_2_yosys.v \
+	  --source "the routed netlist of the ORFS flow ($(FLOW_RESULTS)/6_final.v)"
 
 # the same netlist for Icarus (cell functions from the typical Liberty) and its d_cosim top
 sequencer: build/sequencer/bosun_sequencer_cosim.vvp
 
 build/sequencer/bosun_sequencer_cosim.vvp: build/sequencer/bosun_sequencer.spice sim/bosun_sequencer_cosim.sv sim/sg13g2_lgcp_1.v
 	TMPDIR=/tmp yosys -q -l build/sequencer/yosys_sim.log -p "read_liberty -ignore_miss_func $(STDLIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
-	  read_verilog build/sequencer/bosun_sequencer.v; hierarchy -top bosun_sequencer; flatten; opt_clean; write_verilog -noattr build/sequencer/bosun_sequencer_sim.v"
+	  read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -top bosun_sequencer; flatten; opt_clean; write_verilog -noattr build/sequencer/bosun_sequencer_sim.v"
 	iverilog -g2012 -o $@ sim/bosun_sequencer_cosim.sv build/sequencer/bosun_sequencer_sim.v sim/sg13g2_lgcp_1.v
 
 # generated sources, committed and rebuilt here for comparison

@@ -1,0 +1,52 @@
+# ORFS design configuration of the sequencer on ihp-sg13g2
+
+export DESIGN_NAME     = bosun_sequencer
+export DESIGN_NICKNAME = bosun_sequencer
+export PLATFORM        = ihp-sg13g2
+
+PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# The stock synthesis reads the SystemVerilog through its slang front end, with SYNTHESIS
+# defined, so the clock gates come out as the kit cells the RTL instantiates.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(PROJECT)/rtl/bosun_sequencer.sv
+export SDC_FILE           = $(PROJECT)/flow/bosun_sequencer.sdc
+
+# corners from the kit's own Liberty
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.60
+
+# The clock tree obeys Liberty's fanout limit of 8, and the root needs a buffer distance.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+
+# The stock arguments, but without the insertion delay that TritonCTS adds to the ungated
+# registers to match the clock gates' subtrees. Every output budget counts from the clk port,
+# so that delay only costs slack.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -no_insertion_delay
+
+# Timing repair after the tree is left to the stock CTS step. The SDC counts every port
+# budget from the clk port, so it does not change once the tree is built.
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.02
+export TNS_END_PERCENT    = 100
+
+# tracks on the cells' grid, and a lighter layer adjustment
+export MAKE_TRACKS   = $(PROJECT)/flow/tracks.tcl
+export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
+
+# Decap cells are left out of the fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# The mode gate's enable comes from the MODE and RST_N ports, and the stock path reports
+# from such inputs do not end, so the bench writes its own reports instead.
+export SKIP_REPORT_METRICS = 1

@@ -17,7 +17,7 @@ set sta_recovery_removal_checks_enabled 1
 # worst slack and paths of this corner's side, for the bench
 set side [dict get {slow max fast min} $corner]
 report_worst_slack -$side -digits 4 > $report
-report_tns -digits 4 >> $report
+report_tns -$side -digits 4 >> $report
 
 report_checks -path_delay $side -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap fanout} -digits 3 >> $report

@@ -217,7 +217,8 @@ specification's rows, started 46 minutes into this run.
 ## Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, xschem, Python 3 with
+XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and KLayout, xschem, Python 3 with
 numpy, scipy, pytest and matplotlib (`python3 -m pip install numpy scipy pytest matplotlib`),
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -236,7 +237,9 @@ and prints the pending list.
 
 | Target | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells, synthesises the sequencer with Yosys into sg13g2 cells and writes it as SPICE and as an Icarus netlist, and rebuilds the bench stimuli for comparison |
+| `make` | netlists the xschem leaf cells, places and routes the sequencer with the stock ORFS flow (`make sequencer`) and writes the routed netlist as SPICE and as an Icarus netlist, and rebuilds the bench stimuli for comparison |
+| `make sequencer` | the flow once, when the RTL or `flow/` changed, then `build/sequencer/bosun_sequencer.spice` (routed cells and wire capacitance), `bosun_sequencer_sim.v` and `bosun_sequencer_cosim.vvp` |
+| `make flow` | the flow bench into `build/flow/`, always from the RTL; prints the slow-corner setup slack, the fast-corner hold slack and the route violations |
 | `make sim MODE=fast CORNER=ss VDD=1.08 TEMP=-40` | the march at one corner: checkerboard and inverse written in half-rows and read back as words; prints the words read and the error count |
 | `make snm MODE=margin` | read butterflies of the cell with its bit line held at precharge, and again at the level where it floats once the precharge switch opens |
 | `make offset` | the sense amplifier's fixed-seed mismatch bench (30 samples) |
@@ -331,8 +334,9 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | `bosun_core`, `bosun_sram` | SPICE | core: columns, drivers, sense amplifiers and precharge generator; macro: core, sequencer netlist and control buffers |
 | `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated enables, precharge, row-select, data, mode and BUSY registers |
 
-The sequencer is synthesised by Yosys (`read_slang`) onto sg13g2_stdcell and written as a SPICE
-netlist of kit cells. Only the two-bit phase counter is clocked on every 400 MHz edge; the
+The sequencer is placed and routed on sg13g2_stdcell by the stock ORFS flow and written as a SPICE
+netlist of kit cells with its wire capacitance (see Sequencer flow). Only the two-bit phase
+counter is clocked on every 400 MHz edge; the
 other registers sit behind five sg13g2_lgcp_1 clock gates that open only for the edges where
 they change, so an idle cycle clocks nothing but the counter.
 
@@ -531,6 +535,70 @@ until the next request while the word lines still follow their enables. In that 
 caught it with 290,293 failures, and on a copy of commit a5bda2b with the patch applied and
 the netlist rebuilt by hand they were all row-select checks, with 0 unknown outputs.
 
+### Sequencer flow
+
+The sequencer goes from `rtl/bosun_sequencer.sv` to a routed block through the stock
+OpenROAD-flow-scripts flow of the ihp-sg13g2 platform. `flow/run_flow.sh OUT` runs it with
+`flow/config.mk` and `flow/bosun_sequencer.sdc` into `OUT`, two threads at most, and then times
+the routed block once at each corner (`flow/report.tcl`, one OpenROAD session per corner, the
+flow's own RC extraction). The flow's synthesis reads the SystemVerilog through slang with
+SYNTHESIS defined, so the two sg13g2_lgcp_1 gates and the four falling-edge gates (an
+sg13g2_dlhq_1 latch and an sg13g2_nor2b_1) stay as the RTL instantiates them.
+
+The configuration follows what the kit needs from the flow: CORNERS = slow fast with the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a clock tree with clusters of 8 sinks and
+100 um between buffers, tracks on the cells' 0.48 um by 0.42 um grid with a layer adjustment of
+0.3, fill without decap cells, and a hold margin of 50 ps. We build the tree without TritonCTS's
+insertion delay, which would delay the ungated registers to match the gated ones, because every
+port budget counts from the clk port.
+
+The clock is 2.5 ns with a 50 % waveform at port clk. Its uncertainty of 0.125 ns stands for the
+port's duty range of 45 to 55 %, and the SDC derates cells and nets by 5 % early and late. Inputs
+are driven by sg13g2_buf_1 (clk by a 0.05 ns edge), and every output is loaded with 10 fF.
+
+| Ports | Constraint against clk | Intent |
+|---|---|---|
+| REQ, WE, ADDR, HALF, DIN | input -max 0.65 ns, -min 0 | sampled at the falling edge in phase 3, so valid 0.6 ns before it |
+| MODE | input 1.0 ns | sampled at the rising edge that opens a cycle |
+| RST_N | input 0.5 ns | asynchronous; its release is timed as if 0.5 ns after a rising edge, so recovery and removal are checked |
+| RWL_EN, WWL_EN_L/H, row selects, write data | output -max 0.25 ns; -min 0.1 ns at the falling edge | change at falling edges and must settle before the rising CLK at the array's gates, which lead our port by 0.1 ns; they must not change before those gates' CLK has fallen |
+| PRE_N | output -max 0.25 ns, -min 0 | settled before the rising edge that opens the cycle |
+| SAE_FAST | output -max 0.1 ns at the falling edge; -min 0.1 ns | changes at rising edges and is ANDed with CLK low in the SAE driver |
+| SAE_MARGIN | output -max 0.1 ns; -min 0.1 ns at the falling edge | changes at falling edges and is ANDed with CLK high |
+| MODE_Q, BUSY, CYCLE | output -max 1.0 ns, -min 0 | read one clock later outside the macro |
+
+`tools/flow_bench.py` is the `flow` bench of sign-off (`--out DIR`, or `$SIGNOFF_DIR`). It
+clears the flow's folders, runs the script and prints `setup_slack_ns` (worst setup, recovery or
+gating slack at slow), `hold_slack_ns` (worst hold or removal slack at fast) and
+`route_violations` (the detailed router's count). It stops with an error and prints no figure
+when the flow fails or a report or number is missing.
+
+`make sequencer` runs the bench once into `build/flow/` and then writes the routed netlist
+(`6_final.v`) as `build/sequencer/bosun_sequencer.spice`, with each routed net's total capacitance
+from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fill cells are left
+out, and the clock tree's buffers and dummy loads stay in. The same netlist, with the cells'
+Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
+
+The run of commit 0803d03 gave these figures, in about 80 s:
+
+| Figure | Value | Worst path |
+|---|---|---|
+| setup_slack_ns | -0.885 | rwl_en flop to ROW_SEL[0] |
+| hold_slack_ns | 0.079 | mode_sampled to mode_q |
+| route_violations | 0 | |
+
+The routed block has 265 cells with transistors, among them 21 clock-tree buffers and 3 dummy
+loads. Setup is not met. The row selects are launched at the falling edge and must arrive
+0.25 ns before the next rising edge, less the uncertainty, which leaves 0.75 ns at the slow
+corner. The path to ROW_SEL[0] spends 0.72 ns in the clock tree up to the rwl_en flop (two buffers,
+the window gate's NOR and two more buffers), 0.32 ns from clock to Q, 0.56 ns decoding and 0.17 ns
+in the output buffer. Even an ideal tree would miss by about 0.17 ns, so the row selects need a
+shorter decode or a later budget. The four falling-edge gates also miss their gating check at the NOR by
+up to 0.25 ns. Their enables start at registers behind the rising-edge gates (BUSY from the
+mode gate's counter, whose clock arrives 0.8 ns late at slow), so they reach the latch after
+the falling edge and pass through it while it is still open. Both misses come from the two
+levels of buffers that TritonCTS puts on every gated clock, however few its sinks.
+
 ### Real-number model
 
 `model/bosun_sram_model.sv` has the macro's ports. It runs the sequencer's own RTL and puts an
@@ -615,7 +683,9 @@ figures are those of the CI run of commit 80a698b, where every fault was caught.
 | `spice/` | SPICE levels above the leaves: bosun_column, bosun_pregen, bosun_core, bosun_sram |
 | `rtl/bosun_sequencer.sv` | the sequencer |
 | `model/` | the real-number model, its access testbench, the model bench and its block decks |
-| `synth/` | Yosys script and the writer of the SPICE netlist |
+| `flow/` | the sequencer's ORFS configuration, its SDC, the script that runs the flow and the routed timing report |
+| `synth/` | the writer of the sequencer's SPICE netlist |
+| `tools/flow_bench.py` | the `flow` bench: runs `flow/run_flow.sh` and reads its slacks and route violations |
 | `sim/` | the sequencer's d_cosim top (generated by `sim/write_cosim.py`), a view of the kit's clock gate for Icarus, the logic testbench around the model and the reset testbench of the netlist |
 | `tools/logic_bench.py` | the `logic` bench: compiles and runs both testbenches and sums their counts |
 | `benches/` | ngspice decks, the whole-macro harness, and the request sequences and starting array states written by `tools/write_stimulus.py` (the settle deck is written by `tools/write_settle.py`) |

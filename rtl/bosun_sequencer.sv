@@ -33,16 +33,18 @@ module bosun_sequencer (
 
     localparam int BUSY_CYCLES = 128;
 
-    // phase counter
-    // Reset puts the counter in phase 3, so the first rising edge after reset opens a cycle.
-    logic [1:0] phase;
+    // phase ring
+    // One-hot, so every phase term is a flop output: the request enable must settle within
+    // the CLK high half of phase 3, which a decoded counter did not leave room for at ss, -40 C.
+    // Reset puts the ring in phase 3, so the first rising edge after reset opens a cycle.
+    logic [3:0] phase;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) phase <= 2'd3;
-        else        phase <= phase + 2'd1;
+        if (!rst_n) phase <= 4'b1000;
+        else        phase <= {phase[2:0], phase[3]};
 
     logic open_edge;
-    assign open_edge = (phase == 2'd3);
+    assign open_edge = phase[3];
     assign cycle     = open_edge;
 
     // request sampling
@@ -53,12 +55,10 @@ module bosun_sequencer (
     assign busy = (busy_count != 8'd0);
     assign take = open_edge & req & ~busy;
 
-    logic       released, read_margin, margin_hold, mode_sampled;
+    logic       released, fast_read, margin_read, margin_hold, mode_sampled;
     logic [3:0] addr_q;
-    logic       is_write, accept, margin_read;
-    assign is_write    = wwl_en_l | wwl_en_h;
-    assign accept      = open_edge & rwl_en;
-    assign margin_read = accept & ~is_write & mode_q;
+    logic       accept;
+    assign accept = open_edge & rwl_en;
 
     // gated clocks
     // The falling-edge gates hold their enable through the high half before the edge they
@@ -67,17 +67,16 @@ module bosun_sequencer (
 
     bosun_clock_gate_fall request_gate (.clk(clk), .enable(take), .gated_clk(clk_request));
     bosun_clock_gate_fall write_gate   (.clk(clk), .enable(take & we), .gated_clk(clk_write));
-    bosun_clock_gate_fall window_gate  (.clk(clk), .enable(take | ((phase == 2'd0) & rwl_en)),
+    bosun_clock_gate_fall window_gate  (.clk(clk), .enable(take | (phase[0] & rwl_en)),
                                         .gated_clk(clk_window));
     bosun_clock_gate_fall precharge_gate (.clk(clk),
-                                          .enable(take | ((phase == 2'd0) & read_margin) |
-                                                  ((phase == 2'd1) & (released | sae_margin))),
+                                          .enable(take | (phase[0] & margin_read) |
+                                                  (phase[1] & (released | sae_margin))),
                                           .gated_clk(clk_precharge));
 
     // The rising-edge gates latch their enable in the low half before the edge.
     bosun_clock_gate enable_gate (.clk(clk),
-                                  .enable(accept | ((phase == 2'd0) & (sae_fast | read_margin | margin_hold)) |
-                                          ((phase == 2'd1) & margin_hold)),
+                                  .enable((accept & mode_q) | ((phase[0] | phase[1]) & margin_hold)),
                                   .gated_clk(clk_enable));
     bosun_clock_gate mode_gate   (.clk(clk),
                                   .enable(~rst_n | (open_edge & (busy | (mode != mode_sampled)))),
@@ -96,15 +95,20 @@ module bosun_sequencer (
     // Open from the falling edge in phase 3 to the one in phase 0, so each covers exactly the
     // CLK high half that opens the cycle. The array's gates AND them with CLK, so they must
     // only change while CLK is low.
+    // fast_read and margin_read mark a read for its sense enable in the same window.
     always_ff @(posedge clk_window or negedge rst_n)
         if (!rst_n) begin
-            rwl_en   <= 1'b0;
-            wwl_en_l <= 1'b0;
-            wwl_en_h <= 1'b0;
+            rwl_en      <= 1'b0;
+            wwl_en_l    <= 1'b0;
+            wwl_en_h    <= 1'b0;
+            fast_read   <= 1'b0;
+            margin_read <= 1'b0;
         end else begin
-            rwl_en   <= take;
-            wwl_en_l <= take & we & ~half;
-            wwl_en_h <= take & we & half;
+            rwl_en      <= take;
+            wwl_en_l    <= take & we & ~half;
+            wwl_en_h    <= take & we & half;
+            fast_read   <= take & ~we & ~mode_q;
+            margin_read <= take & ~we & mode_q;
         end
 
     // row selects
@@ -114,19 +118,18 @@ module bosun_sequencer (
         for (int row = 0; row < 16; row++)
             row_sel[row] = rwl_en & (addr_q == 4'(row));
 
-    // phase-0 enables
-    // Loaded at the edge that opens a cycle and cleared at the next one. margin_hold keeps
-    // precharge off in margin mode until the edge that opens phase 2.
+    // fast-mode sense enable
+    // A latch open while CLK is high passes the fast read's window at the edge that opens the
+    // cycle and holds it through the low half, where the SAE driver ANDs it with CLK low. A
+    // flop behind a clock gate reached the driver too close to the falling edge at 45% duty.
+    bosun_latch_high sense_latch (.gate(clk), .d(fast_read), .rst_n(rst_n), .q(sae_fast));
+
+    // margin-mode precharge hold
+    // Loaded at the edge that opens a margin-mode cycle and cleared at the edge that opens
+    // phase 2, so precharge stays off until then.
     always_ff @(posedge clk_enable or negedge rst_n)
-        if (!rst_n) begin
-            sae_fast    <= 1'b0;
-            read_margin <= 1'b0;
-            margin_hold <= 1'b0;
-        end else begin
-            sae_fast    <= accept & ~is_write & ~mode_q;
-            read_margin <= margin_read;
-            margin_hold <= (accept & mode_q) | ((phase == 2'd0) & margin_hold);
-        end
+        if (!rst_n) margin_hold <= 1'b0;
+        else        margin_hold <= (accept & mode_q) | (phase[0] & margin_hold);
 
     // precharge release and margin-mode sense enable
     // released rises at the falling edge in phase 3 and falls at the one in phase 1.
@@ -138,8 +141,8 @@ module bosun_sequencer (
             released   <= 1'b0;
             sae_margin <= 1'b0;
         end else begin
-            released   <= take | ((phase == 2'd0) & released);
-            sae_margin <= (phase == 2'd0) & read_margin;
+            released   <= take | (phase[0] & released);
+            sae_margin <= phase[0] & margin_read;
         end
 
     // precharge window
@@ -181,6 +184,22 @@ module bosun_clock_gate (
 `endif
 endmodule
 
+// Latch open while gate is high, with an asynchronous reset, mapped onto sg13g2_dlhrq_1.
+module bosun_latch_high (
+    input  logic gate,
+    input  logic d,
+    input  logic rst_n,
+    output logic q
+);
+`ifdef SYNTHESIS
+    sg13g2_dlhrq_1 latch (.D(d), .GATE(gate), .RESET_B(rst_n), .Q(q));
+`else
+    always_latch
+        if (!rst_n)    q = 1'b0;
+        else if (gate) q = d;
+`endif
+endmodule
+
 // Clock gate for falling edges: the enable is latched while CLK is high and passes the low
 // half as a rising edge, so the flops behind it take CLK's falling edge. The kit has no such
 // cell, so it is built from a high-transparent latch and a NOR.
@@ -214,6 +233,15 @@ endmodule
 module sg13g2_dlhq_1 (
     input  logic D,
     input  logic GATE,
+    output logic Q
+);
+endmodule
+
+(* blackbox *)
+module sg13g2_dlhrq_1 (
+    input  logic D,
+    input  logic GATE,
+    input  logic RESET_B,
     output logic Q
 );
 endmodule

@@ -579,24 +579,26 @@ from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fil
 out, and the clock tree's buffers and dummy loads stay in. The same netlist, with the cells'
 Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
 
-The run of commit 0803d03 gave these figures, in about 80 s:
+The run of commit 39844b1 gave these figures, in about 80 s:
 
 | Figure | Value | Worst path |
 |---|---|---|
-| setup_slack_ns | -0.885 | rwl_en flop to ROW_SEL[0] |
-| hold_slack_ns | 0.079 | mode_sampled to mode_q |
+| setup_slack_ns | -0.816 | addr_q[3] flop to ROW_SEL[2] |
+| hold_slack_ns | 0.066 | phase[1] flop to the enable gate's GATE |
 | route_violations | 0 | |
 
-The routed block has 265 cells with transistors, among them 21 clock-tree buffers and 3 dummy
+The routed block has 284 cells with transistors, among them 20 clock-tree buffers and 4 dummy
 loads. Setup is not met. The row selects are launched at the falling edge and must arrive
 0.25 ns before the next rising edge, less the uncertainty, which leaves 0.75 ns at the slow
-corner. The path to ROW_SEL[0] spends 0.72 ns in the clock tree up to the rwl_en flop (two buffers,
-the window gate's NOR and two more buffers), 0.32 ns from clock to Q, 0.56 ns decoding and 0.17 ns
-in the output buffer. Even an ideal tree would miss by about 0.17 ns, so the row selects need a
-shorter decode or a later budget. The four falling-edge gates also miss their gating check at the NOR by
-up to 0.25 ns. Their enables start at registers behind the rising-edge gates (BUSY from the
-mode gate's counter, whose clock arrives 0.8 ns late at slow), so they reach the latch after
-the falling edge and pass through it while it is still open. Both misses come from the two
+corner. The path to ROW_SEL[2] spends 0.69 ns in the clock tree up to the addr_q flop (two
+buffers, the request gate's NOR and two more buffers), 0.31 ns from clock to Q, 0.52 ns
+decoding and 0.17 ns in the output buffer. Even an ideal tree would miss by about 0.25 ns, so
+the row selects need a shorter decode or a later budget.
+
+The four falling-edge gates also miss their gating check at the NOR by up to 0.26 ns. Their
+enables start at registers whose gated clocks arrive late at slow (0.8 ns for BUSY's counter
+behind the mode gate in the run before the phase ring), so they reach the latch after the
+falling edge and pass through it while it is still open. Both misses come from the two
 levels of buffers that TritonCTS puts on every gated clock, however few its sinks.
 
 ### Real-number model

@@ -34,9 +34,11 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
   -no_insertion_delay
 
-# Timing repair after the tree is left to the stock CTS step. The SDC counts every port
-# budget from the clk port, so it does not change once the tree is built.
-export HOLD_SLACK_MARGIN  = 0.05
+# Timing repair after the tree is our own step. The SDC counts every port budget from the clk
+# port, so it needs no second reading once the tree is built.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.02
 export TNS_END_PERCENT    = 100
 

@@ -33,19 +33,29 @@ module bosun_sequencer (
 
     localparam int BUSY_CYCLES = 128;
 
-    // phase ring
-    // One-hot, so every phase term is a flop output: the request enable must settle within
-    // the CLK high half of phase 3, which a decoded counter did not leave room for at ss, -40 C.
-    // Reset puts the ring in phase 3, so the first rising edge after reset opens a cycle.
-    logic [3:0] phase;
+    // phase counter
+    // Reset puts the counter in phase 2, so the first rising edge after reset starts phase 3.
+    logic [1:0] phase;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) phase <= 4'b1000;
-        else        phase <= {phase[2:0], phase[3]};
+        if (!rst_n) phase <= 2'd2;
+        else        phase <= phase + 2'd1;
 
     logic open_edge;
-    assign open_edge = phase[3];
+    assign open_edge = (phase == 2'd3);
     assign cycle     = open_edge;
+
+    // sampling window
+    // High from the falling edge in phase 2 to the one in phase 3. The request enables below
+    // must settle within the CLK high half of phase 3, and a phase decoded from the counter
+    // arrived too late for that at ss, -40 C, so they take this flop instead. When RST_N rises
+    // while CLK is low, the phase 2 that reset held ends with no falling edge, so the first
+    // request is sampled a cycle later.
+    logic sample_window;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) sample_window <= 1'b0;
+        else        sample_window <= (phase == 2'd2);
 
     // request sampling
     // take is looked at while CLK is high in phase 3 and caught at its falling edge, so REQ,
@@ -53,7 +63,7 @@ module bosun_sequencer (
     logic [7:0] busy_count;
     logic       take;
     assign busy = (busy_count != 8'd0);
-    assign take = open_edge & req & ~busy;
+    assign take = sample_window & req & ~busy;
 
     logic       released, fast_read, margin_read, margin_hold, mode_sampled;
     logic [3:0] addr_q;
@@ -62,21 +72,19 @@ module bosun_sequencer (
 
     // gated clocks
     // The falling-edge gates hold their enable through the high half before the edge they
-    // pass, so their terms name the phase whose falling edge they open.
+    // pass. rwl_en is high only around the high half of phase 0, and released around those of
+    // phases 0 and 1, so they open those edges without a phase term.
     logic clk_request, clk_write, clk_window, clk_precharge, clk_enable, clk_mode;
 
     bosun_clock_gate_fall request_gate (.clk(clk), .enable(take), .gated_clk(clk_request));
     bosun_clock_gate_fall write_gate   (.clk(clk), .enable(take & we), .gated_clk(clk_write));
-    bosun_clock_gate_fall window_gate  (.clk(clk), .enable(take | (phase[0] & rwl_en)),
-                                        .gated_clk(clk_window));
-    bosun_clock_gate_fall precharge_gate (.clk(clk),
-                                          .enable(take | (phase[0] & margin_read) |
-                                                  (phase[1] & (released | sae_margin))),
-                                          .gated_clk(clk_precharge));
+    bosun_clock_gate_fall window_gate    (.clk(clk), .enable(take | rwl_en), .gated_clk(clk_window));
+    bosun_clock_gate_fall precharge_gate (.clk(clk), .enable(take | released), .gated_clk(clk_precharge));
 
     // The rising-edge gates latch their enable in the low half before the edge.
     bosun_clock_gate enable_gate (.clk(clk),
-                                  .enable((accept & mode_q) | ((phase[0] | phase[1]) & margin_hold)),
+                                  .enable((accept & mode_q) |
+                                          (((phase == 2'd0) | (phase == 2'd1)) & margin_hold)),
                                   .gated_clk(clk_enable));
     bosun_clock_gate mode_gate   (.clk(clk),
                                   .enable(~rst_n | (open_edge & (busy | (mode != mode_sampled)))),
@@ -129,20 +137,20 @@ module bosun_sequencer (
     // phase 2, so precharge stays off until then.
     always_ff @(posedge clk_enable or negedge rst_n)
         if (!rst_n) margin_hold <= 1'b0;
-        else        margin_hold <= (accept & mode_q) | (phase[0] & margin_hold);
+        else        margin_hold <= (accept & mode_q) | ((phase == 2'd0) & margin_hold);
 
     // precharge release and margin-mode sense enable
-    // released rises at the falling edge in phase 3 and falls at the one in phase 1.
-    // sae_margin is taken on the falling edge in phase 0 and dropped on the falling edge in
-    // phase 1, so it is steady through the high half of phase 1, where the SAE driver gates
-    // it with CLK.
+    // released rises at the falling edge in phase 3, holds at the one in phase 0, where rwl_en
+    // is still high, and falls at the one in phase 1. sae_margin is taken on the falling edge
+    // in phase 0 and dropped on the falling edge in phase 1, so it is steady through the high
+    // half of phase 1, where the SAE driver gates it with CLK.
     always_ff @(posedge clk_precharge or negedge rst_n)
         if (!rst_n) begin
             released   <= 1'b0;
             sae_margin <= 1'b0;
         end else begin
-            released   <= take | (phase[0] & released);
-            sae_margin <= phase[0] & margin_read;
+            released   <= take | rwl_en;
+            sae_margin <= margin_read;
         end
 
     // precharge window

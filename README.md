@@ -548,9 +548,12 @@ sg13g2_dlhq_1 latch and an sg13g2_nor2b_1) stay as the RTL instantiates them.
 The configuration follows what the kit needs from the flow: CORNERS = slow fast with the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a clock tree with clusters of 8 sinks and
 100 um between buffers, tracks on the cells' 0.48 um by 0.42 um grid with a layer adjustment of
-0.3, fill without decap cells, and a hold margin of 50 ps. We build the tree without TritonCTS's
-insertion delay, which would delay the ungated registers to match the gated ones, because every
-port budget counts from the clk port.
+0.3, fill without decap cells, and a hold margin of 0.1 ns. We build the tree without
+TritonCTS's insertion delay, which would delay the ungated registers to match the gated ones,
+because every port budget counts from the clk port. Timing repair after the tree is our own
+step (`flow/post_cts.tcl`). It repairs hold even where that costs setup slack, because with
+setup already missed the resizer would otherwise leave the hold misses of the falling-edge
+registers in place.
 
 The clock is 2.5 ns with a 50 % waveform at port clk. Its uncertainty of 0.125 ns stands for the
 port's duty range of 45 to 55 %, and the SDC derates cells and nets by 5 % early and late. Inputs
@@ -579,27 +582,31 @@ from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fil
 out, and the clock tree's buffers and dummy loads stay in. The same netlist, with the cells'
 Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
 
-The run of commit 39844b1 gave these figures, in about 80 s:
+The run of commit 0bec1a2 gave these figures, in about 90 s:
 
 | Figure | Value | Worst path |
 |---|---|---|
-| setup_slack_ns | -0.816 | addr_q[3] flop to ROW_SEL[2] |
-| hold_slack_ns | 0.066 | phase[1] flop to the enable gate's GATE |
+| setup_slack_ns | -0.879 | busy_count[1] flop to the window gate's latch |
+| hold_slack_ns | 0.090 | phase[0] flop to the mode gate's GATE |
 | route_violations | 0 | |
 
-The routed block has 284 cells with transistors, among them 20 clock-tree buffers and 4 dummy
-loads. Setup is not met. The row selects are launched at the falling edge and must arrive
-0.25 ns before the next rising edge, less the uncertainty, which leaves 0.75 ns at the slow
-corner. The path to ROW_SEL[2] spends 0.69 ns in the clock tree up to the addr_q flop (two
-buffers, the request gate's NOR and two more buffers), 0.31 ns from clock to Q, 0.52 ns
-decoding and 0.17 ns in the output buffer. Even an ideal tree would miss by about 0.25 ns, so
-the row selects need a shorter decode or a later budget.
+The routed block has 268 cells with transistors, among them 18 clock-tree buffers, 2 dummy
+loads of the tree and 9 hold buffers. Setup is not met, and three groups of paths miss.
 
-The four falling-edge gates also miss their gating check at the NOR by up to 0.26 ns. Their
-enables start at registers whose gated clocks arrive late at slow (0.8 ns for BUSY's counter
-behind the mode gate in the run before the phase ring), so they reach the latch after the
-falling edge and pass through it while it is still open. Both misses come from the two
-levels of buffers that TritonCTS puts on every gated clock, however few its sinks.
+| Path | Slack at slow | Cause |
+|---|---|---|
+| BUSY counter to the latches of the window, write and precharge gates | -0.88 ns | the counter sits behind the mode gate (clock 0.82 ns late) and BUSY is decoded through four levels, all within half a clock |
+| rwl_en and addr_q to the row selects | -0.87 ns | launched at the falling edge with 0.75 ns left after uncertainty and the output delay |
+| falling-edge gates' latch to their NOR (gating check) | -0.25 ns | the enable passes the open latch late in the high half |
+
+The row select path to ROW_SEL[8] spends 0.72 ns in the clock tree up to the rwl_en flop (two
+buffers, the window gate's NOR and two more buffers), 0.34 ns from clock to Q, 0.52 ns decoding
+and 0.17 ns in the output buffer. Even an ideal tree would leave it 0.15 ns short, so the row
+selects need a shorter decode or a later budget. The BUSY counter only changes at the edge that
+opens a cycle, 3.5 clocks before the next sample, so a multicycle path of 4 from the counter to
+the gates' latches would describe it, but the SDC holds no such exception yet. Skipping the
+gated clocks in TritonCTS (`-skip_nets`) saved under 0.1 ns at placement, because the gates'
+own cells then drive every flop.
 
 ### Real-number model
 

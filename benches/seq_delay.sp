@@ -53,10 +53,14 @@ Xmode_drv mode mode_src vbench 0 sg13g2_buf_1
 
 * transistor netlist, with the loads it sees in the macro
 Xtseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode t_row_sel0 t_row_sel1 t_row_sel2 t_row_sel3 t_row_sel4 t_row_sel5 t_row_sel6 t_row_sel7 t_row_sel8 t_row_sel9 t_row_sel10 t_row_sel11 t_row_sel12 t_row_sel13 t_row_sel14 t_row_sel15 t_rwl_en t_wwl_en_l t_wwl_en_h t_wdata0 t_wdata1 t_wdata2 t_wdata3 t_wdata4 t_wdata5 t_wdata6 t_wdata7 t_pre_n t_sae_fast t_sae_margin t_mode_q t_busy t_cycle vdd 0 bosun_sequencer
-Xtbuf_rwl_en t_rwl_en_buf t_rwl_en vdd 0 sg13g2_buf_8
-Xtbuf_wwl_en_l t_wwl_en_l_buf t_wwl_en_l vdd 0 sg13g2_buf_8
-Xtbuf_wen_l t_wen_l_buf t_wwl_en_l vdd 0 sg13g2_buf_4
+Xtgate_rwl t_rwl_gated clk_pin t_rwl_en vdd 0 sg13g2_and2_2
+Xtgate_wwl_l t_wwl_gated_l clk_pin t_wwl_en_l vdd 0 sg13g2_and2_2
+Xtbuf_rwl_en t_rwl_en_buf t_rwl_gated vdd 0 sg13g2_buf_8
+Xtbuf_wwl_en_l t_wwl_en_l_buf t_wwl_gated_l vdd 0 sg13g2_buf_8
+Xtbuf_wen_l t_wen_l_buf t_wwl_gated_l vdd 0 sg13g2_buf_4
 Xtbuf_pre_n t_pre_n_buf t_pre_n vdd 0 sg13g2_buf_16
+Ctrwl_window t_rwl_en 0 3f
+Ctwwl_window_l t_wwl_en_l 0 3f
 Ctrow_sel0 t_row_sel0 0 5f
 Xtwl0 t_row_sel0 t_rwl_en_buf t_wwl_en_l_buf 0 t_rwl0 t_wwl_l0 t_wwl_h0 vdd 0 bosun_wl_driver
 Ctsae_fast t_sae_fast 0 5f
@@ -64,10 +68,14 @@ Xtsae clk_sae t_sae_fast t_sae_margin t_sae vdd 0 bosun_sae_driver
 
 * co-simulated view used by the march, with the loads it sees in the macro
 Xcseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode c_row_sel0 c_row_sel1 c_row_sel2 c_row_sel3 c_row_sel4 c_row_sel5 c_row_sel6 c_row_sel7 c_row_sel8 c_row_sel9 c_row_sel10 c_row_sel11 c_row_sel12 c_row_sel13 c_row_sel14 c_row_sel15 c_rwl_en c_wwl_en_l c_wwl_en_h c_wdata0 c_wdata1 c_wdata2 c_wdata3 c_wdata4 c_wdata5 c_wdata6 c_wdata7 c_pre_n c_sae_fast c_sae_margin c_mode_q c_busy c_cycle vdd 0 bosun_sequencer_cosim
-Xcbuf_rwl_en c_rwl_en_buf c_rwl_en vdd 0 sg13g2_buf_8
-Xcbuf_wwl_en_l c_wwl_en_l_buf c_wwl_en_l vdd 0 sg13g2_buf_8
-Xcbuf_wen_l c_wen_l_buf c_wwl_en_l vdd 0 sg13g2_buf_4
+Xcgate_rwl c_rwl_gated clk_pin c_rwl_en vdd 0 sg13g2_and2_2
+Xcgate_wwl_l c_wwl_gated_l clk_pin c_wwl_en_l vdd 0 sg13g2_and2_2
+Xcbuf_rwl_en c_rwl_en_buf c_rwl_gated vdd 0 sg13g2_buf_8
+Xcbuf_wwl_en_l c_wwl_en_l_buf c_wwl_gated_l vdd 0 sg13g2_buf_8
+Xcbuf_wen_l c_wen_l_buf c_wwl_gated_l vdd 0 sg13g2_buf_4
 Xcbuf_pre_n c_pre_n_buf c_pre_n vdd 0 sg13g2_buf_16
+Ccrwl_window c_rwl_en 0 3f
+Ccwwl_window_l c_wwl_en_l 0 3f
 Ccrow_sel0 c_row_sel0 0 5f
 Xcwl0 c_row_sel0 c_rwl_en_buf c_wwl_en_l_buf 0 c_rwl0 c_wwl_l0 c_wwl_h0 vdd 0 bosun_wl_driver
 Ccsae_fast c_sae_fast 0 5f
@@ -85,31 +93,33 @@ tran 10p 22n
 meas tran supply find v(vdd) at = 1n
 let half = supply / 2
 
-* the read's opening edge, the falling edge in its phase 1, and the write's opening edge
+* The windows and row select are launched at the falling edge before their cycle, sae_fast at
+* the read's opening edge and the precharge at the falling edge in its phase 1.
+meas tran read_launch when v(clk_seq) = $&half fall = 1 td = 5.5n
 meas tran read_edge when v(clk_seq) = $&half rise = 1 td = 7.3n
 meas tran precharge_edge when v(clk_seq) = $&half fall = 1 td = 11n
-meas tran write_edge when v(clk_seq) = $&half rise = 1 td = 17.3n
+meas tran write_launch when v(clk_seq) = $&half fall = 1 td = 15.5n
 
-meas tran t_rwl_en_at when v(t_rwl_en) = $&half rise = 1 td = $&read_edge
-let t_rwl_en_ps = (t_rwl_en_at - read_edge) * 1e12
-meas tran t_row_sel0_at when v(t_row_sel0) = $&half rise = 1 td = $&read_edge
-let t_row_sel0_ps = (t_row_sel0_at - read_edge) * 1e12
+meas tran t_rwl_en_at when v(t_rwl_en) = $&half rise = 1 td = $&read_launch
+let t_rwl_en_ps = (t_rwl_en_at - read_launch) * 1e12
+meas tran t_row_sel0_at when v(t_row_sel0) = $&half rise = 1 td = $&read_launch
+let t_row_sel0_ps = (t_row_sel0_at - read_launch) * 1e12
 meas tran t_sae_fast_at when v(t_sae_fast) = $&half rise = 1 td = $&read_edge
 let t_sae_fast_ps = (t_sae_fast_at - read_edge) * 1e12
 meas tran t_pre_n_at when v(t_pre_n) = $&half fall = 1 td = $&precharge_edge
 let t_pre_n_ps = (t_pre_n_at - precharge_edge) * 1e12
-meas tran t_wwl_en_l_at when v(t_wwl_en_l) = $&half rise = 1 td = $&write_edge
-let t_wwl_en_l_ps = (t_wwl_en_l_at - write_edge) * 1e12
-meas tran c_rwl_en_at when v(c_rwl_en) = $&half rise = 1 td = $&read_edge
-let c_rwl_en_ps = (c_rwl_en_at - read_edge) * 1e12
-meas tran c_row_sel0_at when v(c_row_sel0) = $&half rise = 1 td = $&read_edge
-let c_row_sel0_ps = (c_row_sel0_at - read_edge) * 1e12
+meas tran t_wwl_en_l_at when v(t_wwl_en_l) = $&half rise = 1 td = $&write_launch
+let t_wwl_en_l_ps = (t_wwl_en_l_at - write_launch) * 1e12
+meas tran c_rwl_en_at when v(c_rwl_en) = $&half rise = 1 td = $&read_launch
+let c_rwl_en_ps = (c_rwl_en_at - read_launch) * 1e12
+meas tran c_row_sel0_at when v(c_row_sel0) = $&half rise = 1 td = $&read_launch
+let c_row_sel0_ps = (c_row_sel0_at - read_launch) * 1e12
 meas tran c_sae_fast_at when v(c_sae_fast) = $&half rise = 1 td = $&read_edge
 let c_sae_fast_ps = (c_sae_fast_at - read_edge) * 1e12
 meas tran c_pre_n_at when v(c_pre_n) = $&half fall = 1 td = $&precharge_edge
 let c_pre_n_ps = (c_pre_n_at - precharge_edge) * 1e12
-meas tran c_wwl_en_l_at when v(c_wwl_en_l) = $&half rise = 1 td = $&write_edge
-let c_wwl_en_l_ps = (c_wwl_en_l_at - write_edge) * 1e12
+meas tran c_wwl_en_l_at when v(c_wwl_en_l) = $&half rise = 1 td = $&write_launch
+let c_wwl_en_l_ps = (c_wwl_en_l_at - write_launch) * 1e12
 
 * the co-simulated view must never be earlier than the transistors
 let late = vector(5)

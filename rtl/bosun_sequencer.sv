@@ -66,34 +66,36 @@ module bosun_sequencer (
     assign take = sample_window & req & ~busy;
 
     logic       released, fast_read, margin_read, margin_hold, mode_sampled;
-    logic [3:0] addr_q;
-    logic       accept;
-    assign accept = open_edge & rwl_en;
 
     // gated clocks
     // The falling-edge gates hold their enable through the high half before the edge they
     // pass. rwl_en is high only around the high half of phase 0, and released around those of
     // phases 0 and 1, so they open those edges without a phase term.
-    logic clk_request, clk_write, clk_window, clk_precharge, clk_enable, clk_mode;
+    logic clk_request, clk_write, clk_window, clk_precharge, clk_hold, clk_mode;
 
     bosun_clock_gate_fall request_gate (.clk(clk), .enable(take), .gated_clk(clk_request));
     bosun_clock_gate_fall write_gate   (.clk(clk), .enable(take & we), .gated_clk(clk_write));
     bosun_clock_gate_fall window_gate    (.clk(clk), .enable(take | rwl_en), .gated_clk(clk_window));
     bosun_clock_gate_fall precharge_gate (.clk(clk), .enable(take | released), .gated_clk(clk_precharge));
 
-    // The rising-edge gates latch their enable in the low half before the edge.
-    bosun_clock_gate enable_gate (.clk(clk),
-                                  .enable((accept & mode_q) |
-                                          (((phase == 2'd0) | (phase == 2'd1)) & margin_hold)),
-                                  .gated_clk(clk_enable));
+    // The rising-edge gates latch their enable in the low half before the edge. The hold gate
+    // opens at every cycle edge in margin mode, because rwl_en comes too late in that half to
+    // gate it.
+    bosun_clock_gate hold_gate (.clk(clk), .enable((open_edge & mode_q) | margin_hold),
+                                .gated_clk(clk_hold));
     bosun_clock_gate mode_gate   (.clk(clk),
                                   .enable(~rst_n | (open_edge & (busy | (mode != mode_sampled)))),
                                   .gated_clk(clk_mode));
 
-    // address and write data
+    // row selects
+    // Loaded one-hot with each request and held until the next, so no decoder sits between the
+    // flops and the row drivers. They change only while CLK is low, where the array's gates
+    // hold every word line low, and between requests no row driver sees CLK.
     always_ff @(posedge clk_request or negedge rst_n)
-        if (!rst_n) addr_q <= 4'd0;
-        else        addr_q <= addr;
+        if (!rst_n) row_sel <= 16'd0;
+        else        row_sel <= 16'd1 << addr;
+
+    // write data
 
     always_ff @(posedge clk_write or negedge rst_n)
         if (!rst_n) wdata <= 8'd0;
@@ -119,13 +121,6 @@ module bosun_sequencer (
             margin_read <= take & ~we & mode_q;
         end
 
-    // row selects
-    // One-hot while the window is open and zero otherwise. They settle while CLK is low, where
-    // the array's gate holds every word line low, so a decoding glitch never reaches a row.
-    always_comb
-        for (int row = 0; row < 16; row++)
-            row_sel[row] = rwl_en & (addr_q == 4'(row));
-
     // fast-mode sense enable
     // A latch open while CLK is high passes the fast read's window at the edge that opens the
     // cycle and holds it through the low half, where the SAE driver ANDs it with CLK low. A
@@ -134,10 +129,10 @@ module bosun_sequencer (
 
     // margin-mode precharge hold
     // Loaded at the edge that opens a margin-mode cycle and cleared at the edge that opens
-    // phase 2, so precharge stays off until then.
-    always_ff @(posedge clk_enable or negedge rst_n)
+    // phase 2, where released has fallen, so precharge stays off until then.
+    always_ff @(posedge clk_hold or negedge rst_n)
         if (!rst_n) margin_hold <= 1'b0;
-        else        margin_hold <= (accept & mode_q) | ((phase == 2'd0) & margin_hold);
+        else        margin_hold <= (open_edge & rwl_en & mode_q) | (released & margin_hold);
 
     // precharge release and margin-mode sense enable
     // released rises at the falling edge in phase 3, holds at the one in phase 0, where rwl_en

@@ -51,6 +51,7 @@ module bosun_logic_tb;
 
     // request sampled at the falling edge in phase 3, for the cycle that opens next
     bit       pending = 1'b0, pending_we, pending_half;
+    int       selected_row = -1;
     int       pending_row;
     logic [7:0] pending_din;
 
@@ -166,6 +167,7 @@ module bosun_logic_tb;
             pending_row  = ADDR;
             pending_half = HALF;
             pending_din  = DIN;
+            if (pending) selected_row = ADDR;
             released = pending;
             if (pending && WE) wdata_expected = DIN;
         end else if (phase == 1) begin
@@ -194,6 +196,7 @@ module bosun_logic_tb;
         busy_count = 0;
         taken = 1'b0;
         pending = 1'b0;
+        selected_row = -1;
         released = 1'b0;
         sample_window = 1'b0;
         wdata_expected = 8'd0;
@@ -222,7 +225,8 @@ module bosun_logic_tb;
         hold = active && taken_mode && half_index <= 3;
 
         // The windows open at the falling edge in phase 3 for the request just sampled and
-        // close at the falling edge in phase 0, so they span the CLK high half between.
+        // close at the falling edge in phase 0, so they span the CLK high half between. The
+        // row selects take the row of each request at that first edge and hold it.
         if (half_index == 7) begin
             window = pending && RST_N;
             window_we = pending_we;
@@ -234,7 +238,7 @@ module bosun_logic_tb;
             window_half = taken_half;
             window_row = taken_row;
         end
-        row_expected = window ? one_hot(window_row) : 16'h0000;
+        row_expected = selected_row < 0 ? 16'h0000 : one_hot(selected_row);
 
         `CHECK(dut.seq.row_sel === row_expected,
                ("row selects %h, expected %h (half clock %0d)", dut.seq.row_sel, row_expected, half_index))

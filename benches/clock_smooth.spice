@@ -1,4 +1,5 @@
-* CLK source for the march and halves benches: 400 MHz, raised-cosine 50 ps edges, rising at multiples of 2.5 ns.
+* CLK source for the march and halves benches: 400 MHz, raised-cosine 50 ps edges, rising at multiples of 2.5 ns
+* and falling the fraction duty of a period later.
 *
 * The march judges logic levels, so it pays for each CLK edge once. A PULSE edge has a
 * breakpoint at each end; after each one ngspice drops to a tenth of the step and doubles it
@@ -12,7 +13,7 @@
 * switch. Without it the step had grown past 100 ps there and crossed clk_seq and clk_sae in
 * one step, after which some runs stopped with "timestep too small"
 * (doc/failures/march-timestep-too-small.md).
-Vgrid clk_grid 0 PWL(0 0 0.25n 0.2 1.25n 1 1.5n 0.8 2.5n 0) r=0
+Vgrid clk_grid 0 PWL(0 0 0.25n 0.2 {duty * 2.5n} 1 {duty * 2.5n + 0.25n} 0.8 2.5n 0) r=0
 Rgrid clk_grid 0 1k
 Bclk clk_src 0 V = vdd * ((0.5 - 0.5 * cos(pi * min(max((time - 2.5n * floor(time / 2.5n)) / 50p, 0), 1)))
-+ - (0.5 - 0.5 * cos(pi * min(max((time - 2.5n * floor(time / 2.5n) - 1.25n) / 50p, 0), 1))))
++ - (0.5 - 0.5 * cos(pi * min(max((time - 2.5n * floor(time / 2.5n) - duty * 2.5n) / 50p, 0), 1))))

@@ -6,26 +6,27 @@
 .include spice/bosun_column.spice
 .include spice/bosun_pregen.spice
 
-* phase placement per mode, cycles open every 10 ns from 5 ns
+* phase placement per mode, cycles open every 10 ns from 5 ns, CLK high 1.125 ns
 .param first=5n
-.param pre_fall={first + (margin > 0.5 ? 5n : 3.75n)}
-.param pre_width={margin > 0.5 ? 3.75n : 5n}
-.param sae_delay={margin > 0.5 ? 2.5n : 1.25n}
+.param pre_fall={first + (margin > 0.5 ? 5n : 3.625n)}
+.param pre_width={margin > 0.5 ? 3.625n : 5n}
+.param sae_delay={margin > 0.5 ? 2.5n : 1.125n}
 
 * supplies
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 
 * control edges, 50 ps into sg13g2 buffers
-* Precharge is on until 1.25 ns before the first cycle, as after an idle period. RWL, WWL and
-* the write enables share phase 0; write data changes 2 ns before its cycle opens.
+* Precharge is on until the falling edge before the first cycle, as after an idle period. RWL,
+* WWL and the write enables share the CLK high half of phase 0; write data changes 2 ns before
+* its cycle opens.
 vmode_in mode_in 0 {margin*vdd}
-vpre_in pre_in 0 pwl(0 0 {first-1.3n} 0 {first-1.25n} {vdd})
+vpre_in pre_in 0 pwl(0 0 {first-1.425n} 0 {first-1.375n} {vdd})
 vpre_cycle pre_cycle 0 pulse({vdd} 0 {pre_fall} 50p 50p {pre_width-50p} 10n)
-vrwl0_in rwl0_in 0 pwl(0n {0*vdd} 5.5n {0*vdd} 5.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 15.5n {0*vdd} 15.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd} 25.5n {0*vdd} 25.55n {1*vdd} 27.5n {1*vdd} 27.55n {0*vdd} 35.5n {0*vdd} 35.55n {1*vdd} 37.5n {1*vdd} 37.55n {0*vdd} 45.5n {0*vdd} 45.55n {1*vdd} 47.5n {1*vdd} 47.55n {0*vdd} 55.5n {0*vdd} 55.55n {1*vdd} 57.5n {1*vdd} 57.55n {0*vdd} 65.5n {0*vdd} 65.55n {1*vdd} 67.5n {1*vdd} 67.55n {0*vdd} 75.5n {0*vdd} 75.55n {1*vdd} 77.5n {1*vdd} 77.55n {0*vdd} 105.5n {0*vdd} 105.55n {1*vdd} 107.5n {1*vdd} 107.55n {0*vdd} 155.5n {0*vdd} 155.55n {1*vdd} 157.5n {1*vdd} 157.55n {0*vdd} 195.5n {0*vdd} 195.55n {1*vdd} 197.5n {1*vdd} 197.55n {0*vdd} 225.5n {0*vdd} 225.55n {1*vdd} 227.5n {1*vdd} 227.55n {0*vdd})
-vrwl1_in rwl1_in 0 pwl(0n {0*vdd} 85.5n {0*vdd} 85.55n {1*vdd} 87.5n {1*vdd} 87.55n {0*vdd} 95.5n {0*vdd} 95.55n {1*vdd} 97.5n {1*vdd} 97.55n {0*vdd} 115.5n {0*vdd} 115.55n {1*vdd} 117.5n {1*vdd} 117.55n {0*vdd} 125.5n {0*vdd} 125.55n {1*vdd} 127.5n {1*vdd} 127.55n {0*vdd} 135.5n {0*vdd} 135.55n {1*vdd} 137.5n {1*vdd} 137.55n {0*vdd} 145.5n {0*vdd} 145.55n {1*vdd} 147.5n {1*vdd} 147.55n {0*vdd} 165.5n {0*vdd} 165.55n {1*vdd} 167.5n {1*vdd} 167.55n {0*vdd} 175.5n {0*vdd} 175.55n {1*vdd} 177.5n {1*vdd} 177.55n {0*vdd} 185.5n {0*vdd} 185.55n {1*vdd} 187.5n {1*vdd} 187.55n {0*vdd} 205.5n {0*vdd} 205.55n {1*vdd} 207.5n {1*vdd} 207.55n {0*vdd} 215.5n {0*vdd} 215.55n {1*vdd} 217.5n {1*vdd} 217.55n {0*vdd} 235.5n {0*vdd} 235.55n {1*vdd} 237.5n {1*vdd} 237.55n {0*vdd})
-vwwl_low_in wwl_low_in 0 pwl(0n {0*vdd} 95.5n {0*vdd} 95.55n {1*vdd} 97.5n {1*vdd} 97.55n {0*vdd} 135.5n {0*vdd} 135.55n {1*vdd} 137.5n {1*vdd} 137.55n {0*vdd} 185.5n {0*vdd} 185.55n {1*vdd} 187.5n {1*vdd} 187.55n {0*vdd})
-vwwl_high_in wwl_high_in 0 pwl(0n {0*vdd} 115.5n {0*vdd} 115.55n {1*vdd} 117.5n {1*vdd} 117.55n {0*vdd} 165.5n {0*vdd} 165.55n {1*vdd} 167.5n {1*vdd} 167.55n {0*vdd} 205.5n {0*vdd} 205.55n {1*vdd} 207.5n {1*vdd} 207.55n {0*vdd})
+vrwl0_in rwl0_in 0 pwl(0n {0*vdd} 5.5n {0*vdd} 5.55n {1*vdd} 6.625n {1*vdd} 6.675n {0*vdd} 15.5n {0*vdd} 15.55n {1*vdd} 16.625n {1*vdd} 16.675n {0*vdd} 25.5n {0*vdd} 25.55n {1*vdd} 26.625n {1*vdd} 26.675n {0*vdd} 35.5n {0*vdd} 35.55n {1*vdd} 36.625n {1*vdd} 36.675n {0*vdd} 45.5n {0*vdd} 45.55n {1*vdd} 46.625n {1*vdd} 46.675n {0*vdd} 55.5n {0*vdd} 55.55n {1*vdd} 56.625n {1*vdd} 56.675n {0*vdd} 65.5n {0*vdd} 65.55n {1*vdd} 66.625n {1*vdd} 66.675n {0*vdd} 75.5n {0*vdd} 75.55n {1*vdd} 76.625n {1*vdd} 76.675n {0*vdd} 105.5n {0*vdd} 105.55n {1*vdd} 106.625n {1*vdd} 106.675n {0*vdd} 155.5n {0*vdd} 155.55n {1*vdd} 156.625n {1*vdd} 156.675n {0*vdd} 195.5n {0*vdd} 195.55n {1*vdd} 196.625n {1*vdd} 196.675n {0*vdd} 225.5n {0*vdd} 225.55n {1*vdd} 226.625n {1*vdd} 226.675n {0*vdd})
+vrwl1_in rwl1_in 0 pwl(0n {0*vdd} 85.5n {0*vdd} 85.55n {1*vdd} 86.625n {1*vdd} 86.675n {0*vdd} 95.5n {0*vdd} 95.55n {1*vdd} 96.625n {1*vdd} 96.675n {0*vdd} 115.5n {0*vdd} 115.55n {1*vdd} 116.625n {1*vdd} 116.675n {0*vdd} 125.5n {0*vdd} 125.55n {1*vdd} 126.625n {1*vdd} 126.675n {0*vdd} 135.5n {0*vdd} 135.55n {1*vdd} 136.625n {1*vdd} 136.675n {0*vdd} 145.5n {0*vdd} 145.55n {1*vdd} 146.625n {1*vdd} 146.675n {0*vdd} 165.5n {0*vdd} 165.55n {1*vdd} 166.625n {1*vdd} 166.675n {0*vdd} 175.5n {0*vdd} 175.55n {1*vdd} 176.625n {1*vdd} 176.675n {0*vdd} 185.5n {0*vdd} 185.55n {1*vdd} 186.625n {1*vdd} 186.675n {0*vdd} 205.5n {0*vdd} 205.55n {1*vdd} 206.625n {1*vdd} 206.675n {0*vdd} 215.5n {0*vdd} 215.55n {1*vdd} 216.625n {1*vdd} 216.675n {0*vdd} 235.5n {0*vdd} 235.55n {1*vdd} 236.625n {1*vdd} 236.675n {0*vdd})
+vwwl_low_in wwl_low_in 0 pwl(0n {0*vdd} 95.5n {0*vdd} 95.55n {1*vdd} 96.625n {1*vdd} 96.675n {0*vdd} 135.5n {0*vdd} 135.55n {1*vdd} 136.625n {1*vdd} 136.675n {0*vdd} 185.5n {0*vdd} 185.55n {1*vdd} 186.625n {1*vdd} 186.675n {0*vdd})
+vwwl_high_in wwl_high_in 0 pwl(0n {0*vdd} 115.5n {0*vdd} 115.55n {1*vdd} 116.625n {1*vdd} 116.675n {0*vdd} 165.5n {0*vdd} 165.55n {1*vdd} 166.625n {1*vdd} 166.675n {0*vdd} 205.5n {0*vdd} 205.55n {1*vdd} 206.625n {1*vdd} 206.675n {0*vdd})
 vdata_in data_in 0 pwl(0n {1*vdd} 93n {1*vdd} 93.05n {0*vdd} 133n {0*vdd} 133.05n {1*vdd} 183n {1*vdd} 183.05n {0*vdd})
 vsae_in sae_in 0 pwl(0 0 {5n+sae_delay} 0 {5n+sae_delay+50p} {vdd} {5n+sae_delay+1.25n} {vdd} {5n+sae_delay+1.3n} 0 {15n+sae_delay} 0 {15n+sae_delay+50p} {vdd} {15n+sae_delay+1.25n} {vdd} {15n+sae_delay+1.3n} 0 {25n+sae_delay} 0 {25n+sae_delay+50p} {vdd} {25n+sae_delay+1.25n} {vdd} {25n+sae_delay+1.3n} 0 {35n+sae_delay} 0 {35n+sae_delay+50p} {vdd} {35n+sae_delay+1.25n} {vdd} {35n+sae_delay+1.3n} 0 {45n+sae_delay} 0 {45n+sae_delay+50p} {vdd} {45n+sae_delay+1.25n} {vdd} {45n+sae_delay+1.3n} 0 {55n+sae_delay} 0 {55n+sae_delay+50p} {vdd} {55n+sae_delay+1.25n} {vdd} {55n+sae_delay+1.3n} 0 {65n+sae_delay} 0 {65n+sae_delay+50p} {vdd} {65n+sae_delay+1.25n} {vdd} {65n+sae_delay+1.3n} 0 {75n+sae_delay} 0 {75n+sae_delay+50p} {vdd} {75n+sae_delay+1.25n} {vdd} {75n+sae_delay+1.3n} 0 {85n+sae_delay} 0 {85n+sae_delay+50p} {vdd} {85n+sae_delay+1.25n} {vdd} {85n+sae_delay+1.3n} 0 {105n+sae_delay} 0 {105n+sae_delay+50p} {vdd} {105n+sae_delay+1.25n} {vdd} {105n+sae_delay+1.3n} 0 {125n+sae_delay} 0 {125n+sae_delay+50p} {vdd} {125n+sae_delay+1.25n} {vdd} {125n+sae_delay+1.3n} 0 {145n+sae_delay} 0 {145n+sae_delay+50p} {vdd} {145n+sae_delay+1.25n} {vdd} {145n+sae_delay+1.3n} 0 {155n+sae_delay} 0 {155n+sae_delay+50p} {vdd} {155n+sae_delay+1.25n} {vdd} {155n+sae_delay+1.3n} 0 {175n+sae_delay} 0 {175n+sae_delay+50p} {vdd} {175n+sae_delay+1.25n} {vdd} {175n+sae_delay+1.3n} 0 {195n+sae_delay} 0 {195n+sae_delay+50p} {vdd} {195n+sae_delay+1.25n} {vdd} {195n+sae_delay+1.3n} 0 {215n+sae_delay} 0 {215n+sae_delay+50p} {vdd} {215n+sae_delay+1.25n} {vdd} {215n+sae_delay+1.3n} 0 {225n+sae_delay} 0 {225n+sae_delay+50p} {vdd} {225n+sae_delay+1.25n} {vdd} {225n+sae_delay+1.3n} 0 {235n+sae_delay} 0 {235n+sae_delay+50p} {vdd} {235n+sae_delay+1.25n} {vdd} {235n+sae_delay+1.3n} 0)
 vlow low_in 0 0

@@ -5,16 +5,18 @@ from pathlib import Path
 
 # CLK-to-output delays
 # The gate-level view has no delays, so they are added behind it in XSPICE: d_cosim's own output
-# delay for every output, and digital buffers for the two slower groups. Each figure is the
-# transistor netlist's at ss, 1.08 V, -40 C (seq_delay bench), less about 150 ps that the input
-# and output bridges and the output buffer add. The row selects come through a clock gate and
-# are the slowest. The seq_delay bench holds every co-simulated output no earlier than the
+# delay for every output, and digital buffers for the three slower groups. Each figure is the
+# routed transistor netlist's at ss, 1.08 V, -40 C (seq_delay bench), less about 150 ps that
+# the input and output bridges and the output buffer add, rounded up. The windows and row
+# selects come from the falling edge through a falling-edge clock gate and its tree, and
+# precharge through two more gates. The seq_delay bench holds every co-simulated output no earlier than the
 # transistors' at each corner, so the march reads with no more bit-line time than the macro has.
 # Icarus itself must run without delays: d_cosim steps it in the analog time points, and a
 # delayed Verilog output is lost when ngspice rejects a step and goes back.
-ENABLE_PS = 500
-ROW_SELECT_PS = 750
-PRECHARGE_PS = 590
+ENABLE_PS = 700
+WINDOW_PS = 1000
+ROW_SELECT_PS = 1000
+PRECHARGE_PS = 1150
 
 INPUTS = ["clk", "rst_n", "req", "we"] + [f"addr{i}" for i in range(4)] + ["half"] + \
          [f"din{i}" for i in range(8)] + ["mode"]
@@ -75,9 +77,12 @@ def spice():
         f"fall_delay = {ROW_SELECT_PS - ENABLE_PS}p)",
         f".model precharge_lag d_buffer(rise_delay = {PRECHARGE_PS - ENABLE_PS}p "
         f"fall_delay = {PRECHARGE_PS - ENABLE_PS}p)",
+        f".model window_lag d_buffer(rise_delay = {WINDOW_PS - ENABLE_PS}p "
+        f"fall_delay = {WINDOW_PS - ENABLE_PS}p)",
     ]
     lagged = {name: "row_select_lag" for name in OUTPUTS if name.startswith("row_sel")}
     lagged["pre_n"] = "precharge_lag"
+    lagged.update({name: "window_lag" for name in ("rwl_en", "wwl_en_l", "wwl_en_h")})
     lines += [f"Alag_{name} {name}_d {name}_l {model}" for name, model in lagged.items()]
     bridged = [name + ("_l" if name in lagged else "_d") for name in OUTPUTS]
     lines.append(f"Aout [{' '.join(bridged)}] [{' '.join(n + '_a' for n in OUTPUTS)}] to_analog")

@@ -10,6 +10,12 @@ PERIOD = 10.0
 FIRST = 5.0
 EDGE = 0.05
 
+# CLK high for 45% of its 2.5 ns period, where the margin-mode precharge window is shortest.
+# The word lines and write drivers follow that high half from 0.5 ns after the cycle edge, as
+# they do through the macro's array-edge gates at ss.
+HIGH = 0.45 * 2.5
+WORD_LINE_DELAY = 0.5
+
 # After the all-zeros reads of row 0, row 1 (ones in the even columns, zeros in the odd ones)
 # is read and rewritten a half at a time, inverted and back, between reads of both rows, so
 # the sense amplifiers, write drivers and precharge see a mixed load like the march's.
@@ -59,18 +65,19 @@ def sources():
     for index, (operation, value) in enumerate(CYCLES):
         start = cycle_start(index)
         if operation == "read":
-            rwl[value].append(start + 0.5)
+            rwl[value].append(start + WORD_LINE_DELAY)
             sense.append(index)
         else:
             half = operation.split("_")[1]
-            rwl[1].append(start + 0.5)
-            wwl[half].append(start + 0.5)
+            rwl[1].append(start + WORD_LINE_DELAY)
+            wwl[half].append(start + WORD_LINE_DELAY)
             data_even.append((start - 2.0, value))
+    width = HIGH - EDGE
     lines = [
-        pwl("rwl0_in", pulse_list(rwl[0], 1.95)),
-        pwl("rwl1_in", pulse_list(rwl[1], 1.95)),
-        pwl("wwl_low_in", pulse_list(wwl["low"], 1.95)),
-        pwl("wwl_high_in", pulse_list(wwl["high"], 1.95)),
+        pwl("rwl0_in", pulse_list(rwl[0], width)),
+        pwl("rwl1_in", pulse_list(rwl[1], width)),
+        pwl("wwl_low_in", pulse_list(wwl["low"], width)),
+        pwl("wwl_high_in", pulse_list(wwl["high"], width)),
         pwl("data_in", level_list(data_even, 1)),
     ]
     return lines, sense
@@ -89,21 +96,22 @@ add(f"""* settle: {ZERO_READS} back-to-back all-zeros reads at 100 MHz, then {le
 .include spice/bosun_column.spice
 .include spice/bosun_pregen.spice
 
-* phase placement per mode, cycles open every 10 ns from 5 ns
+* phase placement per mode, cycles open every 10 ns from 5 ns, CLK high {HIGH:g} ns
 .param first={FIRST:g}n
-.param pre_fall={{first + (margin > 0.5 ? 5n : 3.75n)}}
-.param pre_width={{margin > 0.5 ? 3.75n : 5n}}
-.param sae_delay={{margin > 0.5 ? 2.5n : 1.25n}}
+.param pre_fall={{first + (margin > 0.5 ? 5n : {2.5 + HIGH:g}n)}}
+.param pre_width={{margin > 0.5 ? {2.5 + HIGH:g}n : 5n}}
+.param sae_delay={{margin > 0.5 ? 2.5n : {HIGH:g}n}}
 
 * supplies
 vsupply VDD 0 {{vdd}}
 vground VSS 0 0
 
 * control edges, 50 ps into sg13g2 buffers
-* Precharge is on until 1.25 ns before the first cycle, as after an idle period. RWL, WWL and
-* the write enables share phase 0; write data changes 2 ns before its cycle opens.
+* Precharge is on until the falling edge before the first cycle, as after an idle period. RWL,
+* WWL and the write enables share the CLK high half of phase 0; write data changes 2 ns before
+* its cycle opens.
 vmode_in mode_in 0 {{margin*vdd}}
-vpre_in pre_in 0 pwl(0 0 {{first-1.3n}} 0 {{first-1.25n}} {{vdd}})
+vpre_in pre_in 0 pwl(0 0 {{first-{2.5 - HIGH + 0.05:g}n}} 0 {{first-{2.5 - HIGH:g}n}} {{vdd}})
 vpre_cycle pre_cycle 0 pulse({{vdd}} 0 {{pre_fall}} 50p 50p {{pre_width-50p}} 10n)""")
 for line in source_lines:
     add(line)

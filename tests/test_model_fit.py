@@ -121,8 +121,9 @@ def test_model_access_follows_its_parameters(tmp_path):
     model_fit.write_params(tmp_path / "a.params", params, "tt", "27")
     base = run_model(tmp_path, (tmp_path / "a.params").read_text())
     assert base.returncode == 0, base.stdout
-    # CLK falls 1.25 ns after the edge, SAE 0.45 ns later, DOUT 0.45 ns plus regeneration after
-    assert 2.1 < access_of(base.stdout) < 2.3
+    # CLK falls 1.125 ns after the edge at 45% duty, SAE 0.45 ns later, DOUT 0.45 ns plus
+    # regeneration after
+    assert 1.95 < access_of(base.stdout) < 2.15
     params["t_clk_sae_ns"] = 0.95
     model_fit.write_params(tmp_path / "b.params", params, "tt", "27")
     slower = run_model(tmp_path, (tmp_path / "b.params").read_text())

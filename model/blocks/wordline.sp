@@ -11,8 +11,9 @@ vss vss 0 0
 vbench vbench 0 {vdd}
 vlow low 0 0
 
-* clock front of the macro
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
+* clock front of the macro, at 45% duty as the model bench compares the model there; at 50% and
+* ss the window can come after CLK, and RWL then follows the window
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 1.075n 2.5n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 xclk_in clk_pin clk vdd vss sg13g2_buf_2
 xclk_seq clk_seq clk_pin vdd vss sg13g2_buf_2

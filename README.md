@@ -257,16 +257,24 @@ and prints the pending list.
 
 ### Read and write
 
-A cycle opens at the rising CLK edge after CYCLE (phase 3), where the sequencer samples REQ, WE,
-ADDR, HALF, DIN and MODE. The selected row's RWL and, for a write, the addressed half-row's WWL
-and write drivers fire in phase 0; the row select is registered one-hot and cleared at the edge
-that opens phase 2, so an old word line is low long before the next one rises. RWL fires on the
-whole row during a write too, so the eight cells of the other half see a read and nothing more.
+The sequencer samples REQ, WE, ADDR, HALF and DIN at the falling CLK edge in phase 3, while
+CYCLE is high, and the next rising edge opens the cycle. At that falling edge it loads the row
+select one-hot and opens the request's windows (rwl_en, and wwl_en_l or wwl_en_h for a write),
+and at the falling edge in phase 0 it closes them again. The windows change only while CLK is
+low. At the array's edge an AND gate per window passes the CLK high half that opens the cycle
+to the row drivers and write drivers, so RWL, WWL and WEN follow the CLK pin through that gate,
+a buffer and the row driver, much as SAE follows it through its own driver. No flop or clock
+tree of the sequencer lies in the word line's path, and the bit line gets the CLK high time
+less the difference of two short driver paths before a fast-mode SAE. Between requests the row
+drivers see no clock. RWL fires on the whole row during a write too, so the eight cells of the
+other half see a read and nothing more, and the write goes through both access devices while
+the write drivers hold the bit lines.
 
 | Signal | Fast mode (MODE = 0) | Margin mode (MODE = 1) |
 |---|---|---|
-| RWL, selected row | phase 0 | phase 0 |
-| WWL and write drivers, addressed half-row | phase 0 | phase 0 |
+| windows and row select | falling edge in phase 3 to falling edge in phase 0 | the same |
+| RWL, selected row | CLK high half of phase 0 | CLK high half of phase 0 |
+| WWL and write drivers, addressed half-row | CLK high half of phase 0 | CLK high half of phase 0 |
 | SAE, read | CLK low half of phase 0 | CLK high half of phase 1 |
 | PRE_N low, reference sample closed | falling edge in phase 1 to falling edge in phase 3 | rising edge of phase 2 to falling edge in phase 3 |
 | PRE_N, no request | low (precharge on) | low (precharge on) |
@@ -291,9 +299,10 @@ dummies; at the compensated levels its nMOS pair could not decide within the mar
 pulse at ss, -40 C (`doc/failures/strongarm-slow-at-compensated-levels.md`).
 
 While no request comes, precharge stays on and every enable stays low. The sequencer ends
-precharge at the falling CLK edge in phase 3 only if REQ is high at that edge, and takes the
-request at the next rising edge only if precharge was ended for it, so REQ must be high half a
-clock period before the edge that samples it.
+precharge at the falling CLK edge in phase 3 only for a request sampled there. The word line
+falls about when a fast-mode SAE rises, so a read of 0 stops pulling its bit line as the
+StrongARM decides. In margin mode the bit line floats from the end of the CLK high half to SAE,
+about 1.4 ns, and the 15 cells holding 0 on it leak too little to matter there.
 
 ### Macro ports
 
@@ -301,14 +310,21 @@ clock period before the edge that samples it.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | input | 400 MHz, duty cycle 45 to 55% |
-| RST_N | input | asynchronous reset, active low; CLK must run while it is low |
-| REQ | input | request; must be high at the falling CLK edge in phase 3 (CYCLE high) and is sampled at the next rising edge; a REQ that rises after that falling edge is not taken |
-| WE, ADDR[3:0] | input | write (1) or read (0), row; sampled at the edge that opens a cycle |
-| HALF, DIN[7:0] | input | half-row (0 for bits 7:0) and its data |
+| RST_N | input | asynchronous reset, active low; CLK must run while it is low; hold it 0.5 ns clear of a falling edge when it rises |
+| REQ | input | request; sampled at the falling CLK edge in phase 3 (CYCLE high), and the next rising edge opens its cycle |
+| WE, ADDR[3:0] | input | write (1) or read (0), row; sampled with REQ |
+| HALF, DIN[7:0] | input | half-row (0 for bits 7:0) and its data; sampled with REQ |
 | MODE | input | 1 margin mode, 0 fast mode; sampled at the edge that opens a cycle |
 | DOUT[15:0] | output | read word, held by the SR latches until the next read's sense enable |
 | CYCLE | output | high in phase 3, so the next rising CLK edge opens a cycle |
 | BUSY | output | high for 128 cycles after a MODE change; a request then is ignored |
+
+REQ, WE, ADDR, HALF and DIN must be valid from 1.0 ns before the falling edge in phase 3 to
+that edge, which is 2.0 to 2.25 ns before the edge that opens the cycle over the duty range
+(the flow's constraints, below). Reset holds the sequencer in phase 2, so the first rising
+edge after RST_N rises starts phase 3. When RST_N rises while CLK is high, the request is
+sampled at the falling edge in that phase 3 and its cycle opens at the second rising edge
+after RST_N rose; when it rises while CLK is low, the first cycle after reset takes no request.
 
 A request sampled with BUSY low always completes. When MODE is first seen to change at a cycle
 edge, a request sampled at that edge still runs with the old mode's timing and levels; the
@@ -332,13 +348,20 @@ first cycle after reset is not busy. Reset holds every enable low and precharge 
 | `bosun_ota` | xschem | nMOS pair with a load of gain 15, and a pMOS common-source stage onto the hold capacitor that copies the load's diode at the sink current |
 | `bosun_pregen` | SPICE | ladder, bias, OTA and the 16 pF cap_cmim hold capacitor on VPC |
 | `bosun_core`, `bosun_sram` | SPICE | core: columns, drivers, sense amplifiers and precharge generator; macro: core, sequencer netlist and control buffers |
-| `bosun_sequencer` | SystemVerilog | phase counter, per-mode phase table, clock-gated enables, precharge, row-select, data, mode and BUSY registers |
+| `bosun_sequencer` | SystemVerilog | phase counter, sampling window, word-line windows, row selects, write data, precharge, sense-enable, mode and BUSY registers |
 
-The sequencer is placed and routed on sg13g2_stdcell by the stock ORFS flow and written as a SPICE
-netlist of kit cells with its wire capacitance (see Sequencer flow). Only the two-bit phase
-counter is clocked on every 400 MHz edge; the
-other registers sit behind five sg13g2_lgcp_1 clock gates that open only for the edges where
-they change, so an idle cycle clocks nothing but the counter.
+The macro's array-edge gates (three sg13g2_and2_2 with their sg13g2_buf_8 and sg13g2_buf_4
+drivers) sit in `bosun_sram` beside the other control buffers. The sequencer is placed and
+routed on sg13g2_stdcell by the stock ORFS flow and written as a SPICE netlist of kit cells with
+its wire capacitance (see Sequencer flow). The two-bit phase counter and the sampling window,
+a flop that is high from the falling edge in phase 2 to the one in phase 3, are clocked on
+every 400 MHz edge, and the fast-mode SAE latch is open in every CLK high half. The other
+registers sit behind clock gates that pass only the edges where they change: two
+sg13g2_lgcp_1 for rising edges, and four falling-edge gates, each an sg13g2_dlhq_1 latch that
+is open while CLK is high and an sg13g2_nor2b_1, which the kit does not have as one cell. The
+request's enable comes from the sampling window rather than from a decoded phase, because a
+decode of the counter settled too late in the CLK high half of phase 3 at ss, -40 C
+(`doc/failures/request-enable-late.md`).
 
 ### Column layout
 

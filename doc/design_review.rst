@@ -4,8 +4,10 @@ Design review
 The plan of bosun-sram was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. They worked concrete cases through it at the
 worst corner and reported the faults they could show. A second review of the revised plan
-added five cases, a review of the landed first cut seven more, and a review of the macro after
-the corners work four more. Each fault below has its fix, or the reason there is none yet, and names the
+added five cases, a review of the landed first cut seven more, a review of the macro after
+the corners work four more, and a review after the column, model and logic work, with a review
+of its revised word-line timing, nine more, of which six are covered here and three (23, 24
+and 29, the reference levels, the area and the steady-state test) are on the pending list. Each fault below has its fix, or the reason there is none yet, and names the
 test or run that covers it. Where that test or the part it needs is not built yet, the fault
 stays on the pending list (``signoff/pending``) and the table says so.
 
@@ -113,8 +115,12 @@ Second review
        against SAE, which comes straight from CLK, leaving 130 mV on the bit line.
      - Simulate the routed netlist with its clock tree at 45% duty; budget a minimum RWL
        to SAE interval and constrain CLK to word-line enable in the flow.
-     - Not built yet: the flow and the routed netlist do not exist, so the case is on
-       the pending list.
+     - The read word line no longer passes the sequencer's flops or tree (finding 21).
+       The ``access`` bench runs the routed netlist, clock-tree buffers included, at 45% duty
+       (``read_margin_one``, ``read_margin_zero``, ``rwl_to_sae``) and at 55%
+       (``access_fast``, ``pre_to_rwl``); the SDC constrains the array-edge outputs, PRE_N
+       and the sense enables against the CLK pin with the duty range as uncertainty
+       (``flow_setup``, ``flow_hold``).
    * - R2
      - A request sampled at the same edge as a MODE change could be dropped or run with
        the new mode's timing on the old levels, with BUSY low when it was issued.
@@ -293,3 +299,75 @@ Review after the corners work
      - ``settle`` bench at every corner in both modes: ``vpc_level_mv`` and
        ``ref_level_mv`` after 16 mixed reads and half-row writes that follow the eight
        all-zeros reads.
+
+Review after the column, model and logic work
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At ss, -40 C and 45% duty the fast-mode read of 0 had -31.9 mV of margin: RWL came
+       1.40 ns after the CLK pin through the sequencer's clock gate, flop and buffer, and led
+       SAE by about 0.2 ns.
+     - serious
+     - The sequencer samples the request at the falling edge in phase 3 and opens a window
+       per word-line group until the falling edge in phase 0. An AND gate per window at the
+       array's edge passes the CLK high half to the row drivers, so RWL follows the CLK pin
+       through two cells and the row driver. On the routed netlist at ss, -40 C and 45% duty
+       RWL leads SAE by 1.007 ns and the read of 0 has 524.6 mV (``signoff sim`` of the access
+       bench on commit 9fb6460).
+     - ``access`` at 45% duty at every corner and both temperatures: ``read_margin_zero``,
+       ``read_margin_one`` and the new row ``rwl_to_sae`` (0.4 ns or more).
+   * - 22
+     - A random pattern kept apart from the project stopped the march at ss in fast mode with
+       "timestep too small" (544.488 ns), where the project's own patterns ran through.
+     - serious
+     - See ``doc/failures/march-timestep-too-small.md`` for the cause found and the deck's fix.
+     - ``march`` at every corner; ``make patterns`` with four seeds, which is listed in
+       ``signoff/pending`` until it has run on the present sequencer.
+   * - 25
+     - With RWL gated from CLK and WWL and WEN behind the sequencer's flops, a write of 0
+       over 1 at ss would go through the WWL access device alone.
+     - serious
+     - WWL and the write drivers are gated from CLK by the same kind of array-edge gate as
+       RWL, so all three act in the same CLK high half. The ``write`` bench drives them
+       through those gates, their buffers and the sixteen row drivers from a 45% duty clock
+       (0.130 ns at ss, 105 C, against 1.5 ns, ``signoff sim`` on commit 89fccd7).
+     - ``write`` at every corner and both temperatures, ``march``, ``halves``.
+   * - 26
+     - A request held through reset, with RST_N released in the CLK low half, could be taken
+       without its row select.
+     - moderate
+     - Every request register, window and row select is loaded at the same falling edge and
+       reset by RST_N, and a request is sampled only after a falling edge in phase 2 with
+       RST_N high. Reset holds the phase at 2, so a release in the CLK high half samples the
+       request in the next phase 3, and a release in the low half takes none in the first
+       cycle.
+     - ``logic`` bench: resets at random times with a request in the first cycle after reset
+       (17 taken, 6 with MODE changed, in 50,000 cycles from seed 1), and the reset test.
+   * - 27
+     - The duty range has two ends: the read margins are smallest at 45%, access and the
+       guard between the end of precharge and RWL at 55%, and a window loaded at the falling
+       edge has only 1.125 ns at 55%.
+     - serious
+     - The access bench runs at both ends. The SDC takes the duty range as 0.125 ns of clock
+       uncertainty and constrains the windows, row selects, write data, PRE_N and the sense
+       enables against the CLK pin. At ss and 55% the routed window can come up to about
+       0.3 ns after CLK reaches the array's gate, where RWL follows the window instead, with
+       1.133 ns before SAE (``signoff sim`` on commit 9fb6460).
+     - ``access_fast`` and the new row ``pre_to_rwl`` at 55%; ``read_margin_*`` and
+       ``rwl_to_sae`` at 45%; ``flow_setup`` and ``flow_hold``.
+   * - 28
+     - CLK on sixteen row drivers and a reference fix together could leave power_fast with
+       about 1.6% of room.
+     - moderate
+     - CLK reaches the row drivers only through the array-edge gates, which pass it only in
+       cycles with a request; the row selects are loaded once a request and no longer cleared.
+     - ``power_fast`` and ``idle_power``.

@@ -166,7 +166,7 @@ cwwl_h15 wwl_h15 vss 4.5f
 .options klu method = gear maxord = 2
 
 .control
-save v(clk) v(rwl_en) v(seq_rwl_en) v(row_sel0) v(rwl0)
+save v(clk) v(clk_pin) v(rwl_en) v(seq_rwl_en) v(row_sel0) v(rwl0)
 tran 50p 10.5n
 meas tran clk_rise when v(clk) = $&half rise = 1 td = 7.3n
 meas tran window_rise when v(seq_rwl_en) = $&half rise = 1
@@ -175,9 +175,11 @@ meas tran rwl_en_rise when v(rwl_en) = $&half rise = 1 td = $&clk_rise
 meas tran rwl_rise when v(rwl0) = $&half rise = 1 td = $&clk_rise
 let t_gate_ns = (rwl_en_rise - clk_rise) * 1e9
 let t_wl_ns = (rwl_rise - rwl_en_rise) * 1e9
-* the window and row select must be there before CLK rises, or RWL would follow them instead
-let window_lead_ns = (clk_rise - window_rise) * 1e9
-let select_lead_ns = (clk_rise - row_sel_rise) * 1e9
+* The window must reach its gate before CLK does there, and the row select its driver before
+* RWL_EN, or RWL would follow them instead.
+meas tran gate_clk_rise when v(clk_pin) = $&half rise = 1 td = 7.3n
+let window_lead_ns = (gate_clk_rise - window_rise) * 1e9
+let select_lead_ns = (rwl_en_rise - row_sel_rise) * 1e9
 print t_gate_ns t_wl_ns window_lead_ns select_lead_ns
 .endc
 

@@ -7,12 +7,10 @@ bosun-sram seq_delay: CLK to output of the sequencer netlist against its co-simu
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* clock path of the macro: bench driver, pin buffer and the sequencer's clock buffer
+* clock path of the macro: bench driver and pin buffer, which drives the sequencer's own tree
 Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 Xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 Xclk_in clk_pin clk vdd 0 sg13g2_buf_2
-Xclk_seq clk_seq clk_pin vdd 0 sg13g2_buf_2
-Cclk_seq clk_seq 0 8f
 
 * inputs: reset released at 3.5 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its
 * low half at 17.5 ns
@@ -52,7 +50,7 @@ Vmode mode_src 0 0
 Xmode_drv mode mode_src vbench 0 sg13g2_buf_1
 
 * transistor netlist, with the loads it sees in the macro
-Xtseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode t_row_sel0 t_row_sel1 t_row_sel2 t_row_sel3 t_row_sel4 t_row_sel5 t_row_sel6 t_row_sel7 t_row_sel8 t_row_sel9 t_row_sel10 t_row_sel11 t_row_sel12 t_row_sel13 t_row_sel14 t_row_sel15 t_rwl_en t_wwl_en_l t_wwl_en_h t_wdata0 t_wdata1 t_wdata2 t_wdata3 t_wdata4 t_wdata5 t_wdata6 t_wdata7 t_pre_n t_sae_fast t_sae_margin t_mode_q t_busy t_cycle vdd 0 bosun_sequencer
+Xtseq clk_pin rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode t_row_sel0 t_row_sel1 t_row_sel2 t_row_sel3 t_row_sel4 t_row_sel5 t_row_sel6 t_row_sel7 t_row_sel8 t_row_sel9 t_row_sel10 t_row_sel11 t_row_sel12 t_row_sel13 t_row_sel14 t_row_sel15 t_rwl_en t_wwl_en_l t_wwl_en_h t_wdata0 t_wdata1 t_wdata2 t_wdata3 t_wdata4 t_wdata5 t_wdata6 t_wdata7 t_pre_n t_sae_fast t_sae_margin t_mode_q t_busy t_cycle vdd 0 bosun_sequencer
 Xtgate_rwl t_rwl_gated clk_pin t_rwl_en vdd 0 sg13g2_and2_2
 Xtgate_wwl_l t_wwl_gated_l clk_pin t_wwl_en_l vdd 0 sg13g2_and2_2
 Xtbuf_rwl_en t_rwl_en_buf t_rwl_gated vdd 0 sg13g2_buf_8
@@ -67,7 +65,7 @@ Ctsae_fast t_sae_fast 0 5f
 Xtsae clk_sae t_sae_fast t_sae_margin t_sae vdd 0 bosun_sae_driver
 
 * co-simulated view used by the march, with the loads it sees in the macro
-Xcseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode c_row_sel0 c_row_sel1 c_row_sel2 c_row_sel3 c_row_sel4 c_row_sel5 c_row_sel6 c_row_sel7 c_row_sel8 c_row_sel9 c_row_sel10 c_row_sel11 c_row_sel12 c_row_sel13 c_row_sel14 c_row_sel15 c_rwl_en c_wwl_en_l c_wwl_en_h c_wdata0 c_wdata1 c_wdata2 c_wdata3 c_wdata4 c_wdata5 c_wdata6 c_wdata7 c_pre_n c_sae_fast c_sae_margin c_mode_q c_busy c_cycle vdd 0 bosun_sequencer_cosim
+Xcseq clk_pin rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode c_row_sel0 c_row_sel1 c_row_sel2 c_row_sel3 c_row_sel4 c_row_sel5 c_row_sel6 c_row_sel7 c_row_sel8 c_row_sel9 c_row_sel10 c_row_sel11 c_row_sel12 c_row_sel13 c_row_sel14 c_row_sel15 c_rwl_en c_wwl_en_l c_wwl_en_h c_wdata0 c_wdata1 c_wdata2 c_wdata3 c_wdata4 c_wdata5 c_wdata6 c_wdata7 c_pre_n c_sae_fast c_sae_margin c_mode_q c_busy c_cycle vdd 0 bosun_sequencer_cosim
 Xcgate_rwl c_rwl_gated clk_pin c_rwl_en vdd 0 sg13g2_and2_2
 Xcgate_wwl_l c_wwl_gated_l clk_pin c_wwl_en_l vdd 0 sg13g2_and2_2
 Xcbuf_rwl_en c_rwl_en_buf c_rwl_gated vdd 0 sg13g2_buf_8
@@ -88,17 +86,17 @@ Cclk_sae clk_sae 0 4f
 
 .control
 set xtrtol = 7
-save v(vdd) v(clk_seq) v(t_rwl_en) v(t_row_sel0) v(t_sae_fast) v(t_pre_n) v(t_wwl_en_l) v(c_rwl_en) v(c_row_sel0) v(c_sae_fast) v(c_pre_n) v(c_wwl_en_l)
+save v(vdd) v(clk_pin) v(t_rwl_en) v(t_row_sel0) v(t_sae_fast) v(t_pre_n) v(t_wwl_en_l) v(c_rwl_en) v(c_row_sel0) v(c_sae_fast) v(c_pre_n) v(c_wwl_en_l)
 tran 10p 22n
 meas tran supply find v(vdd) at = 1n
 let half = supply / 2
 
 * The windows and row select are launched at the falling edge before their cycle, sae_fast at
 * the read's opening edge and the precharge at the falling edge in its phase 1.
-meas tran read_launch when v(clk_seq) = $&half fall = 1 td = 5.5n
-meas tran read_edge when v(clk_seq) = $&half rise = 1 td = 7.3n
-meas tran precharge_edge when v(clk_seq) = $&half fall = 1 td = 11n
-meas tran write_launch when v(clk_seq) = $&half fall = 1 td = 15.5n
+meas tran read_launch when v(clk_pin) = $&half fall = 1 td = 5.5n
+meas tran read_edge when v(clk_pin) = $&half rise = 1 td = 7.3n
+meas tran precharge_edge when v(clk_pin) = $&half fall = 1 td = 11n
+meas tran write_launch when v(clk_pin) = $&half fall = 1 td = 15.5n
 
 meas tran t_rwl_en_at when v(t_rwl_en) = $&half rise = 1 td = $&read_launch
 let t_rwl_en_ps = (t_rwl_en_at - read_launch) * 1e12

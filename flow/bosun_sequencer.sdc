@@ -46,14 +46,14 @@ set_input_delay -clock clk 1.0 [get_ports mode]
 set_input_delay -clock clk 0.5 [get_ports rst_n]
 
 # array-edge enables, row selects and write data
-# They change at falling edges and meet CLK at the array's gates, whose CLK leads our port by
-# 0.1 ns. A window that comes after that CLK edge starts its word lines and write drivers late
-# by as much, with a clean edge. We allow 0.3 ns, which takes the read of 0 at ss, -40 C and
-# 45% duty from 0.93 ns of bit-line time to 0.63 ns, against the 0.4 ns of the rwl_to_sae row,
-# and the write's 1.125 ns of CLK high to 0.8 ns, against about 0.5 ns needed. The row selects
-# and write data meet the CLK that has passed those gates and their drivers, about 0.3 ns later
-# still, so the same budget holds them. Hold is checked at the falling edge: they must not
-# change before the gates' CLK has fallen, 0.1 ns ahead of our port.
+# They change at falling edges and meet CLK at the array's gates, which take the macro's
+# clk_pin like our port. A window that comes after that CLK edge starts its word lines and
+# write drivers late by as much, with a clean edge. We allow 0.2 ns, which takes the read of 0
+# at ss, -40 C and 45% duty from about 1.0 ns of bit-line time to 0.8 ns, against the 0.4 ns of
+# the rwl_to_sae row, and the write's 1.125 ns of CLK high to 0.9 ns, against about 0.5 ns
+# needed. The row selects and write data meet the CLK that has passed those gates and their
+# drivers, about 0.3 ns later still, so the same budget holds them with room. Hold is checked
+# at the falling edge: they must not change before the gates' CLK has fallen.
 set array_outputs [get_ports {rwl_en wwl_en_l wwl_en_h row_sel[*] wdata[*]}]
 set_output_delay -clock clk -max -0.2 $array_outputs
 set_output_delay -clock clk -clock_fall -min 0.1 -add_delay $array_outputs
@@ -61,7 +61,7 @@ set_output_delay -clock clk -clock_fall -min 0.1 -add_delay $array_outputs
 # precharge
 # Changes at falling edges, and at rising edges in margin mode. Its rise must end precharge
 # before the word line rises, 0.55 ns after the array's CLK at ss, through a 0.15 ns buffer,
-# so it may settle up to 0.2 ns after our rising edge, with 0.1 ns to spare. Its fall starts
+# so it may settle up to 0.2 ns after our rising edge, with 0.2 ns to spare. Its fall starts
 # precharge, in fast mode at the falling edge in phase 1 with 5 ns before the next request's
 # window, so it may come 0.3 ns later still. Its rising-edge changes are held against that
 # same edge.
@@ -71,15 +71,15 @@ set_output_delay -clock clk -min 0.0 [get_ports pre_n]
 
 # fast-mode sense enable
 # Changes at rising edges and is ANDed with CLK low, so it should settle before the next
-# falling edge. Where it comes later, SAE follows it rather than CLK, by up to the 0.3 ns we
+# falling edge. Where it comes later, SAE follows it rather than CLK, by up to the 0.2 ns we
 # allow here, which the access time at ss and 55% duty (2.89 ns against 3.5) absorbs. It must
-# not change before the SAE driver's CLK has risen, 0.1 ns ahead of us.
+# not change before the SAE driver's CLK has risen, about 0.1 ns after our port's.
 set_output_delay -clock clk -clock_fall -max -0.2 [get_ports sae_fast]
 set_output_delay -clock clk -min 0.1 -add_delay [get_ports sae_fast]
 
 # margin-mode sense enable
 # Changes at falling edges and is ANDed with CLK high: settled before the rising edge, or SAE
-# follows it by up to the 0.3 ns allowed here, which only makes the margin-mode read, which no
+# follows it by up to the 0.2 ns allowed here, which only makes the margin-mode read, which no
 # row bounds, later and gives its bit line more time. Held until the driver's CLK has fallen.
 set_output_delay -clock clk -max -0.2 [get_ports sae_margin]
 set_output_delay -clock clk -clock_fall -min 0.1 -add_delay [get_ports sae_margin]

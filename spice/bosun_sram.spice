@@ -9,17 +9,18 @@
 + DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + CYCLE BUSY VDD VSS
 
-* clock input: one small buffer at the pin, then the sequencer's clock and the SAE driver
-* The sequencer's clock carries only 2 flops and 5 clock gates (about 38 fF with its wire), so
-* a buf_2 drives it. The pin and SAE buffers stay as they were, because CLK to SAE is already
-* at its limit at ss, -40 C and a buf_2 for SAE added 25 ps.
+* clock input: one small buffer at the pin, then the sequencer's clock tree, the SAE driver
+* and the array-edge gates
+* The routed sequencer has its own clock tree, whose root buffer takes clk_pin directly, so the
+* windows it launches reach the array-edge gates as early as they can. The SAE buffer stays as
+* it was, because CLK to SAE is already at its limit at ss, -40 C and a buf_2 for SAE added
+* 25 ps.
 Xclk_in  clk_pin CLK     VDD VSS sg13g2_buf_2
-Xclk_seq clk_seq clk_pin VDD VSS sg13g2_buf_2
 Xclk_sae clk_sae clk_pin VDD VSS sg13g2_buf_4
-Cclk_seq clk_seq VSS 8f
+Cclk_seq clk_pin VSS 4f
 Cclk_sae clk_sae VSS 4f
 
-Xseq clk_seq RST_N REQ WE ADDR0 ADDR1 ADDR2 ADDR3 HALF
+Xseq clk_pin RST_N REQ WE ADDR0 ADDR1 ADDR2 ADDR3 HALF
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 MODE
 + seq_row_sel0 seq_row_sel1 seq_row_sel2 seq_row_sel3 seq_row_sel4 seq_row_sel5 seq_row_sel6 seq_row_sel7
 + seq_row_sel8 seq_row_sel9 seq_row_sel10 seq_row_sel11 seq_row_sel12 seq_row_sel13 seq_row_sel14 seq_row_sel15

@@ -14,12 +14,11 @@ vlow low 0 0
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 xclk_in clk_pin clk vdd vss sg13g2_buf_2
-xclk_seq clk_seq clk_pin vdd vss sg13g2_buf_2
 xclk_sae clk_sae clk_pin vdd vss sg13g2_buf_4
 cclk_sae clk_sae vss 4f
 
-* The sequencer's 2 flops and 5 clock gates with their wire, about 38 fF.
-cclk_seq clk_seq vss 38f
+* The sequencer's clock-tree root, a buf_4, with its wire and the three array-edge gates.
+cclk_seq clk_pin vss 12f
 
 * Fast-mode reads open at 5 and 15 ns. sae_fast is high through each read's phase 0, and
 * PRE_N is low from the falling edge in phase 1 to the falling edge in phase 3.

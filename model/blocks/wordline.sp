@@ -16,9 +16,8 @@ vlow low 0 0
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 1.075n 2.5n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 xclk_in clk_pin clk vdd vss sg13g2_buf_2
-xclk_seq clk_seq clk_pin vdd vss sg13g2_buf_2
 xclk_sae clk_sae clk_pin vdd vss sg13g2_buf_4
-cclk_seq clk_seq vss 8f
+cclk_seq clk_pin vss 4f
 cclk_sae clk_sae vss 4f
 
 * REQ high from the start, reset released at 3.5 ns, a fast-mode read of row 0 opening at 7.5 ns
@@ -58,7 +57,7 @@ vdin7 din7_src 0 0
 xdin7_drv din7 din7_src vbench 0 sg13g2_buf_1
 
 * sequencer, whose read window opens before the edge, and the macro's array-edge gates
-xseq clk_seq rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode
+xseq clk_pin rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode
 + row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15
 + seq_rwl_en seq_wwl_en_l seq_wwl_en_h wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7
 + seq_pre_n sae_fast sae_margin mode_q busy cycle vdd vss bosun_sequencer

@@ -12,9 +12,9 @@ Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 Xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 Xclk_in clk_pin clk vdd 0 sg13g2_buf_2
 
-* inputs: reset released at 3.5 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its
+* inputs: reset released at 3 ns, a fast-mode read of row 0 opens at 7.5 ns and a write of its
 * low half at 17.5 ns
-Vrst_n rst_n_src 0 PWL(0 0 3.5n 0 3.55n {vdd})
+Vrst_n rst_n_src 0 PWL(0 0 3n 0 3.05n {vdd})
 Xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_1
 Vreq req_src 0 PWL(0 0 2.5n 0 2.55n {vdd})
 Xreq_drv req req_src vbench 0 sg13g2_buf_1

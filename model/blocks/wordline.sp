@@ -20,8 +20,8 @@ xclk_sae clk_sae clk_pin vdd vss sg13g2_buf_4
 cclk_seq clk_pin vss 4f
 cclk_sae clk_sae vss 4f
 
-* REQ high from the start, reset released at 3.5 ns, a fast-mode read of row 0 opening at 7.5 ns
-vrst_n rst_n_src 0 pwl(0 0 3.5n 0 3.55n {vdd})
+* REQ high from the start, reset released at 3 ns, a fast-mode read of row 0 opening at 7.5 ns
+vrst_n rst_n_src 0 pwl(0 0 3n 0 3.05n {vdd})
 xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_4
 vreq req_src 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xreq_drv req req_src vbench 0 sg13g2_buf_1

@@ -511,12 +511,13 @@ phase 1, where they must not matter. MODE changes about once in 400 cycles outsi
 now and then during BUSY, which restarts it. RST_N falls about once in 1,500 cycles at a random
 time, stays low for 0.3 to 25 ns and rises at a random time at least 50 ps from a clock edge.
 While it is low, the inputs ask for a request in the first cycle after reset, with MODE changed
-at that edge half of the time.
+at that edge half of the time, and they are held through the phase 3 that follows reset. The
+reference takes that request only when a falling edge in phase 2 came after RST_N rose.
 
 | Check | When |
 |---|---|
-| row selects, RWL_EN, WWL_EN_L/H, SAE_FAST, SAE_MARGIN, PRE_N, write data, mode_q, BUSY and CYCLE against the timing table and the reference | middle of every half clock |
-| RWL, WWL_L, WWL_H and SAE at the core, after their drivers' delays | end of every half clock |
+| row selects (the last request's row), RWL_EN, WWL_EN_L/H (open from the falling edge in phase 3 to the one in phase 0), SAE_FAST, SAE_MARGIN, PRE_N, write data, mode_q, BUSY and CYCLE against the timing table and the reference | middle of every half clock |
+| RWL, WWL_L, WWL_H (the CLK high half of phase 0) and SAE at the core, after their drivers' delays | end of every half clock |
 | row selects one-hot or zero; word lines only on the row taken, write word lines only on its half-row; SAE only for a read, 0.45 ns after CLK falls in phase 0 (fast) or rises into phase 1 (margin); DOUT moving only within 1 ns of SAE | every change |
 | the word read, DOUT held between reads, the array against the reference | start of phase 3 |
 | row selects and enables low and PRE_N low while RST_N is low | every change in reset |
@@ -527,11 +528,11 @@ have been cut, so the bench forgets that half-row until it is written again, and
 half-row must keep its word. After a cut read DOUT is not checked until the next read. The run
 also fails when it took no read and no write at the edge of a MODE change, no request in the
 first cycle after reset with MODE changed, ignored no request during BUSY, read in one mode
-only, or had no write cut by reset. With seed 1 it took 87 requests at a MODE change (48 of
-them reads) and 44 in the first cycle after reset (19 with MODE changed), ignored 10,670
-requests during BUSY, and its 46 resets cut 16 writes and 10 reads.
+only, or had no write cut by reset. With seed 1 it took 86 requests at a MODE change (45 of
+them reads) and 17 in the first cycle after reset (6 with MODE changed), ignored 11,273
+requests during BUSY, and its 28 resets cut 8 writes and 5 reads (run of commit 9fb6460).
 
-`sim/bosun_reset_tb.sv` runs the synthesised netlist (`build/sequencer/bosun_sequencer_sim.v`
+`sim/bosun_reset_tb.sv` runs the routed netlist (`build/sequencer/bosun_sequencer_sim.v`
 with `sim/sg13g2_lgcp_1.v`). Icarus starts every flop unknown, and the Liberty functions become
 Verilog operators that pass an X on. For the first nanosecond RST_N is high and CLK stopped,
 and all 33 output bits must then be unknown, which shows both. RST_N is then held low for
@@ -551,12 +552,11 @@ only looked at on the falling edge in phase 3 and through the mode gate's latch 
 low, so such a pulse does not reach a register, but a user should sample BUSY rather than
 use its edges.
 
-The CI run of commit 80a698b gave 0 failures in 6,308,950 checks (6,281,737 in the logic
-bench and 28,213 in the four reset runs) and 0 unknown outputs, in 14 s. The planted fault
-`row_select_not_cleared` drops the row clock gate's phase-1 term, so the row selects stay on
-until the next request while the word lines still follow their enables. In that run sign-off
-caught it with 290,293 failures, and on a copy of commit a5bda2b with the patch applied and
-the netlist rebuilt by hand they were all row-select checks, with 0 unknown outputs.
+On commit 9fb6460 the logic bench gave 0 failures in 6,310,252 checks over both testbenches
+and 0 unknown outputs. The planted fault `window_not_closed` drops the window gate's rwl_en
+term, so the word-line windows open with a request but close only at the next one, and every
+CLK high half reaches the last row. The RTL bench with the patch applied gave 63,604 failures
+in 2,000 cycles (window, word-line and precharge checks).
 
 ### Sequencer flow
 
@@ -580,18 +580,21 @@ registers in place.
 
 The clock is 2.5 ns with a 50 % waveform at port clk. Its uncertainty of 0.125 ns stands for the
 port's duty range of 45 to 55 %, and the SDC derates cells and nets by 5 % early and late. Inputs
-are driven by sg13g2_buf_1 (clk by a 0.05 ns edge), and every output is loaded with 10 fF.
+are driven by sg13g2_buf_1 (clk by a 0.05 ns edge), and every output is loaded with 10 fF. The
+sequencer's clk port and the array-edge gates both take the macro's clk_pin, so every output
+budget counts from the same CLK edge that the gates see.
 
 | Ports | Constraint against clk | Intent |
 |---|---|---|
-| REQ, WE, ADDR, HALF, DIN | input -max 0.65 ns, -min 0 | sampled at the falling edge in phase 3, so valid 0.6 ns before it |
+| REQ, WE, ADDR, HALF, DIN | input -max 0.25 ns, -min 0 | sampled at the falling edge in phase 3, so valid 1.0 ns before it |
 | MODE | input 1.0 ns | sampled at the rising edge that opens a cycle |
 | RST_N | input 0.5 ns | asynchronous; its release is timed as if 0.5 ns after a rising edge, so recovery and removal are checked |
-| RWL_EN, WWL_EN_L/H, row selects, write data | output -max 0.25 ns; -min 0.1 ns at the falling edge | change at falling edges and must settle before the rising CLK at the array's gates, which lead our port by 0.1 ns; they must not change before those gates' CLK has fallen |
-| PRE_N | output -max 0.25 ns, -min 0 | settled before the rising edge that opens the cycle |
-| SAE_FAST | output -max 0.1 ns at the falling edge; -min 0.1 ns | changes at rising edges and is ANDed with CLK low in the SAE driver |
-| SAE_MARGIN | output -max 0.1 ns; -min 0.1 ns at the falling edge | changes at falling edges and is ANDed with CLK high |
+| RWL_EN, WWL_EN_L/H, row selects, write data | output -max -0.2 ns; -min 0.1 ns at the falling edge | change at falling edges; a window up to 0.2 ns after the array's rising CLK starts the word lines that much late, and they must not change before that CLK has fallen |
+| PRE_N | output -max -0.2 ns rising, -0.5 ns falling; -min 0 | its rise ends precharge before RWL rises, 0.55 ns after CLK at ss; its fall starts the 5 ns fast-mode precharge |
+| SAE_FAST | output -max -0.2 ns at the falling edge; -min 0.1 ns | changes at rising edges and is ANDed with CLK low in the SAE driver; a late one delays SAE |
+| SAE_MARGIN | output -max -0.2 ns; -min 0.1 ns at the falling edge | changes at falling edges and is ANDed with CLK high |
 | MODE_Q, BUSY, CYCLE | output -max 1.0 ns, -min 0 | read one clock later outside the macro |
+| from the BUSY counter and mode registers | multicycle 4 (setup), 3 (hold) | their gate passes only the edges that open a cycle |
 
 `tools/flow_bench.py` is the `flow` bench of sign-off (`--out DIR`, or `$SIGNOFF_DIR`). It
 clears the flow's folders, runs the script and prints `setup_slack_ns` (worst setup, recovery or
@@ -605,31 +608,16 @@ from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fil
 out, and the clock tree's buffers and dummy loads stay in. The same netlist, with the cells'
 Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
 
-The run of commit 0bec1a2 gave these figures, in about 90 s:
-
-| Figure | Value | Worst path |
-|---|---|---|
-| setup_slack_ns | -0.879 | busy_count[1] flop to the window gate's latch |
-| hold_slack_ns | 0.090 | phase[0] flop to the mode gate's GATE |
-| route_violations | 0 | |
-
-The routed block has 268 cells with transistors, among them 18 clock-tree buffers, 2 dummy
-loads of the tree and 9 hold buffers. Setup is not met, and three groups of paths miss.
-
-| Path | Slack at slow | Cause |
-|---|---|---|
-| BUSY counter to the latches of the window, write and precharge gates | -0.88 ns | the counter sits behind the mode gate (clock 0.82 ns late) and BUSY is decoded through four levels, all within half a clock |
-| rwl_en and addr_q to the row selects | -0.87 ns | launched at the falling edge with 0.75 ns left after uncertainty and the output delay |
-| falling-edge gates' latch to their NOR (gating check) | -0.25 ns | the enable passes the open latch late in the high half |
-
-The row select path to ROW_SEL[8] spends 0.72 ns in the clock tree up to the rwl_en flop (two
-buffers, the window gate's NOR and two more buffers), 0.34 ns from clock to Q, 0.52 ns decoding
-and 0.17 ns in the output buffer. Even an ideal tree would leave it 0.15 ns short, so the row
-selects need a shorter decode or a later budget. The BUSY counter only changes at the edge that
-opens a cycle, 3.5 clocks before the next sample, so a multicycle path of 4 from the counter to
-the gates' latches would describe it, but the SDC holds no such exception yet. Skipping the
-gated clocks in TritonCTS (`-skip_nets`) saved under 0.1 ns at placement, because the gates'
-own cells then drive every flop.
+The first routed runs missed setup by up to 0.88 ns, in three groups: the BUSY counter into the
+falling-edge gates' latches (a path that has four clock periods, now a multicycle path), the row
+selects decoded from a registered address (now loaded one-hot, with no decoder after the flops),
+and the request's enable decoded from the phase counter (now a flop of its own,
+`doc/failures/request-enable-late.md`). The clock tree, about 0.7 ns at the slow corner with the
+falling-edge gate and its own two buffers, is why a window can reach the array after CLK at
+ss and 55% duty, and why the SDC gives the array's outputs 0.2 ns past CLK rather than none.
+The run on commit 9fb6460 met both corners (setup slack 0.000 ns, where latches borrow time,
+hold slack 0.099 ns, no route violation); the figures of the present netlist are the CI run's
+under Results.
 
 ### Real-number model
 
@@ -638,7 +626,7 @@ analog core, written as equations, behind it:
 
 | Step | Equation | Parameters (block) |
 |---|---|---|
-| word line | RWL of the selected row rises t_seq + t_wl after the CLK edge | `t_seq_ns` (sequencer and its RWL_EN buffer), `t_wl_ns` (`bosun_wl_driver` with its row) |
+| word line | RWL of the selected row follows CLK's high half in a request's phase 0, t_gate + t_wl after each CLK edge | `t_gate_ns` (array-edge gate and its RWL_EN buffer), `t_wl_ns` (`bosun_wl_driver` with its row) |
 | precharge | BL = pc x VDD while PRE_N is low, the reference sample = BL - ref_below x VDD, both held from PRE_N's rise | `pc_fast`, `pc_margin`, `ref_below` (ladder taps), `vdd_v` |
 | bit line | BL falls at i_read / c_bl from RWL's rise where the open row holds 0 | `i_read_ua` (`bosun_cell`), `c_bl_ff` (`bosun_column` with its amplifier) |
 | sense enable | SAE rises t_clk_sae after CLK falls in phase 0 (fast mode) or rises into phase 1 (margin mode) | `t_clk_sae_ns` (`bosun_sae_driver` with 16 amplifiers) |
@@ -699,7 +687,7 @@ little room left, which the access bench on the routed sequencer at 45% duty mus
 |---|---|---|---|
 | `word_line_pull_up_narrow` | `bosun_wl_driver`'s RWL pull-up 0.3 um wide, not 3 um | `model_reads` at ss | 32 wrong bits; t_wl_ns went from 0.226 to 0.749 and the transistors also read 32 bits wrong (`signoff sim` of the model bench at ss on a patched copy of commit 462febb) |
 | `reference_capacitor_missing` | the sense amplifier's reference sample capacitor left out | `offset_mean` | 56.7 mV at ff in fast mode, 8 of the 10 points over 15 mV |
-| `row_select_not_cleared` | the row clock gate's phase-1 term dropped, so the row selects are not cleared in phase 2 | `logic_bench` | 290,293 failures |
+| `window_not_closed` | the window gate's rwl_en term dropped, so the word-line windows stay open until the next request | `logic_bench` | see Results (CI run) |
 | `bl_via_missing` (column configuration) | the cell's BL via drawn for BLB only | column LVS | LVS mismatch |
 
 Each patch says in its first lines that it is a deliberate test bug, and sign-off applies it to

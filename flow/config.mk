@@ -23,6 +23,10 @@ export LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
+# The macro buffers every heavy output itself, and a buffer on every port cost about 50 cells
+# that switch with the data.
+export DONT_BUFFER_PORTS = 1
+
 # The clock tree obeys Liberty's fanout limit of 8, and the root needs a buffer distance.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
@@ -32,7 +36,7 @@ export CTS_BUF_DISTANCE  = 100
 # so that delay only costs slack.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -no_insertion_delay
+  -no_insertion_delay -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -clk_nets clk
 
 # Timing repair after the tree is our own step. The SDC counts every port budget from the clk
 # port, so it needs no second reading once the tree is built.

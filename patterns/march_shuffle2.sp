@@ -21,11 +21,14 @@ Xcosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 di
 .include benches/array_zero.spice
 .ic v(xdut.xcore.vpc) = {vdd * (0.75 - 0.15 * margin)} v(xdut.xcore.vref) = {vdd * (0.65 - 0.15 * margin)}
 
-* The march judges logic levels, so it runs with looser tolerances than the timing benches.
-* It integrates with gear (second order), which does not ring after a long step across an
-* edge. vntol is 1 mV because with 0.1 mV the nodes near ground could miss their tolerance at
-* every retry after a long step across an edge, while nodes at the supply are allowed 5 mV,
-* and the run stopped with "timestep too small" (doc/failures/march-timestep-too-small.md).
+* The march judges logic levels, so it runs with looser tolerances than the timing benches
+* and integrates with gear (second order), which does not ring after a long step across an
+* edge. Its largest step is 100 ps (the last argument of tran). At these tolerances the
+* truncation test hardly ever shortens a step, because a node of the macro moves less charge
+* than chgtol, and with 200 ps the solver crossed the sense amplifiers' regeneration in one
+* step. Newton then diverged to NaN, and the kit's MOS models (OSDI) evaluate every retry at
+* that NaN, so the run stopped with "timestep too small"
+* (doc/failures/march-timestep-too-small.md).
 .options reltol = 5e-3 vntol = 1e-3 abstol = 1e-9 klu method = gear maxord = 2
 
 .control
@@ -33,7 +36,7 @@ Xcosim clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 di
 set xtrtol = 15
 set filetype = binary
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.rwl0) v(xdut.xcore.wwl_l0) v(xdut.xcore.wwl_h0) v(xdut.xcore.rwl1) v(xdut.xcore.wwl_l1) v(xdut.xcore.wwl_h1) v(xdut.xcore.rwl2) v(xdut.xcore.wwl_l2) v(xdut.xcore.wwl_h2) v(xdut.xcore.rwl3) v(xdut.xcore.wwl_l3) v(xdut.xcore.wwl_h3) v(xdut.xcore.rwl4) v(xdut.xcore.wwl_l4) v(xdut.xcore.wwl_h4) v(xdut.xcore.rwl5) v(xdut.xcore.wwl_l5) v(xdut.xcore.wwl_h5) v(xdut.xcore.rwl6) v(xdut.xcore.wwl_l6) v(xdut.xcore.wwl_h6) v(xdut.xcore.rwl7) v(xdut.xcore.wwl_l7) v(xdut.xcore.wwl_h7) v(xdut.xcore.rwl8) v(xdut.xcore.wwl_l8) v(xdut.xcore.wwl_h8) v(xdut.xcore.rwl9) v(xdut.xcore.wwl_l9) v(xdut.xcore.wwl_h9) v(xdut.xcore.rwl10) v(xdut.xcore.wwl_l10) v(xdut.xcore.wwl_h10) v(xdut.xcore.rwl11) v(xdut.xcore.wwl_l11) v(xdut.xcore.wwl_h11) v(xdut.xcore.rwl12) v(xdut.xcore.wwl_l12) v(xdut.xcore.wwl_h12) v(xdut.xcore.rwl13) v(xdut.xcore.wwl_l13) v(xdut.xcore.wwl_h13) v(xdut.xcore.rwl14) v(xdut.xcore.wwl_l14) v(xdut.xcore.wwl_h14) v(xdut.xcore.rwl15) v(xdut.xcore.wwl_l15) v(xdut.xcore.wwl_h15)
-tran 200p 632.5n
+tran 200p 632.5n 0 100p
 write march.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.rwl0) v(xdut.xcore.wwl_l0) v(xdut.xcore.wwl_h0) v(xdut.xcore.rwl1) v(xdut.xcore.wwl_l1) v(xdut.xcore.wwl_h1) v(xdut.xcore.rwl2) v(xdut.xcore.wwl_l2) v(xdut.xcore.wwl_h2) v(xdut.xcore.rwl3) v(xdut.xcore.wwl_l3) v(xdut.xcore.wwl_h3) v(xdut.xcore.rwl4) v(xdut.xcore.wwl_l4) v(xdut.xcore.wwl_h4) v(xdut.xcore.rwl5) v(xdut.xcore.wwl_l5) v(xdut.xcore.wwl_h5) v(xdut.xcore.rwl6) v(xdut.xcore.wwl_l6) v(xdut.xcore.wwl_h6) v(xdut.xcore.rwl7) v(xdut.xcore.wwl_l7) v(xdut.xcore.wwl_h7) v(xdut.xcore.rwl8) v(xdut.xcore.wwl_l8) v(xdut.xcore.wwl_h8) v(xdut.xcore.rwl9) v(xdut.xcore.wwl_l9) v(xdut.xcore.wwl_h9) v(xdut.xcore.rwl10) v(xdut.xcore.wwl_l10) v(xdut.xcore.wwl_h10) v(xdut.xcore.rwl11) v(xdut.xcore.wwl_l11) v(xdut.xcore.wwl_h11) v(xdut.xcore.rwl12) v(xdut.xcore.wwl_l12) v(xdut.xcore.wwl_h12) v(xdut.xcore.rwl13) v(xdut.xcore.wwl_l13) v(xdut.xcore.wwl_h13) v(xdut.xcore.rwl14) v(xdut.xcore.wwl_l14) v(xdut.xcore.wwl_h14) v(xdut.xcore.rwl15) v(xdut.xcore.wwl_l15) v(xdut.xcore.wwl_h15)
 rusage all
 .endc

@@ -94,5 +94,5 @@ def test_deck_points_at_the_pattern_and_ends_after_the_last_read(tmp_path):
     text = (tmp_path / "march_shuffle1.sp").read_text()
     assert f'input_file = "{tmp_path.resolve()}/shuffle1_stimulus.txt"' in text
     assert "march_stimulus.txt" not in text
-    assert "\ntran 200p 632.5n\n" in text
+    assert "\ntran 200p 632.5n 0 100p\n" in text
     assert "\nrusage all\n.endc" in text

@@ -77,7 +77,7 @@ sweep-snm: all
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings --csv results/crossings.csv
 
-# outside CI: the march deck on two random request patterns at the five corners in both modes
+# outside CI: the march deck on four random request patterns at the five corners in both modes
 patterns: all
 	$(PYTHON) tools/write_patterns.py --out patterns
 	$(PYTHON) tools/run_patterns.py --out build/patterns --csv results/patterns.csv

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 CONFIG = Path("patterns/patterns.toml")
-PATTERNS = ["shuffle1", "shuffle2"]
+PATTERNS = ["shuffle1", "shuffle2", "shuffle3", "shuffle4"]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 MODES = {"0": "fast", "1": "margin"}
 

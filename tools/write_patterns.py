@@ -12,7 +12,7 @@ from bosun_measure.march import SAMPLE_S  # noqa: E402
 from write_stimulus import CYCLE_NS, edge_ns, write_bench  # noqa: E402
 
 # pattern name and its seed
-PATTERNS = {"shuffle1": 1, "shuffle2": 2}
+PATTERNS = {"shuffle1": 1, "shuffle2": 2, "shuffle3": 3, "shuffle4": 4}
 REWRITES = 6
 EXTRA_READS = 2
 MARCH_DECK = ROOT / "benches" / "march.sp"

@@ -165,12 +165,17 @@ capacitor needed no change for that crossing (it has since grown with the drawn 
 margin mode); snm_gain falls to 19.3 mV there, and array_leakage reaches 794 nA at ff, 105 C,
 1.08 V.
 
-`make patterns` runs the march deck on two random request patterns from fixed seeds at the ten
-sign-off points. On commit bc158de (before the column was drawn) all twenty runs finished and read all 24 words right, in
-14.8 to 19.2 CPU minutes each with four runs sharing the machine (`tools/run_patterns.py -j 4`,
-`results/patterns.csv`). They include the points where the deck before the vntol change and
-the second clock breakpoint had stopped (shuffle1 at tt in both modes, shuffle2 at sf in margin
-mode and at fs in fast mode).
+`make patterns` runs the march deck on four random request patterns from fixed seeds
+(`shuffle1` to `shuffle4`) at the ten sign-off points and lists every run in
+`results/patterns.csv`. On commit bc158de (before the column was drawn) all twenty runs of the
+first two patterns finished and read all 24 words right, in 14.8 to 19.2 CPU minutes each with
+four runs sharing the machine (`results/patterns_bc158de.csv`). With the deck of commit
+2fbe9f8, `shuffle3` and `shuffle4` finished with every word right at ss in fast mode and at sf
+in margin mode (`results/patterns_2fbe9f8.csv`), while the pattern of seed 5 stopped
+(`doc/failures/march-timestep-too-small.md`). With the 100 ps step limit of commit 15c2c47,
+`shuffle3` at ss in fast mode and at sf in margin mode and `shuffle4` at ss in fast mode
+finished with every word right in 15.0 to 15.2 CPU minutes (`results/patterns.csv`). The other
+runs of `make patterns` have not been made on that deck.
 
 ### CI time
 
@@ -242,7 +247,7 @@ and prints the pending list.
 | `make offset` | the sense amplifier's fixed-seed mismatch bench (30 samples) |
 | `make sweep-snm` | SNM against precharge from VDD/2 to VDD, into `results/snm_sweep.csv` and `.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the sign-off corners miss (`crossings/crossings.toml`, outside CI), into `results/crossings.csv` |
-| `make patterns` | the march deck on two random request patterns from fixed seeds (`shuffle1`, `shuffle2`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
+| `make patterns` | the march deck on four random request patterns from fixed seeds (`shuffle1` to `shuffle4`) at the five corners in both modes (`patterns/patterns.toml`, outside CI), into `results/patterns.csv` |
 | `make layout` | draws the column in Magic and writes the GDS of the column and its blocks, Magic's capacitance-only extraction of the column and its DRC counts into `build/layout/`, prints the column's area, checks the two kit rules on it (`make column-rules`) and renders `doc/column_layout.png` (`make` builds the GDS alone) |
 | `make layout-rules GDS=file.gds [TOP=cell]` | the tie distance (LU.b) and wide-line spacing rules of the kit on one GDS, by `tools/layout_rules.py` under `$PYTHON_EXE`; stops on any violation and on an empty or unreadable layout |
 | `make foot` | draws the precharge switch and write driver in Magic at three pitches and as two abutted columns, and checks their DRC and LVS (`doc/column_foot.md`) |
@@ -443,13 +448,18 @@ add. The `seq_delay` bench drives both views side by side with the macro's loads
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
 does. The march judges logic levels, so it runs at reltol 5e-3 and vntol 1 mV and integrates
-with gear (second order). The plain and the damped trapezoidal rule each left one or two of the ten march
-runs stopped with "timestep too small" after a long step across a CLK or buffer edge; gear and
-the input bridge's 10 ps (in place of 1 ps, which forced a 1 ps step straight after such a long
-one) ran all ten, in the CI run of commit efd4081 and in the runs listed in
-`doc/failures/march-timestep-too-small.md`. The charge
-tolerance that would keep steps short costs more than signoff's 30 minutes a run allow.
-Random request patterns through the same deck still stop now and then (`make patterns`, below).
+with gear (second order), and its largest step is 100 ps. The plain and the damped trapezoidal
+rule each left one or two of the ten march runs stopped with "timestep too small" after a long
+step across a CLK or buffer edge, and gear and the input bridge's 10 ps (in place of 1 ps, which
+forced a 1 ps step straight after such a long one) ran all ten in the CI run of commit efd4081.
+At these tolerances the truncation test hardly ever shortens a step, because a node of the
+macro moves less charge than chgtol (1e-14 C). With the 200 ps maximum step of the `tran` line
+the solver crossed the sense amplifiers' regeneration in one step, Newton then diverged until
+the solution was NaN, and because the kit's OSDI models evaluate every retry at the failed
+iterate, random patterns stopped now and then (`doc/failures/march-timestep-too-small.md`).
+The 100 ps limit halves those steps for about 14% more time points. A chgtol of 1e-15 C also
+ran the stopped pattern through, but it still left steps of up to 143 ps there and brought the
+march at ss to the 30 minutes a sign-off run may take.
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,

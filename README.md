@@ -173,9 +173,9 @@ four runs sharing the machine (`results/patterns_bc158de.csv`). With the deck of
 2fbe9f8, `shuffle3` and `shuffle4` finished with every word right at ss in fast mode and at sf
 in margin mode (`results/patterns_2fbe9f8.csv`), while the pattern of seed 5 stopped
 (`doc/failures/march-timestep-too-small.md`). With the 100 ps step limit of commit 15c2c47,
-`shuffle3` at ss in fast mode and at sf in margin mode and `shuffle4` at ss in fast mode
-finished with every word right in 15.0 to 15.2 CPU minutes (`results/patterns.csv`). The other
-runs of `make patterns` have not been made on that deck.
+`shuffle3` and `shuffle4` at ss in fast mode and at sf in margin mode and `shuffle1` at tt in
+fast mode finished with every word right in 15.0 to 16.6 CPU minutes (`results/patterns.csv`).
+The other 35 runs of `make patterns` have not been made on that deck.
 
 ### CI time
 

@@ -61,8 +61,8 @@ a breakpoint at its time, which split the long step (334.488, 334.5, 334.518 ns)
 option could act.
 
 Other patterns through the same deck finished with all 24 words right: seeds 3, 4 and 6 at
-ss in fast mode and seeds 3 and 4 at sf in margin mode, in 13.4 to 14.0 CPU minutes each (`results/patterns_2fbe9f8.csv` for the first
-four).
+ss in fast mode and seeds 3 and 4 at sf in margin mode, in 13.4 to 14.0 CPU minutes each
+(`results/patterns_2fbe9f8.csv` lists the runs of seeds 3 and 4).
 
 ## Fix
 

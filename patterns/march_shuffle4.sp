@@ -1,6 +1,9 @@
 bosun-sram march on the random pattern shuffle4, written by tools/write_patterns.py; do not edit
 
 .param margin = 0
+* CLK high for 45% of the period, the shortest that the port allows, where the bit line gets
+* the least time before a fast-mode SAE and a write the least time
+.param duty = 0.45
 .include benches/macro_harness.spice
 .include benches/clock_smooth.spice
 .include sim/bosun_sequencer_cosim.spice

@@ -73,8 +73,10 @@ module bosun_sequencer (
     // phases 0 and 1, so they open those edges without a phase term.
     logic clk_request, clk_write, clk_window, clk_precharge, clk_hold, clk_mode;
 
-    bosun_clock_gate_fall request_gate (.clk(clk), .enable(take), .gated_clk(clk_request));
-    bosun_clock_gate_fall write_gate   (.clk(clk), .enable(take & we), .gated_clk(clk_write));
+    // The request and write gates drive 16 and 8 flops with no clock tree after them, so
+    // their NOR is the stronger cell.
+    bosun_clock_gate_fall #(.STRONG(1)) request_gate (.clk(clk), .enable(take), .gated_clk(clk_request));
+    bosun_clock_gate_fall #(.STRONG(1)) write_gate   (.clk(clk), .enable(take & we), .gated_clk(clk_write));
     bosun_clock_gate_fall window_gate    (.clk(clk), .enable(take | rwl_en), .gated_clk(clk_window));
     bosun_clock_gate_fall precharge_gate (.clk(clk), .enable(take | released), .gated_clk(clk_precharge));
 
@@ -206,15 +208,21 @@ endmodule
 // Clock gate for falling edges: the enable is latched while CLK is high and passes the low
 // half as a rising edge, so the flops behind it take CLK's falling edge. The kit has no such
 // cell, so it is built from a high-transparent latch and a NOR.
-module bosun_clock_gate_fall (
+module bosun_clock_gate_fall #(
+    parameter bit STRONG = 0
+) (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
 `ifdef SYNTHESIS
     logic enable_latched;
-    sg13g2_dlhq_1  latch (.D(enable), .GATE(clk), .Q(enable_latched));
-    sg13g2_nor2b_1 pass  (.A(clk), .B_N(enable_latched), .Y(gated_clk));
+    sg13g2_dlhq_1 latch (.D(enable), .GATE(clk), .Q(enable_latched));
+    if (STRONG) begin : high_drive
+        sg13g2_nor2b_2 pass (.A(clk), .B_N(enable_latched), .Y(gated_clk));
+    end else begin : low_drive
+        sg13g2_nor2b_1 pass (.A(clk), .B_N(enable_latched), .Y(gated_clk));
+    end
 `else
     logic enable_latched;
     always_latch
@@ -251,6 +259,14 @@ endmodule
 
 (* blackbox *)
 module sg13g2_nor2b_1 (
+    input  logic A,
+    input  logic B_N,
+    output logic Y
+);
+endmodule
+
+(* blackbox *)
+module sg13g2_nor2b_2 (
     input  logic A,
     input  logic B_N,
     output logic Y

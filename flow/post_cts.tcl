@@ -1,7 +1,6 @@
 # timing repair after the clock tree
-# The row selects miss setup at slow whatever is done (see the README), so hold is repaired
-# even where the fix costs setup slack. Otherwise the resizer leaves hold misses of the
-# falling-edge registers in place.
+# Hold is repaired even where the fix costs setup slack, because otherwise the resizer leaves
+# hold misses of the falling-edge registers in place while any setup path is short.
 repair_timing_helper -setup
 repair_timing_helper -hold -allow_setup_violations
 detailed_placement

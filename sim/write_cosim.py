@@ -15,7 +15,7 @@ from pathlib import Path
 # delayed Verilog output is lost when ngspice rejects a step and goes back.
 ENABLE_PS = 700
 WINDOW_PS = 1000
-ROW_SELECT_PS = 1000
+ROW_SELECT_PS = 1050
 PRECHARGE_PS = 1150
 
 INPUTS = ["clk", "rst_n", "req", "we"] + [f"addr{i}" for i in range(4)] + ["half"] + \

@@ -697,7 +697,7 @@ little room left, which the access bench on the routed sequencer at 45% duty mus
 
 | Fault | Patch | Caught by | Figure with the fault |
 |---|---|---|---|
-| `word_line_pull_up_narrow` | `bosun_wl_driver`'s RWL pull-up 0.3 um wide, not 3 um | `model_reads` at ss | 32 wrong bits; t_wl_ns went from 0.226 to 0.749 and the transistors also read 32 bits wrong (`signoff sim` of the model bench at ss on a patched copy of commit 462febb) |
+| `word_line_pull_up_narrow` | `bosun_wl_driver`'s RWL pull-up 0.3 um wide, not 3 um | `transistor_reads` at ss | 32 wrong bits in the model bench's transistor run; t_wl_ns went from 0.189 to 0.713 ns while the model, which takes the whole cell current from RWL's 50% point, still read every bit right (`signoff sim` of the model bench at ss on a patched copy of commit 09b0e81) |
 | `reference_capacitor_missing` | the sense amplifier's reference sample capacitor left out | `offset_mean` | 56.7 mV at ff in fast mode, 8 of the 10 points over 15 mV |
 | `window_not_closed` | the window gate's rwl_en term dropped, so the word-line windows stay open until the next request | `logic_bench` | see Results (CI run) |
 | `bl_via_missing` (column configuration) | the cell's BL via drawn for BLB only | column LVS | LVS mismatch |

@@ -42,7 +42,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 # port, so it needs no second reading once the tree is built.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 export TNS_END_PERCENT    = 100
 

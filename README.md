@@ -446,16 +446,23 @@ array from `.ic` lines on the extraction's own names for the storage nodes
 
 Whole-macro benches instantiate `bosun_sram` with every analog block as transistors, drive CLK
 and the inputs through sg13g2 buffers from sources with 50 ps edges, load each DOUT with
-10 fF, start the precharge generator and the array from `.ic` and release reset after one
-cycle (power-up is the `startup` bench's job). The inputs change 4 ns before the edge that
-samples them, clear of every CLK edge. The access and power benches run the sequencer as its
-synthesised transistor netlist. The access bench reads row 1 (zeros), row 0 (ones, started
-from `.ic`) and row 1 again, so every bit line reads a 1 under 15 zeros, and prints the access
-time, CLK to SAE and the read margins: BL minus its reference sample at SAE's 50% point for
-the read of 1 and the reads of 0, worst column.
+10 fF, start the precharge generator and the array from `.ic` and release reset at 8 ns,
+0.5 ns into a CLK high half (power-up is the `startup` bench's job). The inputs change 4 ns
+before the edge that opens their cycle, 2.75 ns or more before the falling edge that samples
+them. The access, power and idle benches run the sequencer as its routed transistor netlist.
+The access bench reads row 1 (zeros), row 0 (ones, started from `.ic`) and row 1 again, so
+every bit line reads a 1 under 15 zeros, and prints the access time, CLK to SAE, the read
+margins (BL minus its reference sample at SAE's 50% point for the read of 1 and the reads of
+0, worst column), `rwl_to_sae_ns` (RWL at 50% to SAE at 50%) and `pre_to_rwl_ns` (PRE_N at 50%
+rising to RWL at 50%), the least of the three reads. Its parameter `duty` is the CLK high
+fraction: 0.55 by default, where fast-mode SAE comes latest and precharge ends closest to RWL
+(`access_fast`, `pre_to_rwl`), and 0.45 for the rows where the bit line has least time
+(`read_margin_one`, `read_margin_zero`, `rwl_to_sae`).
 
-CLK comes from one of two sources. The access and power benches use a PULSE with linear 50 ps
-edges (`benches/clock_linear.spice`). The march and halves benches use a raised-cosine
+CLK comes from one of two sources, both high for the fraction `duty` of each 2.5 ns period:
+45% in the march, halves, write and settle benches and the model's access testbench, 50% in
+the power and idle benches. The access and power benches use a PULSE with linear 50 ps edges
+(`benches/clock_linear.spice`). The march and halves benches use a raised-cosine
 50 ps edge with one breakpoint at the start of each edge (`benches/clock_smooth.spice`): the
 PULSE's breakpoint at each end of an edge made ngspice restart at a tenth of its step twice an
 edge, about ten time points an edge and 54% of the march's points, and the smooth source cut
@@ -468,10 +475,10 @@ The march (96 cycles) and the `halves` bench (distinct bytes in the two halves o
 half rewritten alone) run the same netlist in Icarus through `d_cosim`, with the cell
 functions taken from the kit's typical Liberty file, behind sg13g2 buffers. The Icarus view has
 no delays, so XSPICE adds them behind it: 10 ps in the input bridge, d_cosim's own output
-delay of 500 ps for every output, and digital buffers that bring the row selects to 750 ps and
-PRE_N to 590 ps. These are the
-transistor netlist's CLK-to-output delays at ss, -40 C less what the bridges and output buffer
-add. The `seq_delay` bench drives both views side by side with the macro's loads and holds the
+delay of 700 ps for every output, and digital buffers that bring the windows to 1,000 ps, the
+row selects to 1,050 ps and PRE_N to 1,150 ps. These are the routed transistor netlist's
+delays at ss, -40 C from the edge that launches each output, less what the bridges and output
+buffer add. The `seq_delay` bench drives both views side by side with the macro's loads and holds the
 co-simulated outputs no earlier than the transistors' at every corner (project row
 `march_sequencer_late`), so the march never gives a read more bit-line time than the macro
 does. The march judges logic levels, so it runs at reltol 5e-3 and vntol 1 mV and integrates

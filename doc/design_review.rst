@@ -329,9 +329,14 @@ Review after the column, model and logic work
      - A random pattern kept apart from the project stopped the march at ss in fast mode with
        "timestep too small" (544.488 ns), where the project's own patterns ran through.
      - serious
-     - See ``doc/failures/march-timestep-too-small.md`` for the cause found and the deck's fix.
-     - ``march`` at every corner; ``make patterns`` with four seeds, which is listed in
-       ``signoff/pending`` until it has run on the present sequencer.
+     - The solver crossed the sixteen sense amplifiers' regeneration in one step of 135 to
+       182 ps, Newton diverged to NaN in the next step, and every retry evaluated the kit's
+       OSDI models at that NaN iterate. The march and halves decks now limit the step to
+       100 ps (``doc/failures/march-timestep-too-small.md``). On the deck of commit 2fbe9f8
+       the pattern of seed 5 stopped at ss in fast mode; with the limit it read all 24 words
+       right, as did shuffle1 to shuffle4 at the points run.
+     - ``march`` at every corner; ``make patterns`` with four seeds, which has not run in full
+       on the present sequencer and is listed in ``signoff/pending``.
    * - 25
      - With RWL gated from CLK and WWL and WEN behind the sequencer's flops, a write of 0
        over 1 at ss would go through the WWL access device alone.

@@ -364,9 +364,10 @@ Review after the column, model and logic work
      - serious
      - The access bench runs at both ends. The SDC takes the duty range as 0.125 ns of clock
        uncertainty and constrains the windows, row selects, write data, PRE_N and the sense
-       enables against the CLK pin. At ss and 55% the routed window can come up to about
-       0.3 ns after CLK reaches the array's gate, where RWL follows the window instead, with
-       1.133 ns before SAE (``signoff sim`` on commit 9fb6460).
+       enables against the CLK pin, allowing them 0.2 ns past it. The routed sequencer takes
+       the macro's clk_pin directly. At ss, -40 C and 45% duty its read window reaches the
+       array-edge gate 0.36 ns before CLK and the row select its driver 0.51 ns before RWL_EN
+       (the model bench's word-line deck on commit 8e4453f), about 0.11 ns before CLK at 55%.
      - ``access_fast`` and the new row ``pre_to_rwl`` at 55%; ``read_margin_*`` and
        ``rwl_to_sae`` at 45%; ``flow_setup`` and ``flow_hold``.
    * - 28

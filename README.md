@@ -174,8 +174,9 @@ four runs sharing the machine (`results/patterns_bc158de.csv`). With the deck of
 in margin mode (`results/patterns_2fbe9f8.csv`), while the pattern of seed 5 stopped
 (`doc/failures/march-timestep-too-small.md`). With the 100 ps step limit of commit 15c2c47,
 `shuffle3` and `shuffle4` at ss in fast mode and at sf in margin mode and `shuffle1` at tt in
-fast mode finished with every word right in 15.0 to 16.6 CPU minutes (`results/patterns.csv`).
-The other 35 runs of `make patterns` have not been made on that deck.
+fast mode finished with every word right in 15.0 to 16.6 CPU minutes
+(`results/patterns_15c2c47.csv`). Those runs used the sequencer before its word line was timed
+from the CLK pin; the runs on the present one are in `results/patterns.csv`.
 
 ### CI time
 
@@ -632,8 +633,11 @@ falling-edge gates' latches (a path that has four clock periods, now a multicycl
 selects decoded from a registered address (now loaded one-hot, with no decoder after the flops),
 and the request's enable decoded from the phase counter (now a flop of its own,
 `doc/failures/request-enable-late.md`). The clock tree, about 0.7 ns at the slow corner with the
-falling-edge gate and its own two buffers, is why a window can reach the array after CLK at
-ss and 55% duty, and why the SDC gives the array's outputs 0.2 ns past CLK rather than none.
+falling-edge gate and its own two buffers, is why the SDC gives the array's outputs 0.2 ns past
+CLK rather than none. In the present netlist the tree is on the ungated clock alone, and at ss,
+-40 C and 45% duty the read window reaches its array-edge gate 0.36 ns before CLK and the row
+select its driver 0.51 ns before RWL_EN (the model bench's word-line deck on commit 8e4453f),
+so the word line follows the CLK pin; at 55% the window's lead is about 0.11 ns.
 The run on commit 9fb6460 met both corners (setup slack 0.000 ns, where latches borrow time,
 hold slack 0.099 ns, no route violation); the figures of the present netlist are the CI run's
 under Results.

@@ -51,6 +51,9 @@ WHAT = {
     "logic_reset": "unknown outputs after reset, gate level",
     "model_agreement": "model against transistors, fast-mode access",
     "model_reads": "the fitted model's reads of the access bench's words",
+    "transistor_reads": "the model bench's transistor reads at 45% duty",
+    "rwl_to_sae": "RWL at 50% to SAE at 50%, fast mode, 45% duty",
+    "pre_to_rwl": "end of precharge to RWL, 55% duty",
 }
 MODES = {"margin=0": "fast mode", "margin=0.0": "fast mode", "margin=1": "margin mode", "margin=1.0": "margin mode"}
 

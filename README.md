@@ -39,6 +39,31 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 ## Results
 
+The CI run of commit 8e4453f (`.ci/run` on a clean clone with an empty HOME, started with the
+word line timed from the CLK pin and the routed sequencer) met all 30 rows of
+`signoff/bosun_sram.toml` in its spec check (4,248 s of runs); its planted faults and the
+column's configuration were still running when these lines were written, and the table below
+is still the one of the earlier run named under it. Its figures for the rows that this change
+moved or added:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| power_fast | 0.9 mW or less | 0.87945 mW | tt |
+| idle_power | 0.4 mW or less | 0.39517 mW | tt, margin mode |
+| access_fast (55% duty) | 3.5 ns or less | 2.9444 ns | ss, 105 C |
+| read_margin_one (45% duty) | 40 mV or more | 113.78 mV | fs |
+| read_margin_zero (45% duty) | 40 mV or more | 483.78 mV | ss, 105 C |
+| rwl_to_sae (45% duty) | 0.4 ns or more | 0.98955 ns | ss, 105 C |
+| pre_to_rwl (55% duty) | 0 ns or more | 0.3213 ns | ss, -40 C |
+| flow_setup | 0 ns or more | 0 ns (latches borrow) | slow |
+| flow_hold | 0 ns or more | 0.0495 ns | fast |
+| flow_route | 0 markers or less | 0 markers | |
+| model_agreement | 15 % or less | 9.202 % | ff |
+| transistor_reads | 0 bits or less | 0 bits | ss |
+
+power_fast keeps 2.3% of room, short of the 5% aimed at (`signoff/pending`,
+`doc/failures/routed-sequencer-power.md`).
+
 Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
 clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit 80a698b),
 which ended SIGNOFF OPEN: everything that failed is on the pending list, and the three planted

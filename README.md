@@ -613,7 +613,7 @@ sg13g2_dlhq_1 latch and an sg13g2_nor2b_1) stay as the RTL instantiates them.
 
 The configuration follows what the kit needs from the flow: CORNERS = slow fast with the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, tracks on the cells' 0.48 um by 0.42 um
-grid with a layer adjustment of 0.3, fill without decap cells, and a hold margin of 0.1 ns.
+grid with a layer adjustment of 0.3, fill without decap cells, and a hold margin of 0.05 ns.
 The clock tree is built on the ungated clock alone, from sg13g2_buf_2 in clusters of 8 sinks,
 without TritonCTS's insertion delay. Each clock gate drives its own registers directly: the
 request gate's 16 row-select flops and the write gate's 8 data flops through an

@@ -264,7 +264,8 @@ Review after the corners work
      - Only the sequencer's phase counter runs on every 400 MHz edge; the enables,
        precharge, row-select, write-data and mode registers sit behind clock gates, and
        while no request comes precharge stays on and every enable stays low (REQ must be
-       high at the falling CLK edge in phase 3). The sequencer's clock buffer is a buf_2.
+       high at the falling CLK edge in phase 3). The sequencer has no clock tree of its own
+       (finding 28).
        The OTA's second stage now tracks its diode load with a first-stage gain of 15,
        which removes the loop's systematic offset and speeds it up, so its bias went from
        7 to 5 units.
@@ -376,4 +377,6 @@ Review after the column, model and logic work
      - moderate
      - CLK reaches the row drivers only through the array-edge gates, which pass it only in
        cycles with a request; the row selects are loaded once a request and no longer cleared.
+       The routed sequencer has no clock tree: the macro's pin buffer drives its 14 clock
+       sinks, which saved 36 uW at tt (``doc/failures/routed-sequencer-power.md``).
      - ``power_fast`` and ``idle_power``.

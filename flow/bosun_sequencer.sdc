@@ -1,12 +1,17 @@
 # bosun_sequencer timing constraints (ns, pF)
 
 # clock
-# The uncertainty stands for the port's duty range of 45 to 55 %: a half-cycle path loses
-# 0.125 ns at one end of that range. Full-cycle paths carry it too, which costs little.
+# The setup uncertainty stands for the port's duty range of 45 to 55 %: a half-cycle path
+# loses 0.125 ns at one end of that range. Full-cycle paths carry it too, which costs little.
+# A hold check compares a path with the edge that launched it, or across the half cycle with
+# one more than 1 ns away, so the duty range does not bear on it. Hold keeps 0.05 ns for jitter
+# and the macro's clock wire; with 0.125 ns the flow had put delay cells on the phase counter,
+# which switches at 400 MHz.
 create_clock -name clk -period 2.5 -waveform {0 1.25} [get_ports clk]
-set_clock_uncertainty 0.125 [get_clocks clk]
+set_clock_uncertainty -setup 0.125 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# A tree built later is timed with its real latency.
+# After the CTS step the clock is timed with its real wire and gate delays.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }
@@ -16,14 +21,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drive and load
-# The macro's clock buffer drives clk, so only its edge rate is given.
+# The macro's clock buffer drives clk and its 14 sinks directly.
 set data_inputs [get_ports {rst_n req we addr[*] half din[*] mode}]
-set_input_transition 0.05 [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $data_inputs
 set_load 0.01 [all_outputs]
 
 # Every budget below counts from the clk port, because the array's gates and drivers take
-# the macro's CLK, not our tree's. No reference pin is used.
+# the macro's CLK. No reference pin is used.
 
 # request inputs
 # Sampled at the falling edge in phase 3 by the falling-edge gates' latches and the flops

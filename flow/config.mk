@@ -27,19 +27,14 @@ export PLACE_DENSITY    = 0.60
 # that switch with the data.
 export DONT_BUFFER_PORTS = 1
 
-# The clock tree obeys Liberty's fanout limit of 8, and the root needs a buffer distance.
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# No clock tree. The ungated clock has 14 sinks within about 30 um, and the macro's own
+# clock buffer drives them as it drives the array's gates; a tree of sg13g2_buf_2 drew 36 uW
+# more at tt (sequencer and clock buffer, idle bench's sequence). TritonCTS skips a net with
+# a single sink, and the hold gate's output is one, so naming only that net builds nothing.
+export CTS_ARGS = -clk_nets clk_hold -no_insertion_delay -dont_use_dummy_load
 
-# The stock arguments, but without the insertion delay that TritonCTS adds to the ungated
-# registers to match the clock gates' subtrees. Every output budget counts from the clk port,
-# so that delay only costs slack.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -no_insertion_delay -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -clk_nets clk
-
-# Timing repair after the tree is our own step. The SDC counts every port budget from the clk
-# port, so it needs no second reading once the tree is built.
+# Timing repair after the CTS step is our own. The SDC counts every port budget from the clk
+# port, so it needs no second reading there.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN  = 0.05

@@ -1,4 +1,4 @@
-# timing repair after the clock tree
+# timing repair after the CTS step
 # Hold is repaired even where the fix costs setup slack, because otherwise the resizer leaves
 # hold misses of the falling-edge registers in place while any setup path is short.
 repair_timing_helper -setup

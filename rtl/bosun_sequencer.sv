@@ -46,24 +46,26 @@ module bosun_sequencer (
     assign cycle     = open_edge;
 
     // sampling window
-    // High from the falling edge in phase 2 to the one in phase 3. The request enables below
-    // must settle within the CLK high half of phase 3, and a phase decoded from the counter
-    // arrived too late for that at ss, -40 C, so they take this flop instead. When RST_N rises
-    // while CLK is low, the phase 2 that reset held ends with no falling edge, so the first
-    // request is sampled a cycle later.
-    logic sample_window;
+    // High from the falling edge in phase 2 to the one in phase 3 of a cycle that is not busy.
+    // The request enables below must settle within the CLK high half of phase 3, and a phase
+    // decoded from the counter, or BUSY's eight-bit OR, arrived too late for that at ss, so
+    // this flop holds both. BUSY only changes at the cycle edge, so it is steady by then. When
+    // RST_N rises while CLK is low, the phase 2 that reset held ends with no falling edge, so
+    // the first request is sampled a cycle later.
+    logic [7:0] busy_count;
+    logic       sample_window;
+
+    assign busy = (busy_count != 8'd0);
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) sample_window <= 1'b0;
-        else        sample_window <= (phase == 2'd2);
+        else        sample_window <= (phase == 2'd2) & ~busy;
 
     // request sampling
     // take is looked at while CLK is high in phase 3 and caught at its falling edge, so REQ,
     // WE, ADDR, HALF and DIN must be settled before that edge.
-    logic [7:0] busy_count;
-    logic       take;
-    assign busy = (busy_count != 8'd0);
-    assign take = sample_window & req & ~busy;
+    logic take;
+    assign take = sample_window & req;
 
     logic       released, fast_read, margin_read, margin_hold, mode_sampled;
 

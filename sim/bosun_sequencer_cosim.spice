@@ -10,6 +10,8 @@
 .model to_logic adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 10p fall_delay = 10p)
 .model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)
 .model sequencer d_cosim delay = 700p simulation = "ivlng" sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]
+* the routed netlist's clock net, 14 pins and their wire, which the macro's clock buffer drives
+Cclk clk VSS 60f
 Ain [clk rst_n req we addr0 addr1 addr2 addr3 half din0 din1 din2 din3 din4 din5 din6 din7 mode] [clk_d rst_n_d req_d we_d addr0_d addr1_d addr2_d addr3_d half_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d mode_d] to_logic
 Asequencer [clk_d rst_n_d req_d we_d addr0_d addr1_d addr2_d addr3_d half_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d mode_d] [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_sel4_d row_sel5_d row_sel6_d row_sel7_d row_sel8_d row_sel9_d row_sel10_d row_sel11_d row_sel12_d row_sel13_d row_sel14_d row_sel15_d rwl_en_d wwl_en_l_d wwl_en_h_d wdata0_d wdata1_d wdata2_d wdata3_d wdata4_d wdata5_d wdata6_d wdata7_d pre_n_d sae_fast_d sae_margin_d mode_q_d busy_d cycle_d] sequencer
 .model row_select_lag d_buffer(rise_delay = 350p fall_delay = 350p)

@@ -8,7 +8,7 @@ from pathlib import Path
 # delay for every output, and digital buffers for the three slower groups. Each figure is the
 # routed transistor netlist's at ss, 1.08 V, -40 C (seq_delay bench), less about 150 ps that
 # the input and output bridges and the output buffer add, rounded up. The windows and row
-# selects come from the falling edge through a falling-edge clock gate and its tree, and
+# selects come from the falling edge through a falling-edge clock gate, and
 # precharge through two more gates. The seq_delay bench holds every co-simulated output no earlier than the
 # transistors' at each corner, so the march reads with no more bit-line time than the macro has.
 # Icarus itself must run without delays: d_cosim steps it in the analog time points, and a
@@ -71,6 +71,8 @@ def spice():
         ".model to_analog dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 50p t_fall = 50p)",
         f'.model sequencer d_cosim delay = {ENABLE_PS}p simulation = "ivlng" '
         'sim_args = ["$ROOT/build/sequencer/bosun_sequencer_cosim.vvp"]',
+        "* the routed netlist's clock net, 14 pins and their wire, which the macro's clock buffer drives",
+        "Cclk clk VSS 60f",
         f"Ain [{' '.join(INPUTS)}] [{' '.join(n + '_d' for n in INPUTS)}] to_logic",
         f"Asequencer [{' '.join(n + '_d' for n in INPUTS)}] [{' '.join(n + '_d' for n in OUTPUTS)}] sequencer",
         f".model row_select_lag d_buffer(rise_delay = {ROW_SELECT_PS - ENABLE_PS}p "

@@ -9,13 +9,12 @@
 + DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + CYCLE BUSY VDD VSS
 
-* clock input: one small buffer at the pin, then the sequencer's clock tree, the SAE driver
-* and the array-edge gates
-* The routed sequencer has its own clock tree, whose root buffer takes clk_pin directly, so the
-* windows it launches reach the array-edge gates as early as they can. The SAE buffer stays as
-* it was, because CLK to SAE is already at its limit at ss, -40 C and a buf_2 for SAE added
-* 25 ps.
-Xclk_in  clk_pin CLK     VDD VSS sg13g2_buf_2
+* clock input
+* One buffer at the pin drives the sequencer's 14 clock sinks directly (it has no clock tree,
+* which drew 36 uW more), the SAE buffer and the array-edge gates, about 80 fF in all. The SAE
+* buffer stays as it was, because CLK to SAE is already at its limit at ss, -40 C and a buf_2
+* for SAE added 25 ps.
+Xclk_in  clk_pin CLK     VDD VSS sg13g2_buf_4
 Xclk_sae clk_sae clk_pin VDD VSS sg13g2_buf_4
 Cclk_seq clk_pin VSS 4f
 Cclk_sae clk_sae VSS 4f

@@ -614,20 +614,25 @@ sg13g2_dlhq_1 latch and an sg13g2_nor2b_1) stay as the RTL instantiates them.
 The configuration follows what the kit needs from the flow: CORNERS = slow fast with the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, tracks on the cells' 0.48 um by 0.42 um
 grid with a layer adjustment of 0.3, fill without decap cells, and a hold margin of 0.05 ns.
-The clock tree is built on the ungated clock alone, from sg13g2_buf_2 in clusters of 8 sinks,
-without TritonCTS's insertion delay. Each clock gate drives its own registers directly: the
-request gate's 16 row-select flops and the write gate's 8 data flops through an
-sg13g2_nor2b_2, the others through the sg13g2_nor2b_1. The ports get no buffers of their own,
-because the macro buffers every heavy output. These choices took the sequencer's power in the
-power bench's sequence at tt from 554 uW (buf_4 tree on every clock net, a buffer on every
-port) to 376 uW (the sequencer alone on its own supply, outputs unloaded), with both corners
-still met. Timing repair after the tree is our own step (`flow/post_cts.tcl`).
+No clock tree is built. The ungated clock has 14 sinks within about 30 um, and the macro's pin
+buffer (sg13g2_buf_4) drives them directly, as it drives the array-edge gates; a tree of
+sg13g2_buf_2 there drew 36 uW more at tt. The CTS step is pointed at the hold gate's output,
+a net with a single sink, which TritonCTS skips. Each clock gate drives its own registers
+directly: the request gate's 16 row-select flops and the write gate's 8 data flops through an
+sg13g2_nor2b_2, the others through the sg13g2_nor2b_1. So clk (14), the request gate's output
+(16) and the mode gate's (10) exceed Liberty's fanout limit of 8, which the flow reports and
+which the transistor benches, simulating those nets with their routed loads, stand in for. The
+ports get no buffers of their own, because the macro buffers every heavy output. Timing repair
+after the CTS step is our own (`flow/post_cts.tcl`). How the sequencer's power came down from
+554 uW to what it is now is in `doc/failures/routed-sequencer-power.md`.
 
-The clock is 2.5 ns with a 50 % waveform at port clk. Its uncertainty of 0.125 ns stands for the
-port's duty range of 45 to 55 %, and the SDC derates cells and nets by 5 % early and late. Inputs
-are driven by sg13g2_buf_1 (clk by a 0.05 ns edge), and every output is loaded with 10 fF. The
-sequencer's clk port and the array-edge gates both take the macro's clk_pin, so every output
-budget counts from the same CLK edge that the gates see.
+The clock is 2.5 ns with a 50 % waveform at port clk. Its setup uncertainty of 0.125 ns stands
+for the port's duty range of 45 to 55 %. That range moves one edge against the other and never
+bears on a hold check, so hold keeps 0.05 ns of uncertainty for jitter and the clock wire. The
+SDC derates cells and nets by 5 % early and late. Inputs are driven by sg13g2_buf_1 and clk by
+sg13g2_buf_4, and every output is loaded with 10 fF. The sequencer's clk port and the
+array-edge gates both take the macro's clk_pin, so every output budget counts from the same CLK
+edge that the gates see.
 
 | Ports | Constraint against clk | Intent |
 |---|---|---|
@@ -650,7 +655,7 @@ when the flow fails or a report or number is missing.
 `make sequencer` runs the bench once into `build/flow/` and then writes the routed netlist
 (`6_final.v`) as `build/sequencer/bosun_sequencer.spice`, with each routed net's total capacitance
 from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fill cells are left
-out, and the clock tree's buffers and dummy loads stay in. The same netlist, with the cells'
+out. The same netlist, with the cells'
 Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
 
 The first routed runs missed setup by up to 0.88 ns, in three groups: the BUSY counter into the
@@ -659,13 +664,13 @@ selects decoded from a registered address (now loaded one-hot, with no decoder a
 and the request's enable decoded from the phase counter (now a flop of its own,
 `doc/failures/request-enable-late.md`). The clock tree, about 0.7 ns at the slow corner with the
 falling-edge gate and its own two buffers, is why the SDC gives the array's outputs 0.2 ns past
-CLK rather than none. In the present netlist the tree is on the ungated clock alone, and at ss,
--40 C and 45% duty the read window reaches its array-edge gate 0.36 ns before CLK and the row
-select its driver 0.51 ns before RWL_EN (the model bench's word-line deck on commit 8e4453f),
-so the word line follows the CLK pin; at 55% the window's lead is about 0.11 ns.
-The run on commit 9fb6460 met both corners (setup slack 0.000 ns, where latches borrow time,
-hold slack 0.099 ns, no route violation); the figures of the present netlist are the CI run's
-under Results.
+CLK rather than none. With the tree on the ungated clock alone, at ss, -40 C and 45% duty the
+read window reached its array-edge gate 0.36 ns before CLK and the row select its driver
+0.51 ns before RWL_EN (the model bench's word-line deck on commit 8e4453f), so the word line
+follows the CLK pin; at 55% the window's lead was about 0.11 ns. Without the tree, the seq_delay
+bench at ss puts every output 110 to 180 ps earlier than with it (RWL_EN 855 ps after its
+launching edge against 992 ps, row select 1064 against 1173 ps, PRE_N 908 against 1089 ps). The
+figures of the present netlist are the CI run's under Results.
 
 ### Real-number model
 

@@ -17,10 +17,33 @@ that switch with the data), and 21 delay cells for a hold margin of 0.1 ns.
 | request and write gates through sg13g2_nor2b_2 | 376 uW (both corners met) |
 | hold margin 0.05 ns | 362 uW |
 
-With 376 uW, power_fast was 0.893 mW (commit fb8b7b3), and the idle bench gave 0.395 mW in
-margin mode against its 0.4 mW row (commit 8e4453f). The gap to the unrouted netlist is the
-tree on the ungated clock (a root and two leaves switching at 400 MHz), the routed wire, and
-the cells the flow upsized for timing. The 5% of room that power_fast should keep is not
-reached, and it is listed in `signoff/pending`. What would take the rest: a clock net without
-a tree (14 sinks, which the macro's pin buffer could drive) and the sampling-window flop behind
-a gate.
+With 376 uW, power_fast was 0.893 mW (commit fb8b7b3), and with 362 uW 0.879 mW in the CI run
+of commit 8e4453f, 2.3% below its limit where 5% of room was asked for. The idle bench gave
+0.395 mW in margin mode against its 0.4 mW row in that run.
+
+The rest went into the ungated clock. With the sequencer alone on its own supply, in the idle
+bench's sequence at tt, it drew 185 uW with no request at all, and the buffer at the CLK pin
+27 uW more. Taking the tree out (the macro's pin buffer driving the 14 sinks and the tree's
+wire directly) gave 109 uW and 67 uW, 36 uW less in all. The first netlists without a tree
+then missed setup and hold:
+
+- The write gate's latch missed its gating check at the slow corner by 0.12 ns. The tree had
+  delayed the gate's NOR by about its own latency, and without it the request's enable
+  (REQ, then BUSY's eight-bit OR, then a placement buffer) came too late. BUSY only changes at
+  the cycle edge, so the sampling-window flop now holds it, and the enable is one AND of that
+  flop and REQ.
+- Hold at the fast corner then needed 18 delay cells at a margin of 0.1 ns, two of them on the
+  phase counter, which switches at 400 MHz. The flops that missed were on one edge with no
+  skew, and they missed only the 0.125 ns of uncertainty that stands for the duty range. That
+  range moves one edge against the other and never bears on a hold check, so hold now keeps
+  0.05 ns of uncertainty, and the flow inserts one delay cell.
+
+| Change | Sequencer, tt | Clock pin buffer, tt |
+|---|---|---|
+| tree of sg13g2_buf_2 on the ungated clock (commit 8e4453f) | 362 uW | 27 uW (sg13g2_buf_2) |
+| no tree, hold margin 0.1 ns, 18 delay cells | 304 uW | 68 uW (sg13g2_buf_4) |
+| no tree, BUSY in the sampling-window flop, hold uncertainty 0.05 ns, one delay cell | 282 uW | 69 uW (sg13g2_buf_4) |
+
+(Sequencer alone on its own supply, in the power bench's request sequence, outputs unloaded.)
+With the last netlist, `signoff sim` of the power bench at tt gave power_fast = 0.837 mW, 7.0%
+below its limit, and the idle bench 0.356 mW in margin mode and 0.355 mW in fast mode.

@@ -667,10 +667,11 @@ falling-edge gate and its own two buffers, is why the SDC gives the array's outp
 CLK rather than none. With the tree on the ungated clock alone, at ss, -40 C and 45% duty the
 read window reached its array-edge gate 0.36 ns before CLK and the row select its driver
 0.51 ns before RWL_EN (the model bench's word-line deck on commit 8e4453f), so the word line
-follows the CLK pin; at 55% the window's lead was about 0.11 ns. Without the tree, the seq_delay
-bench at ss puts every output 110 to 180 ps earlier than with it (RWL_EN 855 ps after its
-launching edge against 992 ps, row select 1064 against 1173 ps, PRE_N 908 against 1089 ps). The
-figures of the present netlist are the CI run's under Results.
+follows the CLK pin; at 55% the window's lead was about 0.11 ns. Without the tree every output
+comes 110 to 180 ps earlier (RWL_EN 855 ps after its launching edge against 992 ps, row select
+1064 against 1173 ps, PRE_N 908 against 1089 ps; `signoff sim` of the seq_delay bench at ss on
+commit 3916f59 and on the netlist of commit 8e4453f). The figures of the present netlist are the
+CI run's under Results.
 
 ### Real-number model
 

@@ -115,12 +115,13 @@ Second review
        against SAE, which comes straight from CLK, leaving 130 mV on the bit line.
      - Simulate the routed netlist with its clock tree at 45% duty; budget a minimum RWL
        to SAE interval and constrain CLK to word-line enable in the flow.
-     - The read word line no longer passes the sequencer's flops or tree (finding 21).
-       The ``access`` bench runs the routed netlist, clock-tree buffers included, at 45% duty
-       (``read_margin_one``, ``read_margin_zero``, ``rwl_to_sae``) and at 55%
-       (``access_fast``, ``pre_to_rwl``); the SDC constrains the array-edge outputs, PRE_N
-       and the sense enables against the CLK pin with the duty range as uncertainty
-       (``flow_setup``, ``flow_hold``).
+     - The read word line no longer passes the sequencer's flops or tree (finding 21), and
+       the sequencer now has no clock tree: the macro's pin buffer drives its 14 clock sinks
+       over the routed wire (finding 28). The ``access`` bench runs the routed netlist, its
+       clock net's wire capacitance included, at 45% duty (``read_margin_one``,
+       ``read_margin_zero``, ``rwl_to_sae``) and at 55% (``access_fast``, ``pre_to_rwl``);
+       the SDC constrains the array-edge outputs, PRE_N and the sense enables against the CLK
+       pin with the duty range as setup uncertainty (``flow_setup``, ``flow_hold``).
    * - R2
      - A request sampled at the same edge as a MODE change could be dropped or run with
        the new mode's timing on the old levels, with BUSY low when it was issued.

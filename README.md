@@ -619,10 +619,10 @@ buffer (sg13g2_buf_4) drives them directly, as it drives the array-edge gates; a
 sg13g2_buf_2 there drew 36 uW more at tt. The CTS step is pointed at the hold gate's output,
 a net with a single sink, which TritonCTS skips. Each clock gate drives its own registers
 directly: the request gate's 16 row-select flops and the write gate's 8 data flops through an
-sg13g2_nor2b_2, the others through the sg13g2_nor2b_1. So clk (14), the request gate's output
-(16) and the mode gate's (10) exceed Liberty's fanout limit of 8, which the flow reports and
-which the transistor benches, simulating those nets with their routed loads, stand in for. The
-ports get no buffers of their own, because the macro buffers every heavy output. Timing repair
+sg13g2_nor2b_2, the others through the sg13g2_nor2b_1. The flow reports these three nets, clk
+(14), the request gate's output (16) and the mode gate's (10), over Liberty's fanout limit of 8.
+That limit bounds the range of the Liberty tables, and the transistor benches simulate the
+three nets with their routed loads instead. The ports get no buffers of their own, because the macro buffers every heavy output. Timing repair
 after the CTS step is our own (`flow/post_cts.tcl`). How the sequencer's power came down from
 554 uW to what it is now is in `doc/failures/routed-sequencer-power.md`.
 
@@ -655,8 +655,7 @@ when the flow fails or a report or number is missing.
 `make sequencer` runs the bench once into `build/flow/` and then writes the routed netlist
 (`6_final.v`) as `build/sequencer/bosun_sequencer.spice`, with each routed net's total capacitance
 from the flow's SPEF as a capacitor to VSS and the ports in the RTL's order. Fill cells are left
-out. The same netlist, with the cells'
-Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
+out. The same netlist, with the cells' Liberty functions and `sim/sg13g2_lgcp_1.v`, is the Icarus view `bosun_sequencer_sim.v`.
 
 The first routed runs missed setup by up to 0.88 ns, in three groups: the BUSY counter into the
 falling-edge gates' latches (a path that has four clock periods, now a multicycle path), the row

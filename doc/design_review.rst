@@ -289,7 +289,7 @@ Review after the corners work
        near ground do not settle to 0.1 mV after such a step is not traced further (ngspice
        prints no Newton iterates).
      - ``march`` at every corner in both modes (``function_corners``); ``make patterns``,
-       two fixed-seed random patterns at the ten sign-off points, recorded in
+       now four fixed-seed random patterns at the ten sign-off points, recorded in
        ``results/patterns.csv``.
    * - 20
      - At ff, 105 C in margin mode, after about 300 ns of a random pattern VPC ends every
@@ -337,8 +337,11 @@ Review after the column, model and logic work
        100 ps (``doc/failures/march-timestep-too-small.md``). On the deck of commit 2fbe9f8
        the pattern of seed 5 stopped at ss in fast mode; with the limit it read all 24 words
        right, as did shuffle1 to shuffle4 at the points run.
-     - ``march`` at every corner; ``make patterns`` with four seeds, which has not run in full
-       on the present sequencer and is listed in ``signoff/pending``.
+     - ``march`` at every corner; ``make patterns`` with four seeds: all 40 runs on commit
+       9b36f27 read every word right (``results/patterns.csv``), and on the sequencer without
+       a clock tree (commit 3916f59) the four at ss in fast mode
+       (``results/patterns_3916f59_ss_fast.csv``); the other 36 are listed in
+       ``signoff/pending``.
    * - 25
      - With RWL gated from CLK and WWL and WEN behind the sequencer's flops, a write of 0
        over 1 at ss would go through the WWL access device alone.

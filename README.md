@@ -201,7 +201,13 @@ in margin mode (`results/patterns_2fbe9f8.csv`), while the pattern of seed 5 sto
 `shuffle3` and `shuffle4` at ss in fast mode and at sf in margin mode and `shuffle1` at tt in
 fast mode finished with every word right in 15.0 to 16.6 CPU minutes
 (`results/patterns_15c2c47.csv`). Those runs used the sequencer before its word line was timed
-from the CLK pin; the runs on the present one are in `results/patterns.csv`.
+from the CLK pin. On commit 9b36f27, with the word line timed from the CLK pin and the routed
+sequencer's clock tree, all forty runs finished and read all 24 words right, in 14.4 to 18.3 CPU
+minutes each with six runs sharing the machine (`results/patterns.csv`). The sequencer then lost
+its clock tree (commit 3916f59), which changes the co-simulated march only in the CLK pin's
+buffer (now sg13g2_buf_4) and the 60 fF that the sequencer's clock net adds to it. On that commit
+the four seeds at ss in fast mode, the point with the least bit-line time, again read every word
+right (`results/patterns_3916f59_ss_fast.csv`); the other 36 points have not been repeated on it.
 
 ### CI time
 

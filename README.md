@@ -39,80 +39,64 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 ## Results
 
-The CI run of commit 8e4453f (`.ci/run` on a clean clone with an empty HOME, started with the
-word line timed from the CLK pin and the routed sequencer) met all 30 rows of
-`signoff/bosun_sram.toml` in its spec check (4,248 s of runs); its planted faults and the
-column's configuration were still running when these lines were written, and the table below
-is still the one of the earlier run named under it. Its figures for the rows that this change
-moved or added:
-
-| Row | Limit | Figure | Worst at |
-|---|---|---|---|
-| power_fast | 0.9 mW or less | 0.87945 mW | tt |
-| idle_power | 0.4 mW or less | 0.39517 mW | tt, margin mode |
-| access_fast (55% duty) | 3.5 ns or less | 2.9444 ns | ss, 105 C |
-| read_margin_one (45% duty) | 40 mV or more | 113.78 mV | fs |
-| read_margin_zero (45% duty) | 40 mV or more | 483.78 mV | ss, 105 C |
-| rwl_to_sae (45% duty) | 0.4 ns or more | 0.98955 ns | ss, 105 C |
-| pre_to_rwl (55% duty) | 0 ns or more | 0.3213 ns | ss, -40 C |
-| flow_setup | 0 ns or more | 0 ns (latches borrow) | slow |
-| flow_hold | 0 ns or more | 0.0495 ns | fast |
-| flow_route | 0 markers or less | 0 markers | |
-| model_agreement | 15 % or less | 9.202 % | ff |
-| transistor_reads | 0 bits or less | 0 bits | ss |
-
-power_fast keeps 2.3% of room, short of the 5% aimed at (`signoff/pending`,
-`doc/failures/routed-sequencer-power.md`).
-
 Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
-clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit 80a698b),
-which ended SIGNOFF OPEN: everything that failed is on the pending list, and the three planted
-faults were caught. The CI run of commit c411e1b, which changed only this file and the scripts
-that print its tables, gave every figure again, and the rows that the CI runs of commits
-4db8e42 and a0ea882 also had gave the same figures there, to the last digit printed. Every figure comes from ngspice or, for the
-logic rows, from Icarus, with fixed mismatch seeds where samples are drawn. A row whose bench
-simulates the column ran on its extraction by Magic (capacitance only, no wire resistance),
-with the other blocks as schematics; the other rows ran on schematics with junction areas and
-estimated wire loads (Netlist). The table is printed by `tools/results_table.py` from the run's
-`report.json`.
+clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit ee25d6e),
+which ended SIGNOFF PASS for both configurations: all 30 rows met, the three planted faults of
+`bosun_sram.toml` and the column's one caught. Every figure comes from ngspice or, for the
+logic rows, from Icarus, and for the flow rows from OpenROAD, with fixed mismatch seeds where
+samples are drawn. A row whose bench simulates the column ran on its extraction by Magic
+(capacitance only, no wire resistance), with the other blocks as schematics and the sequencer
+as its routed netlist; the other rows ran on schematics with junction areas and estimated wire
+loads (Netlist). The table is printed by `tools/results_table.py` from the run's
+`report.json`. The script prints tt and "RTL, gate netlist" for every command bench that has no
+corners: the flow rows come from the routed netlist at the flow's own slow (setup) and fast
+(hold) corners.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
 | function_corners: march errors at every corner | 0 bits or less | 0 bits | tt, fast mode | extracted column | met |
 | function_typical: march errors, both modes | 0 bits or less | 0 bits | tt, fast mode | extracted column | met |
-| flow_setup: setup slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
-| flow_hold: hold slack of the routed sequencer | 0 ns or more | no bench yet |  |  | pending |
-| flow_route: route violations of the routed sequencer | 0 markers or less | no bench yet |  |  | pending |
+| flow_setup: setup slack of the routed sequencer | 0 ns or more | 0 ns | tt | RTL, gate netlist | met |
+| flow_hold: hold slack of the routed sequencer | 0 ns or more | 0.0623 ns | tt | RTL, gate netlist | met |
+| flow_route: route violations of the routed sequencer | 0 markers or less | 0 markers | tt | RTL, gate netlist | met |
 | logic_bench: failures of the sequencer's self-checking bench | 0 checks or less | 0 checks | tt | RTL, gate netlist | met |
 | logic_reset: unknown outputs after reset, gate level | 0 outputs or less | 0 outputs | tt | RTL, gate netlist | met |
-| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8474275 mW | tt | extracted column | met |
-| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.741 ns | ss, 105 C | extracted column | met |
-| write_time: WWL to cell flip | 1.5 ns or less | 0.228204 ns | ss, -40 C | extracted column | met |
-| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 17.697 mV | ss, margin mode | extracted column | met |
+| power_fast: fast mode, 100 MHz, alternating reads and writes | 0.9 mW or less | 0.8368205 mW | tt | extracted column | met |
+| access_fast: CLK edge to DOUT, fast mode | 3.5 ns or less | 2.986 ns | ss, 105 C | extracted column | met |
+| write_time: WWL to cell flip | 1.5 ns or less | 0.1302178 ns | ss, 105 C | extracted column | met |
+| bl_settle: bit line to tap at the end of precharge | 20 mV or less | 16.67 mV | ss, margin mode | extracted column | met |
 | offset_sigma: sense-amplifier offset sigma | 8 mV or less | 6.464958 mV | ff, fast mode | schematic | met |
 | snm_margin: margin-mode read SNM, mean minus 3 sigma | 100 mV or more | 154.0067 mV | fs | schematic | met |
-| model_agreement: model against transistors, fast-mode access | 15 % or less | 8.049 % | ff | extracted column | met |
+| model_agreement: model against transistors, fast-mode access | 15 % or less | 10.271 % | ff | extracted column | met |
 | snm_gain (stretch): margin-mode SNM over VDD precharge | 20 mV or more | 20.65 mV | tt | schematic | met |
 | array_leakage (stretch): 256 cells in hold | 120 nA or less | 904.1341 nA | ff | extracted column | missed |
 | ota_stability: precharge loop phase margin | 60 deg or more | 74.98 deg | ff | schematic | met |
 | pregen_startup: VDD at 90% to VPC within 20 mV | 5 us or less | 0.122 us | ss | schematic | met |
+| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 113.9215 mV | fs, duty=0.45, 105 C | extracted column | met |
+| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 467.2273 mV | ss, duty=0.45, 105 C | extracted column | met |
+| rwl_to_sae (project row): RWL at 50% to SAE at 50%, fast mode, 45% duty | 0.4 ns or more | 0.94715 ns | ss, duty=0.45, -40 C | extracted column | met |
 | mode_change_vpc (project row): VPC to its new tap when BUSY falls | 20 mV or less | 6.46 mV | ff | schematic | met |
 | mode_change_vref (project row): VREF to its new tap when BUSY falls | 20 mV or less | 4.86 mV | ss | schematic | met |
-| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3204188 mW | tt, fast mode | extracted column | met |
-| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 18.358 ps | ss | schematic | met |
+| idle_power (project row): no request, either mode | 0.4 mW or less | 0.3555716 mW | tt, margin mode | extracted column | met |
+| march_sequencer_late (project row): co-simulated sequencer no earlier than the transistors | 0 ps or more | 154.382 ps | ss | schematic | met |
 | halves_typical (project row): distinct bytes in the two halves of a row | 0 bits or less | 0 bits | tt | extracted column | met |
 | model_reads (project row): the fitted model's reads of the access bench's words | 0 bits or less | 0 bits | ss | extracted column | met |
+| transistor_reads (project row): the model bench's transistor reads at 45% duty | 0 bits or less | 0 bits | ss | extracted column | met |
 | offset_mean (project row): mean sense-amplifier offset | 15 mV or less | 9.082 mV | sf, margin mode | extracted column | met |
-| read_margin_one (project row): BL above its reference sample at SAE, read of 1 | 40 mV or more | 111.69 mV | ss, 105 C | extracted column | met |
-| read_margin_zero (project row): BL below its reference sample at SAE, reads of 0 | 40 mV or more | 65.2148 mV | ss, -40 C | extracted column | met |
+| pre_to_rwl (project row): end of precharge to RWL, 55% duty | 0 ns or more | 0.69325 ns | ss, 105 C | extracted column | met |
 | ota_offset_sigma (project row): VPC offset sigma | 1.6 mV or less | 1.487203 mV | ss, fast mode | schematic | met |
 | snm_float_margin (project row): margin-mode read SNM with BL at its level after the precharge switch opens | 100 mV or more | 154.1875 mV | fs | schematic | met |
+
+power_fast keeps 7.0% of room below its limit and idle_power 11%
+(`doc/failures/routed-sequencer-power.md`). The read margins, rwl_to_sae and transistor_reads
+ran at 45% duty, access_fast and pre_to_rwl at 55%.
 
 Every run of every built row gave a value, and none stopped with "timestep too small"
 (`doc/failures/access-timestep-too-small.md`, `doc/failures/march-timestep-too-small.md`).
 On the drawn column the read margin for zeros fell from 178.8 mV to 65.2 mV at ss, -40 C,
 since BL carries about 34 fF instead of 21 fF; the hold capacitor and the reference sample
-were resized for it (Column layout, below).
+were resized for it (Column layout, below). With the word line timed from the CLK pin it is
+467 mV at its worst, at 45% duty.
 
 Power comes from the macro's VDD at tt in fast mode. Before the kick and power work it was
 0.897 mW. Clocking the sequencer only where its registers change and holding precharge on while
@@ -123,7 +107,8 @@ precharge OTA, faster since its second stage tracks its load, runs at 5 bias uni
 left 0.838 mW (commit 91461f1); the drawn column's bit lines add about 9 uW, so power_fast is
 0.847 mW, 5.8% below the limit, and 0.320 mW while idle. The sequencer still draws about
 315 uW against its 250 uW budget line, and CLK to SAE is 0.47 ns at ss against its 0.45 ns
-line; neither line is a row, and access_fast has 0.76 ns to spare.
+line; neither line is a row, and access_fast has 0.76 ns to spare. The routed sequencer
+without a clock tree leaves power_fast at 0.837 mW (table above).
 
 The settle bench also prints how far VPC and the reference samples end precharge from their
 ladder taps after 16 mixed reads and half-row writes that follow the eight all-zeros reads:
@@ -211,45 +196,50 @@ right (`results/patterns_3916f59_ss_fast.csv`); the other 36 points have not bee
 
 ### CI time
 
-The clean-clone CI run of commit 80a698b took 63 minutes on 8 cores (that of commit c411e1b
-62 minutes, with 436.0 CPU minutes in the rows' runs), against the 70 minutes it must stay within and the specification's aim of 30, with nothing else running on the
-machine. The table gives each bench's runs and minutes from that run's folders (deck and log
+The clean-clone CI run of commit ee25d6e took 81 minutes on 8 cores, with nothing else running
+on the machine, against the 70 minutes it must stay within and the specification's aim of 30, so
+CI time is listed in `signoff/pending`. Its spec check took 4,299 s, with 569.2 CPU minutes in
+the rows' runs, and the planted faults and the column's configuration about 8 minutes
+after it. The table gives each bench's runs and minutes from that run's folders (deck and log
 times, or command line and log for a command bench, `tools/bench_minutes.py`), beside those of
-the CI run of commit a0ea882, before the model and logic benches. Each ngspice run is one
-thread and the pool has one worker a core, so these wall minutes stand for CPU minutes on a
-fully loaded machine. Column says whether the bench simulates the extracted column.
+the CI run of commit 80a698b, before the word line was timed from the CLK pin and the sequencer
+went through the flow. Each ngspice run is one thread and the pool has one worker a core, so
+these wall minutes stand for CPU minutes on a fully loaded machine. Column says whether the bench
+simulates the extracted column.
 
-| Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, a0ea882 |
+| Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, 80a698b |
 |---|---|---|---|---|---|
-| access | 10 | 42.8 | 4.7 | extracted | 49.7 |
-| halves | 1 | 1.6 | 1.6 | extracted | 1.8 |
-| idle | 2 | 10.3 | 5.2 | extracted | 11.3 |
-| kick | 10 | 8.2 | 0.8 | extracted | 9.4 |
-| leakage | 1 | 0.2 | 0.2 | extracted | 0.3 |
-| logic | 1 | 0.2 | 0.2 | none (Icarus) | new |
-| march | 10 | 209.6 | 22.0 | extracted | 230.5 |
-| mode_change | 5 | 22.3 | 4.6 | not simulated | 26.4 |
-| model | 5 | 31.2 | 6.5 | extracted | new |
-| offset | 300 | 46.0 | 0.2 | not simulated | 50.6 |
+| access | 20 | 97.0 | 5.4 | extracted | 42.8 |
+| flow | 1 | 1.2 | 1.2 | none (OpenROAD) | new |
+| halves | 1 | 1.9 | 1.9 | extracted | 1.6 |
+| idle | 2 | 13.7 | 7.1 | extracted | 10.3 |
+| kick | 10 | 8.9 | 0.9 | extracted | 8.2 |
+| leakage | 1 | 0.2 | 0.2 | extracted | 0.2 |
+| logic | 1 | 0.3 | 0.3 | none (Icarus) | 0.2 |
+| march | 10 | 242.9 | 25.1 | extracted | 209.6 |
+| mode_change | 5 | 26.2 | 5.5 | not simulated | 22.3 |
+| model | 5 | 34.2 | 7.2 | extracted | 31.2 |
+| offset | 300 | 49.8 | 0.2 | not simulated | 46.0 |
 | ota | 5 | 0.1 | 0.0 | not simulated | 0.1 |
-| ota_offset | 300 | 1.9 | 0.0 | not simulated | 2.3 |
-| power | 1 | 13.8 | 13.8 | extracted | 16.3 |
-| seq_delay | 5 | 8.7 | 1.8 | not simulated | 9.8 |
-| settle | 10 | 36.5 | 3.8 | extracted | 41.4 |
-| snm | 151 | 7.7 | 0.1 | not simulated | 8.8 |
-| startup | 5 | 0.8 | 0.2 | not simulated | 1.1 |
-| write | 10 | 0.8 | 0.1 | extracted | 0.9 |
-| all | 832 | 442.7 |  |  | 460.7 |
+| ota_offset | 300 | 2.3 | 0.0 | not simulated | 1.9 |
+| power | 1 | 19.6 | 19.6 | extracted | 13.8 |
+| seq_delay | 5 | 10.2 | 2.2 | not simulated | 8.7 |
+| settle | 10 | 47.0 | 5.1 | extracted | 36.5 |
+| snm | 151 | 8.8 | 0.1 | not simulated | 7.7 |
+| startup | 5 | 0.9 | 0.2 | not simulated | 0.8 |
+| write | 10 | 3.9 | 0.5 | extracted | 0.8 |
+| all | 843 | 569.2 |  |  | 442.7 |
 
-The rows' runs took 442.7 CPU minutes, of which the model bench took 31.2 (about 4.2 of its
-6.2 minutes a corner go to the transistor access run) and the logic bench 0.2. The three planted
-faults of `bosun_sram.toml` then took 6.3 minutes of wall time (the kick bench at ten points, the
-model bench at ss and the logic bench), and the column's configuration under a minute. The benches
-that ran before also ran 10% faster than in the run of commit a0ea882 with the same circuits
-(the march 209.6 against 230.5 CPU minutes), so a part of every change between runs is the
-machine's. Sign-off starts its runs in the order of the rows that name their benches, the
-specification's rows first; the model's runs, under `model_agreement` near the end of the
-specification's rows, started 46 minutes into this run.
+The access bench now runs at both ends of the duty range (twenty runs against ten) and simulates
+the routed sequencer, and the march's runs went from 209.6 to 242.9 CPU minutes with
+the 100 ps step limit that keeps Newton from diverging across the sense amplifiers' regeneration
+(`doc/failures/march-timestep-too-small.md`). The march, the access bench and the settle bench
+take 386.9 of the 569.2 minutes, so CI fits 70 minutes again only once one of them is
+made cheaper, which has not been done. A looser tolerance on the access deck (reltol 2e-3,
+vntol 0.1 mV, abstol 0.1 nA) ran 17% faster at ss, -40 C and 45% duty but moved SAE and the
+access time by 20 to 30 ps, and was not taken. Sign-off starts its runs in the order of the rows
+that name their benches, the specification's rows first, and the project's rows are ordered
+with the longest runs first.
 
 ## Set-up
 

@@ -44,6 +44,7 @@ then missed setup and hold:
 | no tree, hold margin 0.1 ns, 18 delay cells | 304 uW | 68 uW (sg13g2_buf_4) |
 | no tree, BUSY in the sampling-window flop, hold uncertainty 0.05 ns, one delay cell | 282 uW | 69 uW (sg13g2_buf_4) |
 
-(Sequencer alone on its own supply, in the power bench's request sequence, outputs unloaded.)
-With the last netlist (commit 3916f59), `signoff sim` of the power bench at tt gave power_fast = 0.837 mW, 7.0%
-below its limit, and the idle bench 0.356 mW in margin mode and 0.355 mW in fast mode.
+(Our own deck of the routed netlist alone on its own supply, in the power bench's request
+sequence, outputs unloaded, at tt.) With the last netlist (commit 3916f59), `signoff sim` of
+the power bench at tt, extracted column, gave power_fast = 0.837 mW, 7.0% below its limit, and
+the idle bench 0.356 mW in margin mode and 0.355 mW in fast mode.

@@ -196,6 +196,14 @@ right (`results/patterns_3916f59_ss_fast.csv`); the other 36 points have not bee
 
 ### CI time
 
+CI on a clean clone fails on the present machines (8 cores, Xeon at 2.0 GHz). The clean-clone CI
+run of commit bdac318 (corrections to this README on commit 894e706, with its benches, which did
+not land) stopped all ten march runs and the power run at their 30-minute time-out, so
+`function_corners`, `function_typical` and `power_fast` had no value, and it ended after 136
+minutes, over the 120 minutes that a landing's CI may take; every other row passed. The runs
+that finished took 570 CPU minutes against the 308 that the same runs took in the run of commit
+ee25d6e below, which ran on a faster machine.
+
 The clean-clone CI run of commit ee25d6e took 81 minutes on 8 cores, with nothing else running
 on the machine, against the 70 minutes it must stay within and the specification's aim of 30, so
 CI time is listed in `signoff/pending`. Its spec check took 4,299 s, with 569.2 CPU minutes in

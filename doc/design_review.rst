@@ -128,7 +128,8 @@ Second review
      - MODE is sampled at the cycle edge; a request accepted with BUSY low runs with the
        old mode's timing and levels, and the mode register follows one cycle later.
        While RST_N is low the mode registers follow MODE, so the first cycle after reset
-       is never busy.
+       is never busy. Nothing then waits for the new levels, so RST_N stays low for 128
+       cycles after a MODE change during reset (README, Macro ports).
      - Sequencer RTL, tested by the ``logic`` bench (row ``logic_bench``): requests taken
        at the edge of a MODE change run with the old mode's sense timing and read the
        right word, BUSY then ignores 128 cycles of requests, and the same holds in the

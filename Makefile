@@ -152,9 +152,21 @@ model: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The macro's configuration prints as it runs. The others run beside it, into their logs,
+# which are printed after it: its last minutes, the planted faults, leave cores idle.
+SIGNOFF_MAIN   := signoff/bosun_sram.toml
+SIGNOFF_OTHERS := $(filter-out %.limits.toml $(SIGNOFF_MAIN),$(wildcard signoff/*.toml))
+
 signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff_logs
+	@status=0; pids=; \
+	for config in $(SIGNOFF_OTHERS); do \
+	  signoff run $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	echo "== signoff run $(SIGNOFF_MAIN)"; signoff run $(SIGNOFF_MAIN) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_OTHERS); do \
+	  echo "== signoff run $$config"; cat build/signoff_logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test column-rules signoff
 

@@ -284,8 +284,8 @@ Review after the corners work
        Newton's voltage test at a quiet node near ground (0.1 mV) fails at every step size.
        The march and halves benches now converge to 1 mV near ground, which their logic
        levels at reltol 5e-3 (5.4 mV at the supply) do not resolve anyway; from the very state
-       where every retry had failed, that step converged. A second CLK grid breakpoint 250 ps
-       into each edge makes the solver resolve the macro's clock buffers. On commit bc158de
+       where every retry had failed, that step converged. The decks' 100 ps largest step
+       keeps the solver's steps short where the macro's clock buffers switch. On commit bc158de
        all twenty runs of ``make patterns`` finished with every word right. Why the iterates
        near ground do not settle to 0.1 mV after such a step is not traced further (ngspice
        prints no Newton iterates).

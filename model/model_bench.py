@@ -33,19 +33,36 @@ def figures_in(text):
     return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m}
 
 
+class Ngspice:
+    """One ngspice run of a deck in the folder, started at once; finish() waits for it."""
+
+    def __init__(self, path, folder):
+        self.log = os.path.splitext(path)[0] + ".log"
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                            stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """The log's text, or an error if ngspice stopped or stalled."""
+        returncode = self.process.wait()
+        with open(self.log) as handle:
+            text = handle.read()
+        if returncode != 0:
+            raise BenchError(f"ngspice exited with {returncode}; see {self.log}")
+        if "timestep too small" in text:
+            raise BenchError(f"ngspice stopped with timestep too small; see {self.log}")
+        return text
+
+    def stop(self):
+        """End the run if it is still going (the bench failed elsewhere)."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run_ngspice(path, folder):
     """Run one deck in the folder; its log's text, or an error if ngspice stopped or stalled."""
-    log = os.path.splitext(path)[0] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    if "timestep too small" in text:
-        raise BenchError(f"ngspice stopped with timestep too small; see {log}")
-    return text
+    return Ngspice(path, folder).finish()
 
 
 def environment():
@@ -220,8 +237,9 @@ def transistor_deck(runner):
     return path
 
 
-def transistor_access(runner, vdd):
-    run_ngspice(transistor_deck(runner), runner.folder)
+def transistor_access(runner, vdd, run):
+    """The figures of the transistor run, once it has finished."""
+    run.finish()
     data = os.path.join(runner.folder, "access.dat")
     time, columns = access_measure.read_columns(data)
     douts = access_measure.pick(data, columns, [f"dout{bit}" for bit in range(access_measure.BITS)])
@@ -236,14 +254,20 @@ def main():
     try:
         folder, header, netlist, vdd = environment()
         runner = Runner(folder, header, netlist)
-        params = fit_blocks(runner, vdd)
-        params_file = os.path.join(folder, "bosun_sram_model.params")
-        model_fit.write_params(params_file, params, os.environ.get("SIGNOFF_CORNER", "?"),
-                               os.environ.get("SIGNOFF_TEMP", "?"))
-        for name in model_fit.PARAMETERS:
-            print(f"{name} = {params[name]:.5g}")
-        model = model_access(folder, params_file)
-        transistors = transistor_access(runner, vdd)
+        # The transistor run needs nothing from the fit, so it runs beside the block runs,
+        # which take less time than it does; each ngspice run is one thread.
+        run = Ngspice(transistor_deck(runner), runner.folder)
+        try:
+            params = fit_blocks(runner, vdd)
+            params_file = os.path.join(folder, "bosun_sram_model.params")
+            model_fit.write_params(params_file, params, os.environ.get("SIGNOFF_CORNER", "?"),
+                                   os.environ.get("SIGNOFF_TEMP", "?"))
+            for name in model_fit.PARAMETERS:
+                print(f"{name} = {params[name]:.5g}")
+            model = model_access(folder, params_file)
+            transistors = transistor_access(runner, vdd, run)
+        finally:
+            run.stop()
 
         # Wrong reads are figures, not failures of the bench: the access times are then
         # left out, and the rows on them have no value.

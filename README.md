@@ -282,7 +282,9 @@ A march at typical, then the tests and the whole sign-off:
     make sim MODE=fast CORNER=tt VDD=1.2 TEMP=27
     make check
 
-`make check` runs pytest and then `signoff run` on every configuration in `signoff/`. CI
+`make check` runs pytest and then `signoff run` on every configuration in `signoff/`: the
+macro's (`signoff/bosun_sram.toml`) prints as it runs, and the others run beside it into
+`build/signoff_logs/` and are printed after it. CI
 (`.ci/run`) installs the Python packages, builds everything from source, runs `make check`
 and prints the pending list.
 
@@ -523,10 +525,10 @@ the power and idle benches. The access and power benches use a PULSE with linear
 50 ps edge with one breakpoint at the start of each edge (`benches/clock_smooth.spice`): the
 PULSE's breakpoint at each end of an edge made ngspice restart at a tenth of its step twice an
 edge, about ten time points an edge and 54% of the march's points, and the smooth source cut
-the march's transient time by about a fifth (`doc/failures/ci-time-march-cost.md`). A second
-breakpoint 250 ps into each edge makes the solver resolve the macro's own clock buffers, which
-it otherwise crossed in one step of 100 to 200 ps. The harness's sg13g2 buffer shapes the edge
-that the macro sees in both cases.
+the march's transient time by about a fifth (`doc/failures/ci-time-march-cost.md`). Where the
+macro's own clock buffers switch, 100 to 300 ps into each edge, the decks' 100 ps largest step
+(below) keeps the solver's steps short. The harness's sg13g2 buffer shapes the edge that the
+macro sees in both cases.
 
 The march (96 cycles) and the `halves` bench (distinct bytes in the two halves of a row, one
 half rewritten alone) run the same netlist in Icarus through `d_cosim`, with the cell
@@ -549,8 +551,9 @@ the solver crossed the sense amplifiers' regeneration in one step, Newton then d
 the solution was NaN, and because the kit's OSDI models evaluate every retry at the failed
 iterate, random patterns stopped now and then (`doc/failures/march-timestep-too-small.md`).
 The 100 ps limit halves those steps for about 14% more time points. A chgtol of 1e-15 C also
-ran the stopped pattern through, but it still left steps of up to 143 ps there and brought the
-march at ss to the 30 minutes a sign-off run may take.
+ran the stopped pattern through, but it still left steps of up to 143 ps there, and the march
+at ss in fast mode took 29.8 minutes against 23.0 with the 100 ps limit on the machine of those
+runs.
 
 The whole-macro benches (march, halves, access, power) and the settle, startup, mode_change
 and seq_delay benches run on KLU. Where it was compared with Sparse at one corner (access,
@@ -747,7 +750,12 @@ on the whole macro, with the transistor sequencer and the extracted column, at t
 corner and temperature. It prints the model's `access_ns`, the transistors'
 `transistor_access_ns` and `access_error_pct` for `model_agreement`, and the wrong bits of
 each (`read_errors`, `transistor_read_errors`). Wrong reads are figures rather than a failure
-of the bench, and then the access times are left out. The project row `model_reads` holds the
+of the bench, and then the access times are left out. The transistor run needs nothing from the
+fit, so the bench starts it first and runs the block decks beside it, one ngspice process (and
+thread) each: at ss the block decks took 3.3 minutes and the transistor run 7.1, so the bench
+took 7.1 minutes, where the two one after the other would take 10.4 (`signoff sim` of the model
+bench at ss on 8 cores shared with other runs, on the working tree of the commit that made the
+change). The project row `model_reads` holds the
 model's reads at ss, where the model leaves a read of 0 the least time between RWL and SAE.
 
 In the CI run of commit 80a698b the model was within 4.2% (ss) to 8.0% (ff) of the

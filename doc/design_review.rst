@@ -385,3 +385,9 @@ Review after the column, model and logic work
        The routed sequencer has no clock tree: the macro's pin buffer drives its 14 clock
        sinks, which saved 36 uW at tt (``doc/failures/routed-sequencer-power.md``).
      - ``power_fast`` and ``idle_power``.
+   * - CI
+     - Clean-clone CI overran the 120 minutes a landing allows.
+     - serious
+     - One CLK grid breakpoint an edge; model and column runs overlap; march and power may
+       take 60 minutes. 94 minutes on AMD EPYC (commit eb96ec5).
+     - ``.ci/run``; ``ci_time`` pending.

@@ -39,18 +39,18 @@ write driver), which is drawn in Magic and simulated as its extracted netlist.
 
 ## Results
 
-Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean
-clone with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit ee25d6e),
-which ended SIGNOFF PASS for both configurations: all 30 rows met, the three planted faults of
-`bosun_sram.toml` and the column's one caught. Every figure comes from ngspice or, for the
-logic rows, from Icarus, and for the flow rows from OpenROAD, with fixed mismatch seeds where
-samples are drawn. A row whose bench simulates the column ran on its extraction by Magic
-(capacitance only, no wire resistance), with the other blocks as schematics and the sequencer
-as its routed netlist; the other rows ran on schematics with junction areas and estimated wire
-loads (Netlist). The table is printed by `tools/results_table.py` from the run's
-`report.json`. The script prints tt and "RTL, gate netlist" for every command bench that has no
-corners: the flow rows come from the routed netlist at the flow's own slow (setup) and fast
-(hold) corners.
+Unless a figure names another run, it comes from one CI sign-off run (`.ci/run` on a clean clone
+with an empty HOME, `signoff run signoff/bosun_sram.toml`, every corner, commit ee25d6e), which
+ended SIGNOFF PASS for both configurations: all 30 rows met, the three planted faults of
+`bosun_sram.toml` and the column's one caught. Every figure comes from ngspice or, for the logic
+rows, from Icarus, and for the flow rows from OpenROAD, with fixed mismatch seeds where samples
+are drawn. A row whose bench simulates the column ran on its extraction by Magic (capacitance
+only, no wire resistance), with the other blocks as schematics and the sequencer as its routed
+netlist; the other rows ran on schematics with junction areas and estimated wire loads
+(Netlist). The table is printed by `tools/results_table.py` from the run's `report.json`; the
+clean-clone CI run of commit eb96ec5 printed the same table (CI time). The script prints tt and
+"RTL, gate netlist" for every command bench that has no corners: the flow rows come from the
+routed netlist at the flow's own slow (setup) and fast (hold) corners.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -214,58 +214,65 @@ right (`results/patterns_3916f59_ss_fast.csv`); the other 36 points have not bee
 
 ### CI time
 
-CI on a clean clone fails on the present machines (8 cores, Xeon at 2.0 GHz). The clean-clone CI
-run of commit bdac318 (corrections to this README on commit 894e706, with its benches, which did
-not land) stopped all ten march runs and the power run at their 30-minute time-out, so
-`function_corners`, `function_typical` and `power_fast` had no value, and it ended after 136
+The clean-clone CI run of commit eb96ec5 took 94 minutes (5,677 s) on a machine of the present
+kind with nothing else running (8 cores, AMD EPYC at 2.45 GHz) and ended SIGNOFF PASS for both
+configurations, with the same Results table as the run of commit ee25d6e. That is within the 100
+minutes that leave a slower run room in the 120 that a landing's CI may take, but over the
+project's own 70 and the specification's aim of 30, so CI time stays in `signoff/pending`. The
+build and pytest took its first 2 minutes, the spec check 5,163 s with 681.7 minutes of runs,
+and the planted faults 378 s after it; the column's configuration ran beside the spec check and
+passed in its first two minutes.
+
+CI fails on the slower machines of the present kind. The clean-clone CI run of commit bdac318
+(corrections to this README on commit 894e706, with its benches, which did not land) on 8 cores,
+Xeon at 2.0 GHz, stopped all ten march runs and the power run at their then 30-minute time-out,
+so `function_corners`, `function_typical` and `power_fast` had no value, and it ended after 136
 minutes, over the 120 minutes that a landing's CI may take; every other row passed. The runs
-that finished took 570 CPU minutes against the 308 that the same runs took in the run of commit
-ee25d6e below, which ran on a faster machine.
+that finished there took 1.85 times the minutes that the same runs took in the run of commit
+ee25d6e, against 1.20 for all runs in the run of commit eb96ec5, which puts the same spec check
+at over two hours of 8 cores there (scaled, not run).
 
-The clean-clone CI run of commit ee25d6e took 81 minutes on 8 cores, with nothing else running
-on the machine, against the 70 minutes it must stay within and the specification's aim of 30, so
-CI time is listed in `signoff/pending`. Its spec check took 4,299 s, with 569.2 CPU minutes in
-the rows' runs, and the planted faults and the column's configuration about 8 minutes
-after it. The table gives each bench's runs and minutes from that run's folders (deck and log
-times, or command line and log for a command bench, `tools/bench_minutes.py`), beside those of
-the CI run of commit 80a698b, before the word line was timed from the CLK pin and the sequencer
-went through the flow. Each ngspice run is one thread and the pool has one worker a core, so
-these wall minutes stand for CPU minutes on a fully loaded machine. Column says whether the bench
-simulates the extracted column.
+The table gives each bench's runs and minutes in the run of commit eb96ec5 from its folders
+(deck and log times, or command line and log for a command bench, `tools/bench_minutes.py`),
+beside those of the run of commit ee25d6e on a faster machine (81 minutes). Each ngspice run is
+one thread and the pool has one worker a core, so these wall minutes stand for CPU minutes on a
+fully loaded machine. The model bench is the exception: it runs its block decks beside its
+transistor run, and its minutes are the command's, which end with the transistor run; its block
+decks took another 23.3 minutes beside them. Column says whether the bench simulates the
+extracted column.
 
-| Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, 80a698b |
+| Bench | Runs | Minutes, all runs | Minutes, longest run | Column | Minutes, all runs, ee25d6e |
 |---|---|---|---|---|---|
-| access | 20 | 97.0 | 5.4 | extracted | 42.8 |
-| flow | 1 | 1.2 | 1.2 | none (OpenROAD) | new |
-| halves | 1 | 1.9 | 1.9 | extracted | 1.6 |
-| idle | 2 | 13.7 | 7.1 | extracted | 10.3 |
-| kick | 10 | 8.9 | 0.9 | extracted | 8.2 |
-| leakage | 1 | 0.2 | 0.2 | extracted | 0.2 |
-| logic | 1 | 0.3 | 0.3 | none (Icarus) | 0.2 |
-| march | 10 | 242.9 | 25.1 | extracted | 209.6 |
-| mode_change | 5 | 26.2 | 5.5 | not simulated | 22.3 |
-| model | 5 | 34.2 | 7.2 | extracted | 31.2 |
-| offset | 300 | 49.8 | 0.2 | not simulated | 46.0 |
-| ota | 5 | 0.1 | 0.0 | not simulated | 0.1 |
-| ota_offset | 300 | 2.3 | 0.0 | not simulated | 1.9 |
-| power | 1 | 19.6 | 19.6 | extracted | 13.8 |
-| seq_delay | 5 | 10.2 | 2.2 | not simulated | 8.7 |
-| settle | 10 | 47.0 | 5.1 | extracted | 36.5 |
-| snm | 151 | 8.8 | 0.1 | not simulated | 7.7 |
-| startup | 5 | 0.9 | 0.2 | not simulated | 0.8 |
-| write | 10 | 3.9 | 0.5 | extracted | 0.8 |
-| all | 843 | 569.2 |  |  | 442.7 |
+| access | 20 | 124.4 | 8.0 | extracted | 97.0 |
+| flow | 1 | 1.3 | 1.3 | none (OpenROAD) | 1.2 |
+| halves | 1 | 2.2 | 2.2 | extracted | 1.9 |
+| idle | 2 | 16.1 | 8.2 | extracted | 13.7 |
+| kick | 10 | 11.5 | 1.3 | extracted | 8.9 |
+| leakage | 1 | 0.5 | 0.5 | extracted | 0.2 |
+| logic | 1 | 0.3 | 0.3 | none (Icarus) | 0.3 |
+| march | 10 | 290.9 | 30.5 | extracted | 242.9 |
+| mode_change | 5 | 33.3 | 7.1 | not simulated | 26.2 |
+| model | 5 | 38.0 | 8.3 | extracted | 34.2 |
+| offset | 300 | 57.3 | 0.3 | not simulated | 49.8 |
+| ota | 5 | 0.2 | 0.1 | not simulated | 0.1 |
+| ota_offset | 300 | 3.0 | 0.0 | not simulated | 2.3 |
+| power | 1 | 21.7 | 21.7 | extracted | 19.6 |
+| seq_delay | 5 | 12.2 | 2.6 | not simulated | 10.2 |
+| settle | 10 | 50.5 | 5.3 | extracted | 47.0 |
+| snm | 151 | 11.5 | 0.1 | not simulated | 8.8 |
+| startup | 5 | 2.3 | 0.5 | not simulated | 0.9 |
+| write | 10 | 4.3 | 0.5 | extracted | 3.9 |
+| all | 843 | 681.7 |  |  | 569.2 |
 
-The access bench now runs at both ends of the duty range (twenty runs against ten) and simulates
-the routed sequencer, and the march's runs went from 209.6 to 242.9 CPU minutes with
-the 100 ps step limit that keeps Newton from diverging across the sense amplifiers' regeneration
-(`doc/failures/march-timestep-too-small.md`). The march, the access bench and the settle bench
-take 386.9 of the 569.2 minutes, so CI fits 70 minutes again only once one of them is
-made cheaper, which has not been done. A looser tolerance on the access deck (reltol 2e-3,
-vntol 0.1 mV, abstol 0.1 nA) ran 17% faster at ss, -40 C and 45% duty but moved SAE and the
-access time by 20 to 30 ps, and was not taken. Sign-off starts its runs in the order of the rows
-that name their benches, the specification's rows first, and the project's rows are ordered
-with the longest runs first.
+The march, the access bench, the offset bench and the settle bench take 523.1 of the 681.7
+minutes, so CI fits 70 minutes on these machines only once they are made cheaper. The march's
+CLK grid has one breakpoint at the start of each edge, and march and power runs may take 60
+minutes. A looser truncation tolerance (xtrtol 15) or reltol 2e-3 on the access deck moved
+pre_to_rwl by 15 to 26 ps at ss, -40 C and 45% duty, more than 2% of its figure where it binds
+(0.693 ns), and a 1 ns largest step on the settle deck moved bl_settle at ss in margin mode from
+16.67 to 16.11 mV (`signoff sim` decks run by hand, benches of commit 894e706), so both decks
+keep their settings. Sign-off starts its runs in the order of the rows that name their benches,
+the specification's rows first, and the project's rows are ordered with the longest runs first.
 
 ## Set-up
 

@@ -153,7 +153,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The macro's configuration prints as it runs. The others run beside it, into their logs,
-# which are printed after it: its last minutes, the planted faults, leave cores idle.
+# which are printed after it, so that their few minutes add no wall time of their own.
 SIGNOFF_MAIN   := signoff/bosun_sram.toml
 SIGNOFF_OTHERS := $(filter-out %.limits.toml $(SIGNOFF_MAIN),$(wildcard signoff/*.toml))
 
